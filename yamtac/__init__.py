@@ -1,0 +1,1 @@
+"""YAMTAC measurement and model code."""
