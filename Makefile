@@ -11,19 +11,20 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem comments out the top cell's .subckt line and joins a bus port's bits with
-# commas, so both are undone here for the hand-written levels that include these netlists.
+# xschem comments out the top cell's .subckt line (and its continuation lines) and joins
+# a bus port's bits with commas, so both are undone here for the levels that include them.
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem/tmp.$* $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /s/,/ /g' -e 's/^\*\*\.ends/.ends/' build/xschem/tmp.$*/$*.spice > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^\*\.[io]/{s/^\*+ /+ /;s/,/ /g}' -e 's/^\*\*\.ends/.ends/' build/xschem/tmp.$*/$*.spice > $@
 	rm -rf build/xschem/tmp.$*
 
 function: netlists
 	signoff sim signoff/yamtac.toml function --corner tt
 
 test: netlists
+	python3 -m pip install -q --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
 
 clean:

@@ -1,0 +1,206 @@
+YAMTAC search: critical search path, all rows missing by one bit in the far column
+
+.include ../spice/search_path.spice
+.include ../spice/row.spice
+.include ../spice/control.spice
+
+.param vdd=1.8
+
+* supplies and static inputs
+vsupply supply 0 {vdd}
+vss vss 0 0
+
+* clock and the column 0 key bit through kit buffers
+* A long first precharge (5 ns) lets the cared row settle before search 1, which matches everywhere.
+* Key bit 0 and every ROWMISS flip in the low phase, so search 2 misses by one bit in every row.
+vclk clk_src 0 pwl(0 0 5n 0 5.05n {vdd} 9n {vdd} 9.05n 0 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0)
+xbclk clk_src vss vss supply supply clk sky130_fd_sc_hd__buf_2
+vkey0 key0_src 0 pwl(0 0 10n 0 10.05n {vdd})
+xbkey0 key0_src vss vss supply supply key0 sky130_fd_sc_hd__buf_2
+vmiss miss_src 0 pwl(0 0 10n 0 10.05n {vdd})
+xbmiss miss_src vss vss supply supply rowmiss sky130_fd_sc_hd__buf_2
+
+* control phases from the macro's own control cells
+xctl clk supply vss vss vss vss vss vss vss vss pre_b sen wen blpre_b trig sae_bl cs3 cs2 cs1 cs0 supply vss control
+
+* row 15 holds 1010...10 (column c holds c mod 2), all cared; the key is the same word but for bit 0
+xsp sen pre_b wl15
++ supply vss supply vss supply vss supply vss supply vss supply vss supply vss supply key0
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply supply
++ rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss rowmiss
++ match15 match14 match13 match12 match11 match10 match9 match8 match7 match6 match5 match4 match3 match2 match1 match0
++ sae supply vss search_path
+xwl vss vss vss supply supply wl15 sky130_fd_sc_hd__buf_2
+
+* flag outputs load
+xo0 match0 vss vss supply supply o0 sky130_fd_sc_hd__inv_1
+xo1 match1 vss vss supply supply o1 sky130_fd_sc_hd__inv_1
+xo2 match2 vss vss supply supply o2 sky130_fd_sc_hd__inv_1
+xo3 match3 vss vss supply supply o3 sky130_fd_sc_hd__inv_1
+xo4 match4 vss vss supply supply o4 sky130_fd_sc_hd__inv_1
+xo5 match5 vss vss supply supply o5 sky130_fd_sc_hd__inv_1
+xo6 match6 vss vss supply supply o6 sky130_fd_sc_hd__inv_1
+xo7 match7 vss vss supply supply o7 sky130_fd_sc_hd__inv_1
+xo8 match8 vss vss supply supply o8 sky130_fd_sc_hd__inv_1
+xo9 match9 vss vss supply supply o9 sky130_fd_sc_hd__inv_1
+xo10 match10 vss vss supply supply o10 sky130_fd_sc_hd__inv_1
+xo11 match11 vss vss supply supply o11 sky130_fd_sc_hd__inv_1
+xo12 match12 vss vss supply supply o12 sky130_fd_sc_hd__inv_1
+xo13 match13 vss vss supply supply o13 sky130_fd_sc_hd__inv_1
+xo14 match14 vss vss supply supply o14 sky130_fd_sc_hd__inv_1
+xo15 match15 vss vss supply supply o15 sky130_fd_sc_hd__inv_1
+
+* keeper against one compare stack
+* The matchline of a spare ml_sense and of one searched cell (written through its open word line,
+* X = 1, Y = 0) steps down from 0.95 to 0.3 VDD in 1 ns plateaus; currents are taken at each plateau end.
+vkml kml 0 pwl(0 {0.95*vdd} 1n {0.95*vdd} 1.02n {0.9*vdd} 2n {0.9*vdd} 2.02n {0.85*vdd} 3n {0.85*vdd}
++ 3.02n {0.8*vdd} 4n {0.8*vdd} 4.02n {0.75*vdd} 5n {0.75*vdd} 5.02n {0.7*vdd} 6n {0.7*vdd}
++ 6.02n {0.65*vdd} 7n {0.65*vdd} 7.02n {0.6*vdd} 8n {0.6*vdd} 8.02n {0.55*vdd} 9n {0.55*vdd}
++ 9.02n {0.5*vdd} 10n {0.5*vdd} 10.02n {0.45*vdd} 11n {0.45*vdd} 11.02n {0.4*vdd} 12n {0.4*vdd}
++ 12.02n {0.35*vdd} 13n {0.35*vdd} 13.02n {0.3*vdd} 14n {0.3*vdd})
+xkeep kml supply vss kref kmatch supply vss ml_sense
+vkref kref 0 {0.6*vdd}
+esml sml 0 kml 0 1
+xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
+
+* row 15 storage
+.ic v(xsp.xrow15.x0.x)={0*vdd} v(xsp.xrow15.x0.xb)={1*vdd} v(xsp.xrow15.x0.y)={1*vdd} v(xsp.xrow15.x0.yb)={0*vdd}
+.ic v(xsp.xrow15.x1.x)={1*vdd} v(xsp.xrow15.x1.xb)={0*vdd} v(xsp.xrow15.x1.y)={0*vdd} v(xsp.xrow15.x1.yb)={1*vdd}
+.ic v(xsp.xrow15.x2.x)={0*vdd} v(xsp.xrow15.x2.xb)={1*vdd} v(xsp.xrow15.x2.y)={1*vdd} v(xsp.xrow15.x2.yb)={0*vdd}
+.ic v(xsp.xrow15.x3.x)={1*vdd} v(xsp.xrow15.x3.xb)={0*vdd} v(xsp.xrow15.x3.y)={0*vdd} v(xsp.xrow15.x3.yb)={1*vdd}
+.ic v(xsp.xrow15.x4.x)={0*vdd} v(xsp.xrow15.x4.xb)={1*vdd} v(xsp.xrow15.x4.y)={1*vdd} v(xsp.xrow15.x4.yb)={0*vdd}
+.ic v(xsp.xrow15.x5.x)={1*vdd} v(xsp.xrow15.x5.xb)={0*vdd} v(xsp.xrow15.x5.y)={0*vdd} v(xsp.xrow15.x5.yb)={1*vdd}
+.ic v(xsp.xrow15.x6.x)={0*vdd} v(xsp.xrow15.x6.xb)={1*vdd} v(xsp.xrow15.x6.y)={1*vdd} v(xsp.xrow15.x6.yb)={0*vdd}
+.ic v(xsp.xrow15.x7.x)={1*vdd} v(xsp.xrow15.x7.xb)={0*vdd} v(xsp.xrow15.x7.y)={0*vdd} v(xsp.xrow15.x7.yb)={1*vdd}
+.ic v(xsp.xrow15.x8.x)={0*vdd} v(xsp.xrow15.x8.xb)={1*vdd} v(xsp.xrow15.x8.y)={1*vdd} v(xsp.xrow15.x8.yb)={0*vdd}
+.ic v(xsp.xrow15.x9.x)={1*vdd} v(xsp.xrow15.x9.xb)={0*vdd} v(xsp.xrow15.x9.y)={0*vdd} v(xsp.xrow15.x9.yb)={1*vdd}
+.ic v(xsp.xrow15.x10.x)={0*vdd} v(xsp.xrow15.x10.xb)={1*vdd} v(xsp.xrow15.x10.y)={1*vdd} v(xsp.xrow15.x10.yb)={0*vdd}
+.ic v(xsp.xrow15.x11.x)={1*vdd} v(xsp.xrow15.x11.xb)={0*vdd} v(xsp.xrow15.x11.y)={0*vdd} v(xsp.xrow15.x11.yb)={1*vdd}
+.ic v(xsp.xrow15.x12.x)={0*vdd} v(xsp.xrow15.x12.xb)={1*vdd} v(xsp.xrow15.x12.y)={1*vdd} v(xsp.xrow15.x12.yb)={0*vdd}
+.ic v(xsp.xrow15.x13.x)={1*vdd} v(xsp.xrow15.x13.xb)={0*vdd} v(xsp.xrow15.x13.y)={0*vdd} v(xsp.xrow15.x13.yb)={1*vdd}
+.ic v(xsp.xrow15.x14.x)={0*vdd} v(xsp.xrow15.x14.xb)={1*vdd} v(xsp.xrow15.x14.y)={1*vdd} v(xsp.xrow15.x14.yb)={0*vdd}
+.ic v(xsp.xrow15.x15.x)={1*vdd} v(xsp.xrow15.x15.xb)={0*vdd} v(xsp.xrow15.x15.y)={0*vdd} v(xsp.xrow15.x15.yb)={1*vdd}
+
+* every flag starts low, so search 1 must raise all of them
+.ic v(xsp.xms0.xsa.q)=0 v(xsp.xms0.xsa.qb)={vdd} v(xsp.xms1.xsa.q)=0 v(xsp.xms1.xsa.qb)={vdd}
+.ic v(xsp.xms2.xsa.q)=0 v(xsp.xms2.xsa.qb)={vdd} v(xsp.xms3.xsa.q)=0 v(xsp.xms3.xsa.qb)={vdd}
+.ic v(xsp.xms4.xsa.q)=0 v(xsp.xms4.xsa.qb)={vdd} v(xsp.xms5.xsa.q)=0 v(xsp.xms5.xsa.qb)={vdd}
+.ic v(xsp.xms6.xsa.q)=0 v(xsp.xms6.xsa.qb)={vdd} v(xsp.xms7.xsa.q)=0 v(xsp.xms7.xsa.qb)={vdd}
+.ic v(xsp.xms8.xsa.q)=0 v(xsp.xms8.xsa.qb)={vdd} v(xsp.xms9.xsa.q)=0 v(xsp.xms9.xsa.qb)={vdd}
+.ic v(xsp.xms10.xsa.q)=0 v(xsp.xms10.xsa.qb)={vdd} v(xsp.xms11.xsa.q)=0 v(xsp.xms11.xsa.qb)={vdd}
+.ic v(xsp.xms12.xsa.q)=0 v(xsp.xms12.xsa.qb)={vdd} v(xsp.xms13.xsa.q)=0 v(xsp.xms13.xsa.qb)={vdd}
+.ic v(xsp.xms14.xsa.q)=0 v(xsp.xms14.xsa.qb)={vdd} v(xsp.xms15.xsa.q)=0 v(xsp.xms15.xsa.qb)={vdd}
+
+.control
+set noaskquit
+save sae pre_b supply i(vkml) i(esml) xsp.sld0 xsp.slf0 xsp.vref match0 match1 match2 match3 match4 match5 match6 match7 match8
++ match9 match10 match11 match12 match13 match14 match15 xsp.ml0 xsp.ml1 xsp.ml2 xsp.ml3 xsp.ml4
++ xsp.ml5 xsp.ml6 xsp.ml7 xsp.ml8 xsp.ml9 xsp.ml10 xsp.ml11 xsp.ml12 xsp.ml13 xsp.ml14 xsp.ml15
+tran 25p 16.5n
+let level = v(supply)[0]
+let half = level / 2
+set supply_value = "$&level"
+
+* strobe and search-line edges of both searches
+* Every measured vector is preset, so a measurement that fails leaves a figure that fails too.
+let pre1 = 0
+let sae1 = 0
+let pre2 = 0
+let sae2 = 0
+let sl2 = 1
+meas tran pre1 when v(pre_b)=$&half rise=1
+meas tran sae1 when v(sae)=$&half rise=1
+meas tran pre2 when v(pre_b)=$&half rise=2
+meas tran sae2 when v(sae)=$&half rise=2
+meas tran sl2 when v(xsp.sld0)=$&half rise=1
+let sequence = 0
+if sae1 < pre1 or pre2 < sae1 or sae2 < pre2 or sl2 < pre2 or sae2 < sl2
+  let sequence = 1
+end
+
+* search 1: every row matches; lowest matchline less VREF up to the strobe
+let margin = level
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let low$row = -1
+  let above$row = v(xsp.ml$row) - v(xsp.vref)
+  meas tran low$row min above$row from=$&pre1 to=$&sae1
+  if low$row < margin
+    let margin = low$row
+  end
+end
+
+* search 2: VREF dip around the strobe, then the slowest matchline through the dipped VREF
+let settle = sae2 - 200p
+let after = sae2 + 500p
+let vref_rest = 0
+let vref_low = 0
+meas tran vref_rest find v(xsp.vref) at=$&settle
+meas tran vref_low min v(xsp.vref) from=$&settle to=$&after
+let slowest = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let cross$row = 1
+  meas tran cross$row when v(xsp.ml$row)=$&vref_low fall=1 from=$&pre2
+  if cross$row > slowest
+    let slowest = cross$row
+  end
+end
+let flag15 = 1
+meas tran flag15 when v(match15)=$&half fall=1 from=$&pre2
+
+* search-line edge at row 15 (column 0 rises only in search 2)
+let low_level = 0.1 * level
+let high_level = 0.9 * level
+let sl_rise = 1
+meas tran sl_rise trig v(xsp.slf0) val=$&low_level rise=1 targ v(xsp.slf0) val=$&high_level rise=1
+
+* flags at the end of each search and again at the end of the next precharge
+let errors = 0
+foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran hit$row find v(match$row) at=8.95n
+  meas tran held$row find v(match$row) at=10.95n
+  meas tran miss$row find v(match$row) at=14.95n
+  meas tran kept$row find v(match$row) at=16.45n
+  if hit$row < half or held$row < half
+    let errors = errors + 1
+  end
+  if miss$row > half or kept$row > half
+    let errors = errors + 1
+  end
+end
+
+let search_time = (flag15 - sl2) * 1e9
+let match_margin = margin * 1000
+let sense_margin = (sae2 - slowest) * 1e12
+let sense_ratio = (sae2 - sl2) / (slowest - sl2)
+let vref_dip = (vref_rest - vref_low) * 1000
+let sl_edge = sl_rise * 1e12
+echo "search_time_ns = $&search_time"
+echo "match_margin_mv = $&match_margin"
+echo "sense_margin_ps = $&sense_margin"
+echo "sense_ratio = $&sense_ratio"
+echo "vref_dip_mv = $&vref_dip"
+echo "sl_edge_ps = $&sl_edge"
+echo "flag_errors = $&errors"
+echo "sequence_errors = $&sequence"
+
+* keeper against stack at the end of every plateau
+let ratio = 1e6
+foreach plateau 0.98n 1.98n 2.98n 3.98n 4.98n 5.98n 6.98n 7.98n 8.98n 9.98n 10.98n 11.98n 12.98n 13.98n
+  let keeper = 0
+  let stack = 0
+  meas tran keeper find i(vkml) at=$plateau
+  meas tran stack find i(esml) at=$plateau
+  if keeper > 1e-12
+    if -stack / keeper < ratio
+      let ratio = -stack / keeper
+    end
+  end
+end
+echo "keeper_ratio = $&ratio"
+.endc
+
+.end

@@ -1,0 +1,208 @@
+write margin: critical word-line pulse width of the far cell against the default code's pulse
+.param vdd=1.8
+.csparam supply={vdd}
+.include ../spice/write_deck.spice
+
+* stored state before the write and the word written
+.param x0=0 y0=1 data=1 care=1
+
+vdd VDD 0 {vdd}
+vss VSS 0 0
+
+* bench sources, each through a kit buffer. Write enable is up and the precharge off from the
+* start, so the bitlines carry the new word long before the word line rises.
+vpre pre_src 0 {vdd}
+vwen wen_src 0 {vdd}
+vtrig trig_src 0 pwl(0 0 20p 0 50p {vdd})
+vsel sel_src 0 pwl(0 {vdd} 1n {vdd} 1.03n {vdd})
+vdata data_src 0 {data*vdd}
+vcare care_src 0 {care*vdd}
+vsae sae_src 0 0
+vc3 c3_src 0 {vdd}
+vc2 c2_src 0 0
+vc1 c1_src 0 {vdd}
+vc0 c0_src 0 0
+xbpre pre_src VSS VSS VDD VDD blpre_b sky130_fd_sc_hd__buf_2
+xbwen wen_src VSS VSS VDD VDD wen sky130_fd_sc_hd__buf_2
+xbtrig trig_src VSS VSS VDD VDD trig sky130_fd_sc_hd__buf_2
+xbsel sel_src VSS VSS VDD VDD sel sky130_fd_sc_hd__buf_2
+xbdata data_src VSS VSS VDD VDD data sky130_fd_sc_hd__buf_2
+xbcare care_src VSS VSS VDD VDD care sky130_fd_sc_hd__buf_2
+xbsae sae_src VSS VSS VDD VDD sae sky130_fd_sc_hd__buf_2
+xbc3 c3_src VSS VSS VDD VDD code3 sky130_fd_sc_hd__buf_2
+xbc2 c2_src VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_2
+xbc1 c1_src VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_2
+xbc0 c0_src VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_2
+
+* reference current, 10 uA into the pin from a source of 1 Mohm and 2 pF
+iref VSS iref 10u
+rref iref VSS 1Meg
+cref iref VSS 2p
+
+xdeck trig code3 code2 code1 code0 iref sel data care wen blpre_b sae wl blx blxb bly blyb rx ry VDD VSS
++ write_deck
+
+.ic v(xdeck.xcell.x)={x0*vdd} v(xdeck.xcell.xb)={(1-x0)*vdd}
+.ic v(xdeck.xcell.y)={y0*vdd} v(xdeck.xcell.yb)={(1-y0)*vdd}
+
+.control
+set num_threads=1
+save wl xdeck.xcell.x xdeck.xcell.xb xdeck.xcell.y xdeck.xcell.yb
+let half = supply / 2
+let vhigh = supply
+
+* Vectors made here live in the const plot and so outlive each trial's plot, which is destroyed.
+let code10 = 0
+let rise = 0
+let fall = 0
+let widest = 0
+let default_ps = 0
+* delay from the SEL fall at the bench to the word-line fall, a first guess
+let lag = 150p
+let start = 0
+let t1 = 0
+let t2 = 0
+let tstop = 0
+let measured = 0
+let last = 0
+let peak = 0
+let dx = 0
+let dy = 0
+let written = 0
+let width = 0
+let stride = 0
+let open = 0
+let low = 0
+let high = 0
+let pass_ps = 0
+let fail_ps = 0
+let step = 0
+let tcrit = 0
+let resolution = 0
+let ratio = 0
+
+* default code 10 with SEL held high, writing 1 over a stored 0
+tran 10p 2.5n
+meas tran code10 trig v(wl) val=$&half rise=1 targ v(wl) val=$&half fall=1
+meas tran rise when v(wl)=$&half rise=1
+let default_ps = code10 * 1e12
+destroy all
+
+* In the trials the word line rises with a code-15 PULSE, as in a real write, and SEL falls early
+* to end it. SEL and PULSE reach the same NAND through equal pfets, so the falling edge is that of
+* a real pulse too. Each write flips both halves, and the bisection runs on the time of the SEL fall.
+* The first trial of each write measures the delay from that fall to the word line's, so that
+* the widths asked for are the widths measured.
+alter vc2 dc = $&vhigh
+alter vc0 dc = $&vhigh
+tran 10p 3n
+meas tran rise when v(wl)=$&half rise=1
+meas tran fall when v(wl)=$&half fall=1
+let widest = fall - rise - 50p
+destroy all
+
+* The search starts near the corner's nominal critical width and steps outward, doubling the
+* step, until one trial passes and one fails. Bisection then runs until the measured widths of
+* the closest passing and failing trials lie within 2 ps, or 14 trials.
+if supply lt 1.7
+  let start = 130p
+else
+  let start = 95p
+end
+foreach write 1 0
+  if $write = 0
+    alterparam x0=1
+    alterparam y0=0
+    alterparam data=0
+    reset
+    alter vc2 dc = $&vhigh
+    alter vc0 dc = $&vhigh
+  end
+  let width = start
+  let stride = 12p
+  let low = -1
+  let high = -1
+  let pass_ps = -1
+  let fail_ps = -1
+  let step = 0
+  let open = 1
+  while open
+    let t1 = rise + width - lag
+    let t2 = t1 + 30p
+    alter @vsel[pwl] = [ 0 $&vhigh $&t1 $&vhigh $&t2 0 ]
+    let tstop = t2 + 600p
+    tran 10p $&tstop
+    let measured = 0
+    let peak = vecmax(v(wl))
+    if peak gt half
+      meas tran measured trig v(wl) val=$&half rise=1 targ v(wl) val=$&half fall=1
+    end
+    if (step = 0) * (measured gt 0)
+      let lag = rise + measured - t1
+      let width = measured
+    end
+    let last = length(time) - 1
+    let dx = v(xdeck.xcell.x)[last] - v(xdeck.xcell.xb)[last]
+    let dy = v(xdeck.xcell.y)[last] - v(xdeck.xcell.yb)[last]
+    if $write = 1
+      let written = (dx gt 0) * (dy lt 0)
+    else
+      let written = (dx lt 0) * (dy gt 0)
+    end
+    if written
+      let high = width
+      let pass_ps = measured * 1e12
+    else
+      let low = width
+      let fail_ps = measured * 1e12
+    end
+    if high lt 0
+      let width = width + stride
+      if width gt widest
+        let width = widest
+      end
+      let stride = 2 * stride
+    else
+      if low lt 0
+        let width = width - stride
+        let stride = 2 * stride
+        if width le 0
+          let low = 0
+          let width = high / 2
+        end
+      else
+        let width = (low + high) / 2
+      end
+    end
+    destroy all
+    let step = step + 1
+    if step ge 14
+      let open = 0
+    end
+    if (low ge 0) * (high ge 0) * (pass_ps - fail_ps le 2)
+      let open = 0
+    end
+  end
+
+  * no passing trial: the widest failing one stands as a lower bound
+  if pass_ps lt 0
+    let pass_ps = fail_ps
+  end
+  if $write = 1
+    echo "tcrit_write_one_ps = $&pass_ps"
+  else
+    echo "tcrit_write_zero_ps = $&pass_ps"
+  end
+  if pass_ps gt tcrit
+    let tcrit = pass_ps
+    let resolution = pass_ps - fail_ps
+  end
+end
+
+let ratio = default_ps / tcrit
+echo "default_ps = $&default_ps"
+echo "tcrit_ps = $&tcrit"
+echo "tcrit_resolution_ps = $&resolution"
+echo "pulse_ratio = $&ratio"
+.endc
+.end

@@ -1,0 +1,268 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro benches: benches/function.sp and benches/energy.sp.
+
+Both drive the macro's pins through kit buffers from a list of operations, one per
+clock cycle. The function bench runs yamtac_row15 (row 15 as cells, the other rows as
+calibrated loads), compares every MATCH, RX and RY with a behavioural TCAM after each
+cycle, checks that each write and read pulses the addressed word line alone, and
+prints the count of wrong outputs. The energy bench runs the whole macro.
+"""
+
+from pathlib import Path
+
+WIDTH = 16
+ROWS = 16
+DEFAULT_CODE = 10
+
+# cycle timing in ns: inputs change in the middle of the low phase
+PERIOD_NS = 4.0
+HIGH_NS = 2.0
+EDGE_NS = 0.05
+START_NS = 1.0
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class Tcam:
+    """Cell contents as (X, Y) pairs: 1 is (1, 0), 0 is (0, 1), don't-care is (0, 0)."""
+
+    def __init__(self, fill=(1, 1)):
+        self.rows = [[fill] * WIDTH for _ in range(ROWS)]
+
+    def write(self, row, data, care):
+        self.rows[row] = [((care >> b) & (data >> b) & 1, (care >> b) & ~(data >> b) & 1) for b in range(WIDTH)]
+
+    def read(self, row):
+        rx = sum(x << b for b, (x, _) in enumerate(self.rows[row]))
+        ry = sum(y << b for b, (_, y) in enumerate(self.rows[row]))
+        return rx, ry
+
+    def search(self, key, mask):
+        flags = 0
+        for r, cells in enumerate(self.rows):
+            miss = False
+            for b, (x, y) in enumerate(cells):
+                if (mask >> b) & 1:
+                    continue
+                # SL rises for a key bit of 1 and meets the Y stack, SLB the X stack
+                miss |= bool(y) if (key >> b) & 1 else bool(x)
+            flags |= (not miss) << r
+        return flags
+
+
+def ternary(text):
+    """'10X1...' (bit 15 first) as (data, care)."""
+    data = care = 0
+    for b, char in enumerate(reversed(text.replace("_", ""))):
+        care |= (char != "X") << b
+        data |= (char == "1") << b
+    return data, care
+
+
+def function_ops():
+    """The function bench's cycles: (operation, pins, checks)."""
+    # rows 0 to 14 are loads whose matchlines never discharge, so they match like don't-care rows
+    model = Tcam()
+    for row in range(ROWS - 1):
+        model.rows[row] = [(0, 0)] * WIDTH
+    ops = []
+
+    def write(row, word, test=0, code=DEFAULT_CODE):
+        data, care = ternary(word)
+        model.write(row, data, care)
+        ops.append(("write", dict(ADDR=row, DATA=data, CARE=care, TEST=test, CODE=code), {}))
+
+    def read(row, test=0, code=DEFAULT_CODE):
+        rx, ry = model.read(row)
+        ops.append(("read", dict(ADDR=row, TEST=test, CODE=code), dict(RX=rx, RY=ry)))
+
+    def search(key, mask=0):
+        ops.append(("search", dict(KEY=key, MASK=mask), dict(MATCH=model.search(key, mask))))
+
+    entry = "10X1_0X10_X01X_1101"
+    write(15, entry)
+    read(15)
+
+    # the decoder through every address; only the addressed word line may pulse
+    for row in range(ROWS - 1):
+        ops.append(("read", dict(ADDR=row), {}))
+
+    key = ternary(entry.replace("X", "0"))[0]
+    search(key)
+    search(key ^ 0x0001)
+    search(key ^ 0x8000)
+    search(key ^ 0x0001, mask=0x0001)
+    search(key ^ 0x0010)
+
+    other = "01X0_1X01_X10X_0110"
+    write(15, other, test=1, code=15)
+    read(15, test=1, code=15)
+    read(15)
+    search(ternary(other)[0])
+    return ops
+
+
+def energy_ops():
+    """Every row holds a word one bit away from the key, at the bit farthest from its sense amplifier."""
+    key = 0x5A5A
+    rows = [(key ^ 0x0001, 0xFFFF)] * ROWS
+    return [("search", dict(KEY=key, MASK=0), {})], rows
+
+
+PINS = {"ADDR": 4, "CODE": 4, "KEY": WIDTH, "MASK": WIDTH, "DATA": WIDTH, "CARE": WIDTH}
+SINGLE = ("SEARCH", "WRITE", "READ", "TEST")
+
+
+def waveforms(ops):
+    """PWL points for every input pin, and the clock."""
+    levels = {f"{pin}{b}": [] for pin, width in PINS.items() for b in range(width)}
+    levels |= {pin: [] for pin in SINGLE}
+    for index, (operation, pins, _) in enumerate(ops):
+        values = {pin: 0 for pin in SINGLE}
+        values[operation.upper()] = 1
+        values["TEST"] = pins.get("TEST", 0)
+        for pin, width in PINS.items():
+            word = pins.get(pin, DEFAULT_CODE if pin == "CODE" else 0)
+            values |= {f"{pin}{b}": (word >> b) & 1 for b in range(width)}
+        for name, value in values.items():
+            levels[name].append(value)
+    return levels
+
+
+def pwl(values, offset_ns):
+    """Levels that change in the middle of each cycle's low phase."""
+    points = [f"0 {{{values[0]}*vdd}}"]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            change = START_NS + index * PERIOD_NS + offset_ns
+            points.append(f"{change:.3f}n {{{values[index - 1]}*vdd}}")
+            points.append(f"{change + EDGE_NS:.3f}n {{{values[index]}*vdd}}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def clock_source(cycles):
+    low = PERIOD_NS - HIGH_NS
+    return (f"vclk clk_in 0 pulse(0 {{vdd}} {START_NS + low:.3f}n {EDGE_NS}n {EDGE_NS}n "
+            f"{HIGH_NS - EDGE_NS:.3f}n {PERIOD_NS}n {cycles})")
+
+
+def bus_pins(name, width, prefix):
+    return " ".join(f"{prefix}{name.lower()}{b}" for b in reversed(range(width)))
+
+
+def macro_instance(macro):
+    return ("xdut clk search write read test " + bus_pins("CODE", 4, "") + " " + bus_pins("ADDR", 4, "") + " "
+            + bus_pins("KEY", WIDTH, "") + " " + bus_pins("MASK", WIDTH, "") + " " + bus_pins("DATA", WIDTH, "") + " "
+            + bus_pins("CARE", WIDTH, "") + " iref " + bus_pins("MATCH", WIDTH, "") + " " + bus_pins("RX", WIDTH, "") + " "
+            + bus_pins("RY", WIDTH, "") + f" supply 0 {macro}")
+
+
+def wrap(line, width=100):
+    words, lines, current = line.split(), [], ""
+    for word in words:
+        if current and len(current) + len(word) + 1 > width:
+            lines.append(current)
+            current = "+"
+        current += (" " if current else "") + word
+    return "\n".join(lines + [current])
+
+
+def common(ops, macro, includes):
+    levels = waveforms(ops)
+    low = PERIOD_NS - HIGH_NS
+    out = [f".include ../spice/{name}.spice" for name in includes] + ["",
+           ".param vdd=1.8",
+           "* no node may share its name with a parameter: on a long instance line ngspice renames it",
+           "vsupply supply 0 {vdd}",
+           "* the bench's buffers have their own supply, so the macro's energy is read from vsupply alone",
+           "vbench vbench 0 {vdd}", "",
+           "* reference current with its source's impedance",
+           "iiref 0 iref 10u", "rref iref 0 1meg", "cref iref 0 2p", "",
+           "* pins through kit buffers"]
+    out.append(clock_source(len(ops) + 1))
+    out.append("xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4")
+    for name, values in levels.items():
+        net = name.lower()
+        out.append(f"v{net} {net}_in 0 {pwl(values, -low / 2)}")
+        out.append(f"xb{net} {net}_in 0 0 vbench vbench {net} sky130_fd_sc_hd__buf_2")
+    out += ["", "* outputs loaded by a kit buffer each"]
+    for name in ("MATCH", "RX", "RY"):
+        for b in range(WIDTH):
+            net = f"{name.lower()}{b}"
+            out.append(f"xl{net} {net} 0 0 vbench vbench {net}_load sky130_fd_sc_hd__buf_1")
+    out += ["", wrap(macro_instance(macro)), ""]
+    return out
+
+
+def initial_states(entries, path):
+    """.ic lines for the cells of some rows: {row: (data, care)}, or None for the (1, 1) state."""
+    out = []
+    for r, entry in entries.items():
+        for b in range(WIDTH):
+            if entry is None:
+                x = y = 1
+            else:
+                data, care = entry
+                x, y = (care >> b) & (data >> b) & 1, (care >> b) & ~(data >> b) & 1
+            cell = path.format(row=r, bit=b)
+            out.append(f".ic v({cell}.x)={{{x}*vdd}} v({cell}.xb)={{{1 - x}*vdd}} "
+                       f"v({cell}.y)={{{y}*vdd}} v({cell}.yb)={{{1 - y}*vdd}}")
+    return out
+
+
+def function_deck():
+    ops = function_ops()
+    cycles = len(ops)
+    stop = START_NS + (cycles + 1) * PERIOD_NS
+    out = ["YAMTAC function: write, read and search a pattern through the macro's pins",
+           "* Generated by scripts/gen_benches.py; edit the script, not this file.", ""]
+    out += common(ops, "yamtac_row15", ("row15", "row", "control", "decoder", "loads"))
+    out += ["* row 15 starts at (1, 1), which no write leaves and which mismatches every cared key bit"]
+    out += initial_states({15: None}, "xdut.xrow15.x{bit}")
+    saved = " ".join(f"v({name}{b})" for name in ("match", "rx", "ry") for b in range(WIDTH))
+    saved += " " + " ".join(f"v(xdut.wl_{r})" for r in range(ROWS))
+    # one line: ngspice does not join continuation lines inside .control
+    out += ["", ".control", f"save v(supply) v(clk) {saved}", f"tran 20p {stop:.1f}n uic", f"meas tran vdd_now find v(supply) at={START_NS:.3f}n",
+            "let errors = 0", "let checked = 0"]
+    low = PERIOD_NS - HIGH_NS
+    for index, (operation, pins, checks) in enumerate(ops):
+        if operation in ("write", "read"):
+            begin, end = START_NS + index * PERIOD_NS + low, START_NS + (index + 1) * PERIOD_NS + low / 2
+            for row in range(ROWS):
+                test = "lt 0.8*vdd_now" if row == pins["ADDR"] else "gt 0.2*vdd_now"
+                out.append(f"meas tran s max v(xdut.wl_{row}) from={begin:.3f}n to={end:.3f}n")
+                out.append(f"let errors = errors + (s {test})")
+                out.append("let checked = checked + 1")
+
+        # sample in the low phase after the operation, where the output latches hold
+        sample = START_NS + (index + 1) * PERIOD_NS + 0.5
+        for name, word in checks.items():
+            for b in range(WIDTH):
+                test = "lt 0.8*vdd_now" if (word >> b) & 1 else "gt 0.2*vdd_now"
+                out.append(f"meas tran s find v({name.lower()}{b}) at={sample:.3f}n")
+                out.append(f"let errors = errors + (s {test})")
+                out.append("let checked = checked + 1")
+    out += ['echo "errors = $&errors"', 'echo "checked = $&checked"', ".endc", ".end", ""]
+    return "\n".join(out)
+
+
+def energy_deck():
+    ops, rows = energy_ops()
+    low = PERIOD_NS - HIGH_NS
+    start = START_NS + low - 0.2
+    stop = START_NS + PERIOD_NS + low
+    out = ["YAMTAC search energy: the whole array, every row missing by one bit",
+           "* Generated by scripts/gen_benches.py; edit the script, not this file.", ""]
+    out += common(ops + ops, "yamtac", ("yamtac", "array", "row", "control", "decoder"))
+    out += initial_states(dict(enumerate(rows)), "xdut.xarray.xrow{row}.x{bit}")
+    out += ["", ".save i(vsupply) v(clk) v(match15)", f".tran 20p {stop + 0.5:.1f}n",
+            "* one search cycle: the high phase and the precharge that follows it",
+            f".meas tran charge integ i(vsupply) from={start:.3f}n to={stop:.3f}n",
+            ".meas tran search_energy_pj param='-charge*vdd*1e12'",
+            f".meas tran flags_high find v(match15) at={START_NS + PERIOD_NS + 0.5:.3f}n", ".end", ""]
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    (ROOT / "benches" / "function.sp").write_text(function_deck())
+    (ROOT / "benches" / "energy.sp").write_text(energy_deck())

@@ -1,0 +1,42 @@
+* YAMTAC clock phases and pulse code select, from sky130_fd_sc_hd cells
+
+.subckt control CLK SEARCH WRITE READ TEST CODE[3] CODE[2] CODE[1] CODE[0] PULSE
++ PRE_B SEN WEN BLPRE_B TRIG SAE_BL CSEL[3] CSEL[2] CSEL[1] CSEL[0] VDD VSS
+
+* search phase
+* SEN rises one delay after the matchline precharge lets go, and on the falling
+* edge the precharge comes back one delay after SEN has fallen, so no row ever
+* conducts from VDD through precharge and a compare stack.
+xsrch CLK SEARCH VSS VSS VDD VDD srch sky130_fd_sc_hd__and2_1
+xsrchd srch VSS VSS VDD VDD srch_d sky130_fd_sc_hd__clkdlybuf4s25_1
+xpreo srch srch_d VSS VSS VDD VDD pre_b_i sky130_fd_sc_hd__or2_1
+xsena srch srch_d VSS VSS VDD VDD sen_i sky130_fd_sc_hd__and2_1
+xpreb pre_b_i VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_4
+xsenb sen_i VSS VSS VDD VDD SEN sky130_fd_sc_hd__buf_4
+
+* write and read phase
+* The bitline precharge stays off one delay past the falling edge, so the
+* word line is low again before the bitlines are pulled up.
+xwrrd WRITE READ VSS VSS VDD VDD wr_rd sky130_fd_sc_hd__or2_1
+xacc CLK wr_rd VSS VSS VDD VDD acc sky130_fd_sc_hd__and2_1
+xaccd acc VSS VSS VDD VDD acc_d sky130_fd_sc_hd__clkdlybuf4s25_1
+xblpo acc acc_d VSS VSS VDD VDD blpre_b_i sky130_fd_sc_hd__or2_1
+xblpb blpre_b_i VSS VSS VDD VDD BLPRE_B sky130_fd_sc_hd__buf_8
+xwen CLK WRITE VSS VSS VDD VDD wen_i sky130_fd_sc_hd__and2_1
+xwenb wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
+xtrig acc VSS VSS VDD VDD TRIG sky130_fd_sc_hd__buf_2
+
+* read sense strobe
+* The flop marks that this cycle's pulse has started, so SAE_BL fires on the
+* pulse's falling edge and not before it.
+xseen PULSE VDD acc VSS VSS VDD VDD seen sky130_fd_sc_hd__dfrtp_1
+xrd CLK READ VSS VSS VDD VDD rd sky130_fd_sc_hd__and2_1
+xsae PULSE seen rd VSS VSS VDD VDD sae_i sky130_fd_sc_hd__and3b_1
+xsaeb sae_i VSS VSS VDD VDD SAE_BL sky130_fd_sc_hd__buf_4
+
+* pulse code: CODE in test mode, else the default code 10
+xcs3 VDD CODE[3] TEST VSS VSS VDD VDD CSEL[3] sky130_fd_sc_hd__mux2_1
+xcs2 VSS CODE[2] TEST VSS VSS VDD VDD CSEL[2] sky130_fd_sc_hd__mux2_1
+xcs1 VDD CODE[1] TEST VSS VSS VDD VDD CSEL[1] sky130_fd_sc_hd__mux2_1
+xcs0 VSS CODE[0] TEST VSS VSS VDD VDD CSEL[0] sky130_fd_sc_hd__mux2_1
+.ends control

@@ -1,0 +1,56 @@
+* Write and read path of the far cell (row 15, column 15) with calibrated loads for the rest of the array
+.include loads.spice
+
+.subckt write_deck TRIG CODE3 CODE2 CODE1 CODE0 IREF SEL DATA CARE WEN BLPRE_B SAE_BL WL BLX BLXB BLY BLYB
++ RX RY VDD VSS
+
+* pulse generator and the PULSE line along the 16 word-line drivers
+xpulse TRIG CODE3 CODE2 CODE1 CODE0 IREF pulse VDD VSS pulse_gen
+cpulse pulse VSS 17f
+xpulse_load pulse VDD VSS wl_driver_inputs_15
+
+* row 15 driver and its 115 um met1 word line to column 15
+xrow_driver SEL pulse wl0 VDD VSS wl_driver
+cwl0 wl0 VSS 5.75f
+rwl1 wl0 wl1 sky130_fd_pr__res_generic_m1 w=0.14 l=57.6
+xwl_load wl1 VDD VSS wl_gates_15
+cwl1 wl1 VSS 11.5f
+rwl2 wl1 WL sky130_fd_pr__res_generic_m1 w=0.14 l=57.6
+cwl2 WL VSS 5.75f
+
+* far cell, with its matchline precharged and its search lines held low
+xcell WL BLX BLXB BLY BLYB sl slb ml VDD VSS tcam_cell
+xml_hold ml VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cml ml VSS 23f
+xsl_hold sl VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+csl sl VSS 18f
+xslb_hold slb VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cslb slb VSS 18f
+
+* column 15 periphery and bitlines, 15 other rows as drain loads
+xcolumn DATA CARE WEN BLPRE_B SAE_BL BLX BLXB BLY BLYB RX RY VDD VSS col_io
+xblx_load BLX VSS bitline_drains_15
+xblxb_load BLXB VSS bitline_drains_15
+xbly_load BLY VSS bitline_drains_15
+xblyb_load BLYB VSS bitline_drains_15
+cblx BLX VSS 17f
+cblxb BLXB VSS 17f
+cbly BLY VSS 17f
+cblyb BLYB VSS 17f
+.ends write_deck
+
+* Access gates of the 15 other cells on a word line during a write. Half of the 60 access
+* devices see both terminals low and half see both high, so each half is one device of 30 fingers.
+.subckt wl_gates_15 WL VDD VSS
+xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=30 ad=6.09 as=6.09 pd=59.4 ps=59.4
+xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=30 ad=6.09 as=6.09 pd=59.4 ps=59.4
+.ends wl_gates_15
+
+
+* PULSE inputs of the 15 unselected word-line drivers. SEL is low there, so the NAND output sits
+* high and its series nfet is off. The devices copy the driver's NAND input pair, 15 times wide.
+.subckt wl_driver_inputs_15 PULSE VDD VSS
+xp VDD PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=17.4 pd=259.2 ps=259.2
+xn VDD PULSE nx VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=8.7 pd=139.2 ps=139.2
+xoff nx VSS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=8.7 pd=139.2 ps=139.2
+.ends wl_driver_inputs_15

@@ -1,0 +1,62 @@
+import math
+
+import pytest
+
+from yamtac.screen import NONE, code_error_steps, first_failing_code
+
+NOMINAL = [120.0 + 60.0 * k for k in range(16)]
+
+
+def test_critical_width_between_codes():
+    # 430 ps lies between code 5 (420) and code 6 (480): code 5 is the first to fail
+    assert first_failing_code(430.0, NOMINAL, 15) == 5
+
+
+def test_factor_of_two_moves_the_code():
+    assert first_failing_code(2 * 430.0, NOMINAL, 15) == 12
+
+
+def test_start_code_caps_the_answer():
+    assert first_failing_code(2000.0, NOMINAL, 10) == 10
+
+
+def test_a_cell_that_writes_at_every_code_reports_none():
+    assert first_failing_code(100.0, NOMINAL, 15) == NONE
+
+
+def test_equal_width_still_writes():
+    assert first_failing_code(420.0, NOMINAL, 15) == 4
+
+
+def test_measured_widths_not_nominal():
+    widths = list(NOMINAL)
+    widths[5] = 440.0
+    assert first_failing_code(430.0, widths, 15) == 4
+
+
+def test_distance_in_both_directions():
+    assert code_error_steps(7, 430.0, NOMINAL, 15) == 2
+    assert code_error_steps(3, 430.0, NOMINAL, 15) == 2
+    assert code_error_steps(5, 430.0, NOMINAL, 15) == 0
+
+
+def test_none_counts_one_below_code_zero():
+    assert code_error_steps(NONE, 130.0, NOMINAL, 15) == 1
+    assert code_error_steps(0, 100.0, NOMINAL, 15) == 1
+
+
+@pytest.mark.parametrize("widths", [NOMINAL[:15], NOMINAL[:-1] + [math.nan], NOMINAL[:-1] + [-5.0]])
+def test_garbled_widths_fail(widths):
+    with pytest.raises(ValueError):
+        first_failing_code(430.0, widths, 15)
+
+
+@pytest.mark.parametrize("critical", [math.nan, 0.0, -300.0])
+def test_garbled_critical_width_fails(critical):
+    with pytest.raises(ValueError):
+        first_failing_code(critical, NOMINAL, 15)
+
+
+def test_reported_code_out_of_range_fails():
+    with pytest.raises(ValueError):
+        code_error_steps(16, 430.0, NOMINAL, 15)
