@@ -28,11 +28,12 @@ xtrig acc VSS VSS VDD VDD TRIG sky130_fd_sc_hd__buf_2
 
 * read sense strobe
 * The flop marks that this cycle's pulse has started, so SAE_BL fires on the
-* pulse's falling edge and not before it.
+* pulse's falling edge and not before it. SAE_BL drives 32 latch tails (about
+* 0.4 pF), hence the buf_16.
 xseen PULSE VDD acc VSS VSS VDD VDD seen sky130_fd_sc_hd__dfrtp_1
 xrd CLK READ VSS VSS VDD VDD rd sky130_fd_sc_hd__and2_1
 xsae PULSE seen rd VSS VSS VDD VDD sae_i sky130_fd_sc_hd__and3b_1
-xsaeb sae_i VSS VSS VDD VDD SAE_BL sky130_fd_sc_hd__buf_4
+xsaeb sae_i VSS VSS VDD VDD SAE_BL sky130_fd_sc_hd__buf_16
 
 * pulse code: CODE in test mode, else the default code 10
 xcs3 VDD CODE[3] TEST VSS VSS VDD VDD CSEL[3] sky130_fd_sc_hd__mux2_1
