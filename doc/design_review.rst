@@ -136,15 +136,17 @@ Second review
      - high
      - The datasheet gives minimum high and low times for every operation,
        and the function bench runs at them.
-     - function bench timing (see the datasheet); the slow-corner run at the
-       minimum times is pending.
+     - function bench, which runs at the datasheet's minimum high and low
+       times (3.5 and 1.5 ns) and met at tt and ss_cold.
    * - S4
      - A decoder that swaps ADDR[0] and ADDR[1] still selects row 15 right,
        so a bench built around row 15 passes.
      - high
-     - The function bench writes every row with its own address as a tag and
-       searches each address bit in both polarities on the whole macro.
-     - function bench (``function.errors``).
+     - The function bench steps the transistor-level decoder through all 16
+       addresses and checks that only the addressed word line pulses; any
+       other word line counts as an error.
+     - function bench (``function.errors``), and the planted fault
+       ``tests/faults/decoder_swapped_address.patch``.
    * - S5
      - The extracted row is planned at three corners while search time is
        bound at all five.

@@ -258,8 +258,9 @@ def energy_deck():
     out += initial_states(dict(enumerate(rows)), "xdut.xarray.xrow{row}.x{bit}")
     # The operating point of the whole array with every cell held takes longer than the
     # transient itself, so the run starts from initial conditions, with the reference
-    # current's node near its operating point (0.95 V at tt).
-    out += [".ic v(iref)=0.95", "", ".save i(vsupply) v(clk) v(match15) v(match0)",
+    # current's node near its operating point (0.95 V at tt) and VREF, whose decoupling
+    # would take hundreds of ns to charge, at its divider's 0.6 VDD.
+    out += [".ic v(iref)=0.95 v(xdut.vref)={0.6*vdd}", "", ".save i(vsupply) v(clk) v(match15) v(match0)",
             f".tran 100p {stop + 0.5:.1f}n uic",
             "* one search cycle: the high phase and the precharge that follows it",
             f".meas tran charge integ i(vsupply) from={start:.3f}n to={stop:.3f}n",

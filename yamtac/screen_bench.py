@@ -27,8 +27,8 @@ SHIFTED_DEVICE = "XMAXB"
 SHIFT_V = 4 * 0.0294
 
 START_CODE = 10
-PERIOD_NS = 4.0
-HIGH_NS = 2.0
+PERIOD_NS = 5.0
+HIGH_NS = 3.5
 RESET_CYCLES = 2
 MAX_CYCLES = 1 + 4 * (START_CODE + 1) + 4
 # estimated clock-to-output delay of the routed controller, until its flow gives one

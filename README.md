@@ -31,7 +31,29 @@ margin.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads; no layout and no
+model exists yet. Each was made by `signoff sim signoff/yamtac.toml BENCH --corner CORNER`
+on this tree, one bench at one corner, except where a row names another run. The limits
+are the specification's; a row marked "not met" stands in `signoff/pending`.
+
+| Row | Limit | Result | Corner | Run (bench) | Status |
+|---|---|---|---|---|---|
+| function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
+| search_time | at most 3.0 ns | 0.97 / 1.45 / 0.77 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
+| match_hold | at least 0 mV | 806 mV | ff_hot | search | met |
+| write_margin | at least 2.0 | worst of 30 samples: 8.82 / 5.46 / 12.19 / 7.95 / 8.35 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
+| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV | ff_hot | read_disturb | met |
+| pulse_monotonic | at least 1 ps | 34.5 / -30.1 / 53.7 / 32.0 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | not met at ss_cold |
+| pulse_accuracy | at most 100% | 32.3 / 98.1 / 33.2 / 45.7 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
+| screen_cosim | at most 1 step | SCREEN_RESULT | tt | screen | SCREEN_STATUS |
+| model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
+| controller rows | | no figure | | | reset test and flow not built yet |
+
+The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
+crossing of VREF) of 2.66 to 3.38, a VREF dip of at most 37 mV and a keeper ratio of at
+least 16.8 over the five corners. The pulse widths per code are plotted in
+`doc/pulse_widths.png` (pulse bench, five corners, schematic).
 
 ## Using it
 
@@ -48,4 +70,31 @@ OPEN` means that every failure is on the pending list, `signoff/pending`.
 CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
 list and runs `signoff run` whole on each configuration in `signoff/`.
 
-PINS_AND_TIMING
+## Design and verification notes
+
+The macro is described in `doc/datasheet.md` (pins, operation, timing, test mode).
+The leaf cells are xschem schematics in `xschem/`, netlisted by `make` into
+`build/xschem/`; some are typed out by the scripts in `scripts/`, which say so. The
+levels above them are SPICE in `spice/`: the row, the array and the macro
+`yamtac`, and `yamtac_row15`, the macro with row 15 as cells and the other rows as
+calibrated loads, which the function and screen benches use. The write deck
+(`spice/write_deck.spice`) holds the far cell with its real word-line driver,
+column 15's write path and pulse_gen, and serves write_margin and read_disturb.
+Each calibrated load has a calibration bench (`benches/cal_*.sp`) whose error is a
+row of `signoff/yamtac.toml`.
+
+Wire loads come from a floorplan estimate: a cell pitch of 7.2 um along the word
+line and matchline and 5.4 um along the bitlines and search lines, and 0.2 fF per um
+of wire. Word lines and matchlines carry met1 resistance (`res_generic_m1`) per cell;
+bitlines, search lines and the periphery's control lines carry capacitance only.
+
+The screen controller is `rtl/screen_ctrl.sv`. The screen bench runs it in Icarus
+through ngspice's d_cosim against `yamtac_row15` whose far cell has a 4-sigma
+threshold shift on one device, bisects that cell's critical width, measures the code
+widths, and prints the distance between the code the widths imply and the code the
+controller reports. The controller's outputs get an estimated output delay of 0.6 ns
+until the controller's flow gives routed delays.
+
+Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
+and the design review's findings with the runs that cover them in
+`doc/design_review.rst`.

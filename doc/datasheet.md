@@ -1,0 +1,84 @@
+# YAMTAC datasheet
+
+YAMTAC holds 16 entries of 16 ternary bits. Every entry is compared with a search
+key in one clock cycle and raises its own MATCH flag. Entries are written and read
+through bitlines like an SRAM, one entry per cycle. The macro runs from a single
+supply of 1.62 to 1.98 V at 0 to 85 C in SKY130.
+
+All figures here come from the schematic with estimated wire loads (no layout is
+drawn yet), and each names the bench that made it. The results table in the README
+gives the runs.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| CLK | in | precharge while low, operation while high |
+| SEARCH, WRITE, READ | in | operation of this cycle, at most one high |
+| KEY[15:0], MASK[15:0] | in | search key, and a global mask (1 leaves the bit out) |
+| ADDR[3:0] | in | entry for WRITE and READ |
+| DATA[15:0], CARE[15:0] | in | write data; CARE low writes a don't-care |
+| TEST, CODE[3:0] | in | test mode, and the word-line pulse code that it uses |
+| IREF | in | 10 uA into the pin, from a source of at least 1 Mohm |
+| MATCH[15:0] | out | match flags, high for a match |
+| RX[15:0], RY[15:0] | out | read data of the two halves of each cell |
+
+## Operation
+
+A cell holds two SRAM halves X and Y. A stored 1 is (X, Y) = (1, 0), a stored 0 is
+(0, 1) and a don't-care is (0, 0). A key bit of 1 drives the column's SL and a key
+bit of 0 drives SLB, so an entry matches when none of its cared bits differs from
+an unmasked key bit. A write of DATA with CARE high stores (DATA, not DATA), and
+with CARE low stores (0, 0). A read returns X on RX and Y on RY.
+
+While CLK is low every matchline and bitline is precharged and the search lines
+are low. The operation runs while CLK is high:
+
+- SEARCH releases the matchline precharge, drives the unmasked search lines and
+  latches MATCH when the replica matchline fires. MATCH holds through the next
+  precharge.
+- WRITE drives the bitlines from DATA and CARE and pulses the addressed word line
+  for the width set by the pulse code. The bitlines are held until CLK falls.
+- READ pulses the addressed word line with the bitlines floating, and the column
+  sense amplifiers latch RX and RY at the end of the pulse. RX and RY hold through
+  the next precharge.
+
+Every input must be stable while CLK is high. Inputs may change only while CLK is
+low, which is also what the screen controller does: it launches its outputs on the
+falling edge of CLK.
+
+## Timing
+
+| Parameter | Min | Unit | Note |
+|---|---|---|---|
+| CLK high | 3.5 | ns | covers a code 15 read (1020 ps pulse) and a search at ss_cold |
+| CLK low | 1.5 | ns | precharge of matchlines, bitlines and the pulse generator |
+| Input change | | | only while CLK is low |
+
+The function bench runs the macro at these times. A shorter high time may serve
+searches and default-code writes alone, but it is not characterised.
+
+## Test mode
+
+The word-line pulse width is 120 + 60k ps for code k. In normal operation the
+code is 10 (720 ps). With TEST high the code comes from CODE[3:0], for writes and
+reads alike, so a read with code 15 is a read stress.
+
+The screen controller (rtl/screen_ctrl.sv) steps the code down from a start code
+and reports, for each row, the first code at which any half of any cell keeps its
+old value. For each code it writes the test word, reads it back at the default
+code, writes the opposite word and reads again, and compares RX and RY bit by bit
+with the word just written. Before the loop it writes the opposite word once at
+the start code, so every half flips in both directions at every code.
+
+| Controller port | Direction | Function |
+|---|---|---|
+| clk, rst_n | in | the macro's CLK, and an active-low reset |
+| start, start_code[3:0] | in | starts a screen at the given code |
+| first_row[3:0], last_row[3:0] | in | rows to screen |
+| rx[15:0], ry[15:0] | in | the macro's read data |
+| result_row[3:0] | in | row whose result is shown |
+| search, write, read, test, code, addr, data, care | out | the macro's inputs, launched on the falling edge |
+| busy, done | out | screen running, screen finished |
+| result_fail, result_code[3:0] | out | the row failed, and its first failing code |
