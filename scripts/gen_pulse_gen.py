@@ -7,7 +7,7 @@ from pathlib import Path
 from xschem_grid import emit, fet
 
 P = dict(Wref=2, Lref=4, Nmir=64, Wu=3.18, Lu=1.0, Wb=0.5, Wsn=6.0, Wsp=2.0, Wpre=24, Wdn=0.7, Wdp=4, Ldet=0.2, Wsr=20,
-         Wnp=8, Wnn=2, trim=[1, 1, 1.07, 1.1])
+         Wnp=8, Wnn=2, trim=[1, 1, 1.18, 1.28])
 ports = [("TRIG", "in"), ("CODE[3:0]", "in"), ("IREF", "in"), ("PULSE", "out"), ("VDD", "inout"), ("VSS", "inout")]
 d = []
 d.append(fet("nfet", "MREF", "IREF", "IREF", "VSS", "VSS", P["Wref"], L=P["Lref"], nf=1,

@@ -129,7 +129,10 @@ def cosim_body(vdd):
              f"{RESET_CYCLES * PERIOD_NS + 5}n {vdd} {RESET_CYCLES * PERIOD_NS + 5.05}n 0)", "",
              f".model to_logic adc_bridge in_low={0.3 * vdd:.3f} in_high={0.7 * vdd:.3f} rise_delay=1p fall_delay=1p",
              f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-             f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./screen.vvp\"] delay={OUTPUT_DELAY_NS}n",
+             # With the default irreversible=1 the transient of this netlist stalls near t=0,
+             # so the model is declared reversible; the controller changes state only on
+             # CLK edges, which the bridges turn into events at accepted time points.
+             f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./screen.vvp\"] delay={OUTPUT_DELAY_NS}n irreversible=0",
              "ain [" + " ".join(inputs) + "] [" + " ".join(f"{n}_d" for n in inputs) + "] to_logic",
              "actl [" + " ".join(f"{n}_d" for n in inputs) + "] [" + " ".join(f"{n}_q" for n in outputs) + "] controller",
              "aout [" + " ".join(f"{n}_q" for n in outputs) + "] [" + " ".join(f"{n}_a" for n in outputs) + "] to_analog", ""]

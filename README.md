@@ -42,9 +42,9 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | search_time | at most 3.0 ns | 0.97 / 1.45 / 0.77 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
 | match_hold | at least 0 mV | 806 mV | ff_hot | search | met |
 | write_margin | at least 2.0 | worst of 30 samples: 8.82 / 5.46 / 12.19 / 7.95 / 8.35 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
-| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV | ff_hot | read_disturb | met |
-| pulse_monotonic | at least 1 ps | 34.5 / -30.1 / 53.7 / 32.0 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | not met at ss_cold |
-| pulse_accuracy | at most 100% | 32.3 / 98.1 / 33.2 / 45.7 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
+| pulse_monotonic | at least 1 ps | 45.8 / 17.5 / 53.7 / 45.3 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_accuracy | at most 100% | 55.3 / 74.1 / 80.2 / 75.1 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
 | screen_cosim | at most 1 step | SCREEN_RESULT | tt | screen | SCREEN_STATUS |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |

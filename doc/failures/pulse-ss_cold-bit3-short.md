@@ -20,3 +20,15 @@ What was seen while chasing it:
 
 Next to try: more mirror headroom at the trip point (a shorter or wider mirror with a larger reference
 for the same mismatch, or a cascode held from IREF), then retrim the bit weights at tt and ss_cold together.
+
+A second attempt kept the ramp's circuit and tried a wider mirror (8 by 4 um) with its
+drain held at VDD, which gave even steps at tt and ss_cold but added about 250 fF of
+drain to the ramp (code 0 near 530 ps), and a cascode biased from IREF, which brought
+the short step back. Neither was kept.
+
+Fix: the capacitors of bits 2 and 3 were resized together over all five corners instead
+of at tt alone, to 1.18 and 1.28 times their binary share, which makes up for the
+ramp's slower end at low supply and cold. The pulse bench then gives a smallest step
+of 45.8, 17.5, 53.7, 45.3 and 36.8 ps and a band use of 55, 74, 80, 75 and 53% at tt,
+ss_cold, ff_hot, sf_cold and fs_hot. The weights now follow the ramp's shape rather
+than a binary ratio, so a change to the mirror or the detector needs them checked again.
