@@ -39,9 +39,9 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | Row | Limit | Result | Corner | Run (bench) | Status |
 |---|---|---|---|---|---|
 | function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
-| search_time | at most 3.0 ns | 0.97 / 1.45 / 0.77 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
-| match_hold | at least 0 mV | 806 mV | ff_hot | search | met |
-| write_margin | at least 2.0 | worst of 30 samples: 8.82 / 5.46 / 12.19 / 7.95 / 8.35 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
+| search_time | at most 3.0 ns | 0.98 / 1.45 / 0.78 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
+| match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
+| write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
 | read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
 | pulse_monotonic | at least 1 ps | 45.8 / 17.5 / 53.7 / 45.3 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 55.3 / 74.1 / 80.2 / 75.1 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
@@ -51,8 +51,8 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | controller rows | | no figure | | | reset test and flow not built yet |
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
-crossing of VREF) of 2.66 to 3.38, a VREF dip of at most 37 mV and a keeper ratio of at
-least 16.8 over the five corners. The pulse widths per code are plotted in
+crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at
+least 16.5 and a far search-line edge of at most 84 ps over the five corners. The pulse widths per code are plotted in
 `doc/pulse_widths.png` (pulse bench, five corners, schematic).
 
 ## Using it
