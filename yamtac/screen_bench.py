@@ -125,13 +125,14 @@ def cosim_body(vdd):
              f"vclk clk_in 0 pulse(0 {vdd} {low}n 50p 50p {HIGH_NS - 0.05}n {PERIOD_NS}n)",
              "xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
              f"vrst rst_n 0 pwl(0 0 {RESET_CYCLES * PERIOD_NS - 1}n 0 {RESET_CYCLES * PERIOD_NS - 0.95}n {vdd})",
+             # start spans exactly one falling edge of CLK, with margin on both sides
              f"vstart start 0 pwl(0 0 {RESET_CYCLES * PERIOD_NS + 1}n 0 {RESET_CYCLES * PERIOD_NS + 1.05}n {vdd} "
-             f"{RESET_CYCLES * PERIOD_NS + 5}n {vdd} {RESET_CYCLES * PERIOD_NS + 5.05}n 0)", "",
+             f"{RESET_CYCLES * PERIOD_NS + PERIOD_NS + 3}n {vdd} {RESET_CYCLES * PERIOD_NS + PERIOD_NS + 3.05}n 0)", "",
              f".model to_logic adc_bridge in_low={0.3 * vdd:.3f} in_high={0.7 * vdd:.3f} rise_delay=1p fall_delay=1p",
              f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-             # With the default irreversible=1 the transient of this netlist stalls near t=0,
-             # so the model is declared reversible; the controller changes state only on
-             # CLK edges, which the bridges turn into events at accepted time points.
+             # With the default irreversible=1 the transient stalls near t=0. With 0 it runs
+             # to the end, but the controller's outputs have not yet been seen to leave their
+             # reset values (doc/failures/screen-cosim-stall.md).
              f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./screen.vvp\"] delay={OUTPUT_DELAY_NS}n irreversible=0",
              "ain [" + " ".join(inputs) + "] [" + " ".join(f"{n}_d" for n in inputs) + "] to_logic",
              "actl [" + " ".join(f"{n}_d" for n in inputs) + "] [" + " ".join(f"{n}_q" for n in outputs) + "] controller",

@@ -46,7 +46,7 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | pulse_monotonic | at least 1 ps | 45.8 / 17.5 / 53.7 / 45.3 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 55.3 / 74.1 / 80.2 / 75.1 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
-| screen_cosim | at most 1 step | SCREEN_RESULT | tt | screen | SCREEN_STATUS |
+| screen_cosim | at most 1 step | no figure: the controller does not run inside d_cosim yet | tt | screen | not met (doc/failures/screen-cosim-stall.md) |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
 
@@ -93,7 +93,9 @@ through ngspice's d_cosim against `yamtac_row15` whose far cell has a 4-sigma
 threshold shift on one device, bisects that cell's critical width, measures the code
 widths, and prints the distance between the code the widths imply and the code the
 controller reports. The controller's outputs get an estimated output delay of 0.6 ns
-until the controller's flow gives routed delays.
+until the controller's flow gives routed delays. The controller works in plain Icarus,
+but inside d_cosim its outputs stay at their reset values, so this bench has no figure
+yet.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in
