@@ -88,8 +88,10 @@ covered, the row says so and why; the same item stands in ``signoff/pending``.
      - high
      - A write fails when any half reads back its old value: RX and RY are
        compared bit by bit with the word just written, OR-reduced.
-     - screen co-simulation (``screen_cosim``). The controller bench with a
-       wrong half planted at each position is not built yet.
+     - not yet covered: the compare is in ``rtl/screen_ctrl.sv``, but the
+       screen co-simulation has no figure yet (the controller does not run
+       inside d_cosim) and the controller bench with a wrong half planted at
+       each position is not built.
    * - R10
      - After reset a row may hold don't-cares, so at the start code some
        halves do not move, and a half that never writes is reported one code
@@ -97,8 +99,9 @@ covered, the row says so and why; the same item stands in ``signoff/pending``.
      - medium
      - The controller writes the opposite word once at the start code before
        the loop.
-     - screen co-simulation. The controller bench and screen_model are not
-       built yet.
+     - not yet covered: the preset write is in ``rtl/screen_ctrl.sv``, but
+       the screen co-simulation has no figure yet, and the controller bench
+       and screen_model are not built.
 
 Second review
 -------------
@@ -128,8 +131,10 @@ Second review
      - Every macro input must be stable while CLK is high. screen_ctrl
        launches its outputs on the falling edge, and the co-simulation gives
        them an output delay.
-     - screen co-simulation. The routed output delays come from the
-       controller's flow, which is not built yet.
+     - not yet covered by a run: the falling-edge launch is in
+       ``rtl/screen_ctrl.sv`` and the rule in the datasheet, but the screen
+       co-simulation has no figure yet and the routed output delays wait for
+       the controller's flow.
    * - S3
      - The stated CLK high time (longest pulse plus 0.5 ns) is too short for
        a search or a code 15 read at ss_cold, and no low time is given.
