@@ -1,22 +1,26 @@
 # screen: the co-simulated controller does not run
 
-The screen bench runs rtl/screen_ctrl.sv in Icarus through ngspice's d_cosim. Three
-problems were met, and the last is not solved.
+The screen bench runs rtl/screen_ctrl.sv in Icarus through ngspice's d_cosim, and its
+co-simulation gives no figure yet. What was found:
 
 1. The bridges and d_cosim each default to a 1 ns delay, which showed up as a lag of
-   two events in a small test. The adc_bridge delays are now 1 ps, and d_cosim's delay
-   is set to the controller's estimated output delay.
-2. The start pulse ended together with the falling clock edge that should sample it,
-   so the controller never left its idle state. start now spans one falling edge with
-   3 ns of margin on each side.
-3. With d_cosim's default irreversible=1 the transient stalls near t=0, even with the
-   controller and its bridges alone in a deck (60 ns not reached in two minutes). With
-   irreversible=0 the deck runs to the end, about 7 minutes for 260 ns with the macro,
-   but the controller's outputs stay at their reset values after start. The same
-   module in plain Icarus with the same clock, reset and start launches PRESET at the
-   first falling edge, so the logic itself works. A three-bit combinational module
-   passed through d_cosim correctly in an earlier test, so the difference lies in the
-   clocked module or the larger vectors, and has not been found yet.
+   two events in a small test. The adc_bridge delays are 1 ps, and d_cosim's delay is
+   set to the controller's estimated output delay.
+2. The start pulse ended together with the falling clock edge that should sample it.
+   start now spans one falling edge with 3 ns of margin on each side.
+3. The wrapper benches/screen_cosim.v joins the controller's pins into one 35-bit
+   input and one 50-bit output vector. A counter in a small test module showed that a
+   d_cosim port wider than 32 bits reaches Icarus stuck (the counter counted with 30-bit
+   ports and stayed at reset with 35), which is why the controller never saw its clock
+   and, with irreversible=1, why the transient stalled near t=0. The bench now runs
+   with irreversible=0 and stops with "the controller never finished".
+4. The adc_bridge has separate low and high thresholds, so a falling clock goes 1 to
+   x to 0, which Verilog counts as two negative edges.
 
-Until it is, screen.code_error_steps has no value and screen_cosim stands in
-signoff/pending.
+A trial outside the landed bench, with a wrapper of the controller's own ports (none
+wider than 16 bits), one bridge threshold at VDD/2 and the default irreversible=1, ran
+the controller to completion at ss_cold and sf_cold (260 ns in about 17 minutes; it
+reported failing codes 4 and 2 for the weak cell). Its bisection step then failed,
+because the bench substitutes the weak cell in the write_margin deck while the cell's
+instance lives in spice/write_deck.spice. These fixes are not in the bench yet, so no
+code was compared and the reported codes are not figures.
