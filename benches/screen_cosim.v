@@ -1,22 +1,30 @@
-// Screen controller as ngspice's d_cosim sees it: one input vector, one output vector.
-// The tester's settings are fixed here: start at the default code, screen row 15 alone.
+// Screen controller as ngspice's d_cosim sees it. The tester's settings are fixed here:
+// start at the default code, screen row 15 alone. No port is wider than 16 bits, since a
+// d_cosim port wider than 32 bits reaches Icarus stuck; d_cosim takes each port's bits
+// most significant first, in the order the ports are declared.
 
 `timescale 1ns / 1ps
 
 module screen_cosim (
-    input  wire [34:0] pins_in,
-    output wire [49:0] pins_out
+    input  wire        clk,
+    input  wire        rst_n,
+    input  wire        start,
+    input  wire [15:0] rx,
+    input  wire [15:0] ry,
+    output wire        search,
+    output wire        write,
+    output wire        read,
+    output wire        test,
+    output wire [3:0]  code,
+    output wire [3:0]  addr,
+    output wire [15:0] data,
+    output wire [15:0] care,
+    output wire        done,
+    output wire        result_fail,
+    output wire [3:0]  result_code
 );
 
-  wire        clk   = pins_in[34];
-  wire        rst_n = pins_in[33];
-  wire        start = pins_in[32];
-  wire [15:0] rx    = pins_in[31:16];
-  wire [15:0] ry    = pins_in[15:0];
-
-  wire        search, write, read, test, busy, done, result_fail;
-  wire [3:0]  code, addr, result_code;
-  wire [15:0] data, care;
+  wire busy;
 
   screen_ctrl controller (
       .clk(clk), .rst_n(rst_n), .start(start),
@@ -26,7 +34,5 @@ module screen_cosim (
       .code(code), .addr(addr), .data(data), .care(care),
       .busy(busy), .done(done), .result_fail(result_fail), .result_code(result_code)
   );
-
-  assign pins_out = {search, write, read, test, code, addr, data, care, done, result_fail, result_code};
 
 endmodule

@@ -128,12 +128,11 @@ def cosim_body(vdd):
              # start spans exactly one falling edge of CLK, with margin on both sides
              f"vstart start 0 pwl(0 0 {RESET_CYCLES * PERIOD_NS + 1}n 0 {RESET_CYCLES * PERIOD_NS + 1.05}n {vdd} "
              f"{RESET_CYCLES * PERIOD_NS + PERIOD_NS + 3}n {vdd} {RESET_CYCLES * PERIOD_NS + PERIOD_NS + 3.05}n 0)", "",
-             f".model to_logic adc_bridge in_low={0.3 * vdd:.3f} in_high={0.7 * vdd:.3f} rise_delay=1p fall_delay=1p",
+             # one threshold at VDD/2: with two, a falling clock passes 1, x, 0 and Verilog
+             # sees two negative edges
+             f".model to_logic adc_bridge in_low={0.5 * vdd:.3f} in_high={0.5 * vdd:.3f} rise_delay=1p fall_delay=1p",
              f".model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
-             # With the default irreversible=1 the transient stalls near t=0. With 0 it runs
-             # to the end, but the controller's outputs have not yet been seen to leave their
-             # reset values (doc/failures/screen-cosim-stall.md).
-             f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./screen.vvp\"] delay={OUTPUT_DELAY_NS}n irreversible=0",
+             f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./screen.vvp\"] delay={OUTPUT_DELAY_NS}n",
              "ain [" + " ".join(inputs) + "] [" + " ".join(f"{n}_d" for n in inputs) + "] to_logic",
              "actl [" + " ".join(f"{n}_d" for n in inputs) + "] [" + " ".join(f"{n}_q" for n in outputs) + "] controller",
              "aout [" + " ".join(f"{n}_q" for n in outputs) + "] [" + " ".join(f"{n}_a" for n in outputs) + "] to_analog", ""]
@@ -147,7 +146,7 @@ def cosim_body(vdd):
             + [f"ry{b}" for b in range(15, -1, -1)] + ["supply", "0"])
     lines.append("xdut " + " ".join(pins) + " yamtac_row15")
     lines += ["", ".control", "save v(done) v(result_fail) v(result_code3) v(result_code2) v(result_code1) v(result_code0)",
-              f"stop when v(done) > {0.5 * vdd:.3f}", f"tran 50p {stop}n",
+              f"tran 50p {stop}n",
               "let last = length(time) - 1",
               "let t_end = time[last]",
               'echo "end_ns = $&t_end"']
@@ -189,9 +188,10 @@ def main():
     code = sum(logic(text, f"result_code{b}_v", vdd) << b for b in range(4))
     reported = code if fail else screen.NONE
 
-    # 2. critical width of the same weak cell
+    # 2. critical width of the same weak cell, in a copy of the write deck that holds it
+    (folder / "weak_deck.spice").write_text(weak_deck())
     text = run(folder, "bisect", "\n.include weak.spice\n" + deck_body(
-        ROOT / "benches" / "write_margin.sp", [(r"(?m)^(xcell .*) tcam_cell$", r"\1 tcam_cell_weak")]))
+        ROOT / "benches" / "write_margin.sp", [(r"(?m)^\.include \S*/spice/write_deck\.spice$", ".include weak_deck.spice")]))
     critical = value(text, "tcrit_ps")
 
     # 3. code widths at the far cell's word-line pin
@@ -203,6 +203,16 @@ def main():
     print(f"reported_code = {reported}")
     print(f"implied_code = {implied}")
     print(f"tcrit_ps = {critical:.1f}")
+
+
+def weak_deck():
+    """The write deck whose far cell is the weak one, with its own includes made absolute."""
+    text = (ROOT / "spice" / "write_deck.spice").read_text()
+    text, includes = re.subn(r"(?m)^\.include\s+(\S+)$", rf".include {ROOT}/spice/\1", text)
+    text, cells = re.subn(r"(?m)^(xcell .*) tcam_cell$", r"\1 tcam_cell_weak", text)
+    if includes != 1 or cells != 1:
+        raise BenchError("the write deck's include or far cell was not found")
+    return text
 
 
 def weak_macro():
