@@ -88,10 +88,11 @@ covered, the row says so and why; the same item stands in ``signoff/pending``.
      - high
      - A write fails when any half reads back its old value: RX and RY are
        compared bit by bit with the word just written, OR-reduced.
-     - not yet covered: the compare is in ``rtl/screen_ctrl.sv``, but the
-       screen co-simulation has no figure yet (the controller does not run
-       inside d_cosim) and the controller bench with a wrong half planted at
-       each position is not built.
+     - partly: the compare is in ``rtl/screen_ctrl.sv`` and the screen
+       bench runs it against the row-15 macro at five corners
+       (``screen.code_error_steps``, not met at ss_cold and sf_cold because
+       of the macro's short write pulses, not the compare). The controller bench with a wrong half planted at each
+       position is not built.
    * - R10
      - After reset a row may hold don't-cares, so at the start code some
        halves do not move, and a half that never writes is reported one code
@@ -99,9 +100,10 @@ covered, the row says so and why; the same item stands in ``signoff/pending``.
      - medium
      - The controller writes the opposite word once at the start code before
        the loop.
-     - not yet covered: the preset write is in ``rtl/screen_ctrl.sv``, but
-       the screen co-simulation has no figure yet, and the controller bench
-       and screen_model are not built.
+     - partly: the preset write is in ``rtl/screen_ctrl.sv`` and runs in the
+       screen bench at five corners, which starts from the macro's reset
+       state; the controller bench and screen_model, which would show the
+       late report on a row left with don't-cares, are not built.
 
 Second review
 -------------
@@ -122,8 +124,11 @@ Second review
      - high
      - A fixed-seed mismatch run of the search bench at sf_cold and ss_cold,
        with wrong flags held to zero and the SAE_ML time margin to 30%.
-     - not yet covered: the mismatch rows of the search bench are listed as
-       pending.
+     - search bench with 30 fixed-seed mismatch samples at sf_cold and
+       ss_cold (rows ``search_mismatch_flags`` and
+       ``search_mismatch_strobe``): no wrong flag, and a strobe ratio of at
+       least 3.06 and 2.58. The case does not arise in this design, whose
+       keeper is at least 16 times weaker than one stack, not one third.
    * - S2
      - A controller clocked on the rising edge changes WRITE, ADDR, DATA or
        CODE while CLK is high, after the macro has started the operation.
@@ -131,10 +136,10 @@ Second review
      - Every macro input must be stable while CLK is high. screen_ctrl
        launches its outputs on the falling edge, and the co-simulation gives
        them an output delay.
-     - not yet covered by a run: the falling-edge launch is in
-       ``rtl/screen_ctrl.sv`` and the rule in the datasheet, but the screen
-       co-simulation has no figure yet and the routed output delays wait for
-       the controller's flow.
+     - partly: the falling-edge launch is in ``rtl/screen_ctrl.sv`` and the
+       rule in the datasheet, and the screen bench runs the controller with an
+       estimated output delay of 0.6 ns at five corners; the routed output
+       delays wait for the controller's flow.
    * - S3
      - The stated CLK high time (longest pulse plus 0.5 ns) is too short for
        a search or a code 15 read at ss_cold, and no low time is given.
@@ -142,7 +147,7 @@ Second review
      - The datasheet gives minimum high and low times for every operation,
        and the function bench runs at them.
      - function bench, which runs at the datasheet's minimum high and low
-       times (3.5 and 1.5 ns) and met at tt and ss_cold.
+       times (3.5 and 1.5 ns) and met at all five corners.
    * - S4
      - A decoder that swaps ADDR[0] and ADDR[1] still selects row 15 right,
        so a bench built around row 15 passes.

@@ -46,7 +46,8 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | pulse_monotonic | at least 1 ps | 45.8 / 17.5 / 53.7 / 45.3 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 55.3 / 74.1 / 80.2 / 75.1 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
-| screen_cosim | at most 1 step | no figure: the controller does not run inside d_cosim yet | tt | screen | not met (doc/failures/screen-cosim-stall.md) |
+| screen_cosim | at most 1 step | 1 / 5 / 0 / 3 / 0 steps (reported code 0 / 4 / none / 2 / none; implied none at each) | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | not met at ss_cold and sf_cold (doc/failures/screen-short-codes.md) |
+| search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
 
@@ -93,9 +94,13 @@ through ngspice's d_cosim against `yamtac_row15` whose far cell has a 4-sigma
 threshold shift on one device, bisects that cell's critical width, measures the code
 widths, and prints the distance between the code the widths imply and the code the
 controller reports. The controller's outputs get an estimated output delay of 0.6 ns
-until the controller's flow gives routed delays. The controller works in plain Icarus,
-but inside d_cosim its outputs stay at their reset values, so this bench has no figure
-yet.
+until the controller's flow gives routed delays. The controller runs to the end at all
+five corners; at ss_cold and sf_cold it reports a failing code several steps above the
+one the cell's critical width implies, because the macro's short-code write pulses are
+shorter than the pulse bench's and start as the bitlines fall
+(`doc/failures/screen-short-codes.md`). The screen bench takes 13 to 20 CPU minutes a
+corner, over the architecture's budget of 6, and the function bench 6 to 7 against 4;
+both simulate the row-15 macro over many cycles.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in

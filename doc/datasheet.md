@@ -72,6 +72,13 @@ code, writes the opposite word and reads again, and compares RX and RY bit by bi
 with the word just written. Before the loop it writes the opposite word once at
 the start code, so every half flips in both directions at every code.
 
+The screen bench (schematic, one weak cell in row 15) puts the reported code within
+one step of the code that the cell's critical width implies at tt, ff_hot and fs_hot,
+and five and three steps high at ss_cold and sf_cold: the macro's short-code write
+pulses are shorter than the widths of the pulse bench, on which the nominal widths
+above are checked.
+Until that is fixed, a reported code at the slow corners overstates a row's weakness.
+
 | Controller port | Direction | Function |
 |---|---|---|
 | clk, rst_n | in | the macro's CLK, and an active-low reset |

@@ -1,7 +1,7 @@
-# screen: the co-simulated controller does not run
+# screen: the co-simulated controller did not run
 
 The screen bench runs rtl/screen_ctrl.sv in Icarus through ngspice's d_cosim, and its
-co-simulation gives no figure yet. What was found:
+co-simulation gave no figure. What was found:
 
 1. The bridges and d_cosim each default to a 1 ns delay, which showed up as a lag of
    two events in a small test. The adc_bridge delays are 1 ps, and d_cosim's delay is
@@ -17,10 +17,10 @@ co-simulation gives no figure yet. What was found:
 4. The adc_bridge has separate low and high thresholds, so a falling clock goes 1 to
    x to 0, which Verilog counts as two negative edges.
 
-A trial outside the landed bench, with a wrapper of the controller's own ports (none
-wider than 16 bits), one bridge threshold at VDD/2 and the default irreversible=1, ran
-the controller to completion at ss_cold and sf_cold (260 ns in about 17 minutes; it
-reported failing codes 4 and 2 for the weak cell). Its bisection step then failed,
-because the bench substitutes the weak cell in the write_margin deck while the cell's
-instance lives in spice/write_deck.spice. These fixes are not in the bench yet, so no
-code was compared and the reported codes are not figures.
+Fixed in the bench: benches/screen_cosim.v now declares the controller's own ports
+(none wider than 16 bits; d_cosim takes each port's bits most significant first, which
+a small counter test showed), the adc_bridge has one threshold at VDD/2, d_cosim runs
+with its default irreversible=1, the transient runs its full length, and the
+bisection uses a copy of spice/write_deck.spice whose far cell is the weak one. The
+controller now finishes at all five corners; what it reports is in
+doc/failures/screen-short-codes.md.
