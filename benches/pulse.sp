@@ -1,25 +1,31 @@
 * pulse: 16 codes through pulse_gen and wl_driver into row 15's word line, width at the far cell
 * Window k (k = 0..15) starts at TRIG's k-th rising edge; CODE is set to k while TRIG is low before it.
-* TRIG high for 1.3 times the nominal width plus 0.5 ns, then low 1.1 ns. The deck writes the far word line,
-* TRIG and VDD with wrdata into pulse_wl.txt; python3 -m yamtac.pulse prints the widths and figures.
+* The deck writes the far word line, TRIG and VDD with wrdata into pulse_wl.txt; python3 -m yamtac.pulse
+* prints the widths and figures.
+.include ../spice/control.spice
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 * reference current into IREF: 10 uA with 1 Mohm and 2 pF beside it to ground
 IIREF 0 IREF DC 10u
 RIREF IREF 0 1Meg
 CIREF IREF 0 2p
-* TRIG and CODE from PWL sources through kit buffers (real edges)
-VTRIG TRIGS 0 PWL(0 0 1000p 0 1050p {vdd} 1656p {vdd} 1706p 0 2756p 0 2806p {vdd} 3490p {vdd} 3540p 0 4590p 0 4640p {vdd} 5402p {vdd} 5452p 0 6502p 0 6552p {vdd} 7392p {vdd} 7442p 0 8492p 0 8542p {vdd} 9460p {vdd} 9510p 0 10560p 0 10610p {vdd} 11606p {vdd} 11656p 0 12706p 0 12756p {vdd} 13830p {vdd} 13880p 0 14930p 0 14980p {vdd} 16132p {vdd} 16182p 0 17232p 0 17282p {vdd} 18512p {vdd} 18562p 0 19612p 0 19662p {vdd} 20970p {vdd} 21020p 0 22070p 0 22120p {vdd} 23506p {vdd} 23556p 0 24606p 0 24656p {vdd} 26120p {vdd} 26170p 0 27220p 0 27270p {vdd} 28812p {vdd} 28862p 0 29912p 0 29962p {vdd} 31582p {vdd} 31632p 0 32682p 0 32732p {vdd} 34430p {vdd} 34480p 0 35530p 0 35580p {vdd} 37356p {vdd} 37406p 0)
-XBT TRIGS VSS VSS VDD VDD TRIG sky130_fd_sc_hd__buf_2
-VC0 CS0 0 PWL(0 0 2206p 0 2256p {vdd} 4040p {vdd} 4090p 0 5952p 0 6002p {vdd} 7942p {vdd} 7992p 0 10010p 0 10060p {vdd} 12156p {vdd} 12206p 0 14380p 0 14430p {vdd} 16682p {vdd} 16732p 0 19062p 0 19112p {vdd} 21520p {vdd} 21570p 0 24056p 0 24106p {vdd} 26670p {vdd} 26720p 0 29362p 0 29412p {vdd} 32132p {vdd} 32182p 0 34980p 0 35030p {vdd})
+* CLK, WRITE, TEST and CODE from sources through kit buffers (real edges), into the macro's own
+* control cells, which make TRIG (CLK and WRITE) and the code lines CSEL (CODE in test mode).
+* The clock is the datasheet's: 5 ns period, high 3.5 ns. CODE changes 1 ns into each low phase
+* and steps 0, 1, ..., 15, one code per cycle, so each width comes after the cycles before it.
+VCLK CLKS 0 PULSE(0 {vdd} 1.5n 50p 50p 3.45n 5n)
+XBCLK CLKS VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_4
+VC0 CS0 0 PULSE(0 {vdd} 5.5n 50p 50p 4.95n 10n)
 XBC0 CS0 VSS VSS VDD VDD CODE0 sky130_fd_sc_hd__buf_2
-VC1 CS1 0 PWL(0 0 4040p 0 4090p {vdd} 7942p {vdd} 7992p 0 12156p 0 12206p {vdd} 16682p {vdd} 16732p 0 21520p 0 21570p {vdd} 26670p {vdd} 26720p 0 32132p 0 32182p {vdd})
+VC1 CS1 0 PULSE(0 {vdd} 10.5n 50p 50p 9.95n 20n)
 XBC1 CS1 VSS VSS VDD VDD CODE1 sky130_fd_sc_hd__buf_2
-VC2 CS2 0 PWL(0 0 7942p 0 7992p {vdd} 16682p {vdd} 16732p 0 26670p 0 26720p {vdd})
+VC2 CS2 0 PULSE(0 {vdd} 20.5n 50p 50p 19.95n 40n)
 XBC2 CS2 VSS VSS VDD VDD CODE2 sky130_fd_sc_hd__buf_2
-VC3 CS3 0 PWL(0 0 16682p 0 16732p {vdd})
+VC3 CS3 0 PULSE(0 {vdd} 40.5n 50p 50p 39.95n 80n)
 XBC3 CS3 VSS VSS VDD VDD CODE3 sky130_fd_sc_hd__buf_2
-XPG TRIG CODE3 CODE2 CODE1 CODE0 IREF PULSE VDD VSS pulse_gen
+XCTL CLK VSS VDD VSS VDD CODE3 CODE2 CODE1 CODE0 PULSE PRE_B SEN WEN BLPRE_B TRIG SAE_BL
++ CSEL3 CSEL2 CSEL1 CSEL0 VDD VSS control
+XPG TRIG CSEL3 CSEL2 CSEL1 CSEL0 IREF PULSE VDD VSS pulse_gen
 * row 15's driver, selected
 XWD VDD PULSE WL0 VDD VSS wl_driver
 * the other 15 rows' drivers load PULSE (not selected, each word line with its row's wire and gate load as a capacitor)
@@ -124,7 +130,7 @@ RW15 WL15 WLF 6.4
 CW15 WLF 0 1.44f
 XC15 WLF BLX BLXB BLY BLYB VSS VSS ML VDD VSS tcam_cell
 .save v(WLF) v(TRIG) v(VDD)
-.tran 5p 37656p
+.tran 5p 81.5n
 .control
 set num_threads=1
 run

@@ -16,14 +16,17 @@ xsenb sen_i VSS VSS VDD VDD SEN sky130_fd_sc_hd__buf_4
 
 * write and read phase
 * The bitline precharge stays off one delay past the falling edge, so the
-* word line is low again before the bitlines are pulled up.
+* word line is low again before the bitlines are pulled up. WEN and BLPRE_B each
+* reach 16 columns (about 170 um of gate), hence buf_16: with buf_4 on WEN the
+* bitlines of a write crossed VDD/2 only after the word line rose (ss_cold), and a
+* short test-mode pulse lost its first part.
 xwrrd WRITE READ VSS VSS VDD VDD wr_rd sky130_fd_sc_hd__or2_1
 xacc CLK wr_rd VSS VSS VDD VDD acc sky130_fd_sc_hd__and2_1
 xaccd acc VSS VSS VDD VDD acc_d sky130_fd_sc_hd__clkdlybuf4s25_1
 xblpo acc acc_d VSS VSS VDD VDD blpre_b_i sky130_fd_sc_hd__or2_1
-xblpb blpre_b_i VSS VSS VDD VDD BLPRE_B sky130_fd_sc_hd__buf_8
+xblpb blpre_b_i VSS VSS VDD VDD BLPRE_B sky130_fd_sc_hd__buf_16
 xwen CLK WRITE VSS VSS VDD VDD wen_i sky130_fd_sc_hd__and2_1
-xwenb wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_4
+xwenb wen_i VSS VSS VDD VDD WEN sky130_fd_sc_hd__buf_16
 xtrig acc VSS VSS VDD VDD TRIG sky130_fd_sc_hd__buf_2
 
 * read sense strobe
@@ -35,9 +38,11 @@ xrd CLK READ VSS VSS VDD VDD rd sky130_fd_sc_hd__and2_1
 xsae PULSE seen rd VSS VSS VDD VDD sae_i sky130_fd_sc_hd__and3b_1
 xsaeb sae_i VSS VSS VDD VDD SAE_BL sky130_fd_sc_hd__buf_16
 
-* pulse code: CODE in test mode, else the default code 10
-xcs3 VDD CODE[3] TEST VSS VSS VDD VDD CSEL[3] sky130_fd_sc_hd__mux2_1
-xcs2 VSS CODE[2] TEST VSS VSS VDD VDD CSEL[2] sky130_fd_sc_hd__mux2_1
-xcs1 VDD CODE[1] TEST VSS VSS VDD VDD CSEL[1] sky130_fd_sc_hd__mux2_1
-xcs0 VSS CODE[0] TEST VSS VSS VDD VDD CSEL[0] sky130_fd_sc_hd__mux2_1
+* pulse code: CODE in test mode, else the default code 10. mux2_4: each CSEL line holds the
+* gates of the wide code switches (up to 48 um) against the ramp's coupling, which pulled a
+* mux2_1 output 0.25 V down during the ramp.
+xcs3 VDD CODE[3] TEST VSS VSS VDD VDD CSEL[3] sky130_fd_sc_hd__mux2_4
+xcs2 VSS CODE[2] TEST VSS VSS VDD VDD CSEL[2] sky130_fd_sc_hd__mux2_4
+xcs1 VDD CODE[1] TEST VSS VSS VDD VDD CSEL[1] sky130_fd_sc_hd__mux2_4
+xcs0 VSS CODE[0] TEST VSS VSS VDD VDD CSEL[0] sky130_fd_sc_hd__mux2_4
 .ends control
