@@ -90,8 +90,8 @@ covered, the row says so and why; the same item stands in ``signoff/pending``.
        compared bit by bit with the word just written, OR-reduced.
      - partly: the compare is in ``rtl/screen_ctrl.sv`` and the screen
        bench runs it against the row-15 macro at five corners
-       (``screen.code_error_steps``, not met at ss_cold and sf_cold because
-       of the macro's short write pulses, not the compare). The controller bench with a wrong half planted at each
+       (``screen.code_error_steps``, met), but with a weak cell that fails
+       at no code, so no failing half reaches the compare there. The controller bench with a wrong half planted at each
        position is not built.
    * - R10
      - After reset a row may hold don't-cares, so at the start code some

@@ -43,17 +43,19 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
 | write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
 | read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
-| pulse_monotonic | at least 1 ps | 45.8 / 17.5 / 53.7 / 45.3 / 36.8 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_accuracy | at most 100% | 55.3 / 74.1 / 80.2 / 75.1 / 52.8% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
-| screen_cosim | at most 1 step | 1 / 5 / 0 / 3 / 0 steps (reported code 0 / 4 / none / 2 / none; implied none at each) | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | not met at ss_cold and sf_cold (doc/failures/screen-short-codes.md) |
+| screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width) | all five | screen | met |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
 crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at
-least 16.5 and a far search-line edge of at most 84 ps over the five corners. The pulse widths per code are plotted in
+least 16.5 and a far search-line edge of at most 84 ps over the five corners. The pulse
+bench drives TRIG and the code lines through the macro's own control cells at the
+datasheet's clock, one code per cycle from 0 to 15; its widths per code are plotted in
 `doc/pulse_widths.png` (pulse bench, five corners, schematic).
 
 ## Using it
@@ -69,7 +71,9 @@ OPEN` means that every failure is on the pending list, `signoff/pending`.
 | `make test` | Netlists the leaf cells, installs pytest and runs the project's tests |
 
 CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
-list and runs `signoff run` whole on each configuration in `signoff/`.
+list and runs `signoff run` whole on each configuration in `signoff/`, with as many
+simulations at once as memory allows (5 GB each: one run of the row-15 macro holds
+about 3.5 GB).
 
 ## Design and verification notes
 
@@ -95,12 +99,15 @@ threshold shift on one device, bisects that cell's critical width, measures the 
 widths, and prints the distance between the code the widths imply and the code the
 controller reports. The controller's outputs get an estimated output delay of 0.6 ns
 until the controller's flow gives routed delays. The controller runs to the end at all
-five corners; at ss_cold and sf_cold it reports a failing code several steps above the
-one the cell's critical width implies, because the macro's short-code write pulses are
-shorter than the pulse bench's and start as the bitlines fall
-(`doc/failures/screen-short-codes.md`). The screen bench takes 13 to 20 CPU minutes a
-corner, over the architecture's budget of 6, and the function bench 6 to 7 against 4;
-both simulate the row-15 macro over many cycles.
+five corners. With the specified weak cell (a 4-sigma threshold shift) no code fails at
+any corner, so the bench shows that the controller reports no failure where none is due;
+a cell weak enough to fail inside the code range has not been screened yet. Before the
+control cells drove WEN and the code lines harder, the macro's short-code write pulses
+were shorter than the pulse bench's and started as the bitlines fell, and the screen
+reported codes 4 and 2 at ss_cold and sf_cold (`doc/failures/screen-short-codes.md`).
+The screen bench takes 17 to 22 minutes a corner, over the architecture's budget of 6,
+and the function bench 5 to 7 against 4; both simulate the row-15 macro over many
+cycles.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in

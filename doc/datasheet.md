@@ -72,12 +72,10 @@ code, writes the opposite word and reads again, and compares RX and RY bit by bi
 with the word just written. Before the loop it writes the opposite word once at
 the start code, so every half flips in both directions at every code.
 
-The screen bench (schematic, one weak cell in row 15) puts the reported code within
-one step of the code that the cell's critical width implies at tt, ff_hot and fs_hot,
-and five and three steps high at ss_cold and sf_cold: the macro's short-code write
-pulses are shorter than the widths of the pulse bench, on which the nominal widths
-above are checked.
-Until that is fixed, a reported code at the slow corners overstates a row's weakness.
+The screen bench (schematic, one 4-sigma weak cell in row 15) puts the reported code
+within one step of the code that the cell's critical width implies at all five corners;
+that cell fails at no code, so a row that fails inside the code range has not been
+screened on a bench yet.
 
 | Controller port | Direction | Function |
 |---|---|---|

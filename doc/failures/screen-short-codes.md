@@ -1,7 +1,8 @@
 # screen: the macro fails short-code writes that the cell itself would pass
 
-The screen bench (schematic, one run per corner) now runs the controller to the end at
-all five corners. It misses its limit of one step at the slow corners:
+Once the screen bench (schematic, one run per corner) ran the controller to the end at
+all five corners, it missed its limit of one step at the slow corners (before the fix
+below):
 
 | Corner | Weak cell's critical width | Code implied | Code reported | Steps |
 |---|---|---|---|---|
@@ -40,12 +41,17 @@ critical width of 83 ps.
 A first fix was tried in pulse_gen and not kept: T2 became NOR(T1, D1B), so the mirror
 current is steered back to VDD through MSD as soon as the detector trips, with a small
 nfet finishing the ramp. IREF then stayed within 1 mV and code 10 within 5 ps over ten
-cycles, but the extra stages slowed TRIG to the word line to 1.1 ns at ss_cold, the
-code-15 pulse at ss_cold and sf_cold no longer ended inside its window in the pulse
-bench, and code 0 grew to 165 ps at tt (band use 89%).
+cycles, but the pulses grew longer: in the pulse bench driven through the control
+cells, code 0 gave 167 ps at tt and 200 ps at ss_cold (band use 93% and 161%). It was
+not kept.
 
-Open. What the fix needs: pulse_gen steering back at the trip without slowing the
-start path; CSEL driven by a cell that holds it; the write word line started only
-after the bitlines have settled (a delay on TRIG for writes, inside the high-time
-budget); and a pulse bench that drives CODE and TRIG through the macro's own control
-path and measures widths over repeated cycles.
+Fixed in the control cells (spice/control.spice), for causes 3 and 4: the code lines
+come from mux2_4 cells, and WEN and BLPRE_B from buf_16 cells (they were buf_4 and
+buf_8 on about 170 um of gate across 16 columns). In the same plain deck at ss_cold,
+WEN now rises 0.54 ns after CLK instead of 0.86 ns, the bitline crosses VDD/2 350 ps
+before the word line rises instead of 134 ps after it, and code 4 gives 330 ps at the
+far cell instead of 216 ps. The pulse bench now drives TRIG and CODE through these
+control cells at the datasheet's clock, one code per cycle, so its widths include the
+mirror's history (cause 2), which stays in the design: the widths it gives are the
+macro's. Screen bench after the fix: 0 steps at all five corners (no code implied
+and none reported for this cell).
