@@ -65,18 +65,18 @@ def weak_cell(netlist):
     raise BenchError(f"no device {SHIFTED_DEVICE} in tcam_cell")
 
 
+def absolute_includes(text, folder):
+    """Text whose relative .include lines name their files from folder, and how many there were."""
+    def absolute(match):
+        return f".include {(folder / match[1]).resolve()}"
+    return re.subn(r"(?im)^\.include\s+['\"]?([^'\"\s/][^'\"\s]*).*$", absolute, text)
+
+
 def deck_body(path, substitutions=()):
     """A bench deck without its title, .end or model lines, with project includes made absolute."""
     lines = path.read_text().split("\n")[1:]
-    out = []
-    for line in lines:
-        if line.strip().lower() == ".end":
-            continue
-        match = re.match(r"(?i)^\.include\s+['\"]?([^'\"\s]+)", line)
-        if match and not os.path.isabs(match[1]):
-            line = f".include {(path.parent / match[1]).resolve()}"
-        out.append(line)
-    text = "\n".join(out)
+    text = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    text, _ = absolute_includes(text, path.parent)
     for old, new in substitutions:
         if not re.search(old, text):
             raise BenchError(f"{path.name}: nothing matches {old!r}")
@@ -207,8 +207,8 @@ def main():
 
 def weak_deck():
     """The write deck whose far cell is the weak one, with its own includes made absolute."""
-    text = (ROOT / "spice" / "write_deck.spice").read_text()
-    text, includes = re.subn(r"(?m)^\.include\s+(\S+)$", rf".include {ROOT}/spice/\1", text)
+    path = ROOT / "spice" / "write_deck.spice"
+    text, includes = absolute_includes(path.read_text(), path.parent)
     text, cells = re.subn(r"(?m)^(xcell .*) tcam_cell$", r"\1 tcam_cell_weak", text)
     if includes != 1 or cells != 1:
         raise BenchError("the write deck's include or far cell was not found")
