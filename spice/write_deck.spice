@@ -45,12 +45,3 @@ cblyb BLYB VSS 17f
 xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=30 ad=6.09 as=6.09 pd=59.4 ps=59.4
 xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=30 ad=6.09 as=6.09 pd=59.4 ps=59.4
 .ends wl_gates_15
-
-
-* PULSE inputs of the 15 unselected word-line drivers. SEL is low there, so the NAND output sits
-* high and its series nfet is off. The devices copy the driver's NAND input pair, 15 times wide.
-.subckt wl_driver_inputs_15 PULSE VDD VSS
-xp VDD PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=30 ad=17.4 as=17.4 pd=259.2 ps=259.2
-xn VDD PULSE nx VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=8.7 pd=139.2 ps=139.2
-xoff nx VSS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=30 ad=8.7 as=8.7 pd=139.2 ps=139.2
-.ends wl_driver_inputs_15

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from yamtac.screen import NONE, code_error_steps, first_failing_code
+from yamtac.screen import MISSED_FAILURE_STEPS, NONE, code_error_steps, first_failing_code, steps_between
 
 NOMINAL = [120.0 + 60.0 * k for k in range(16)]
 
@@ -40,9 +40,28 @@ def test_distance_in_both_directions():
     assert code_error_steps(5, 430.0, NOMINAL, 15) == 0
 
 
-def test_none_counts_one_below_code_zero():
-    assert code_error_steps(NONE, 130.0, NOMINAL, 15) == 1
-    assert code_error_steps(0, 100.0, NOMINAL, 15) == 1
+def test_none_against_a_failing_code_is_a_miss():
+    # a stuck-at-pass compare reports none where code 0 fails
+    assert code_error_steps(NONE, 130.0, NOMINAL, 15) == MISSED_FAILURE_STEPS
+    # a report of code 0 for a row that writes at every code
+    assert code_error_steps(0, 100.0, NOMINAL, 15) == MISSED_FAILURE_STEPS
+    assert MISSED_FAILURE_STEPS > 1
+
+
+def test_none_against_none_is_exact():
+    assert code_error_steps(NONE, 100.0, NOMINAL, 15) == 0
+    assert steps_between(NONE, NONE) == 0
+
+
+def test_steps_between_codes_either_order():
+    assert steps_between(9, 5) == 4
+    assert steps_between(5, 9) == 4
+
+
+@pytest.mark.parametrize("codes", [(-2, 3), (3, 16)])
+def test_steps_between_out_of_range_fails(codes):
+    with pytest.raises(ValueError):
+        steps_between(*codes)
 
 
 @pytest.mark.parametrize("widths", [NOMINAL[:15], NOMINAL[:-1] + [math.nan], NOMINAL[:-1] + [-5.0]])

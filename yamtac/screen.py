@@ -1,14 +1,12 @@
-"""The code that a critical write width implies, and its distance from the code a controller reports.
-
-The screen steps the code down from its start code, and a write at code k fails when the
-code's pulse is shorter than the cell's critical width. So the first failing code is the
-highest code at or below the start whose width is under the critical width. A row that
-writes at every code reports none, which we count as code -1, one step below code 0.
-"""
+"""Code that a critical write width implies, and its distance from the controller's report."""
 
 import math
 
 NONE = -1
+
+# A row reported as passing against an implied failing code, or the reverse, is scored as a
+# miss of the whole code range, so that it can never look like a one-step error.
+MISSED_FAILURE_STEPS = 16
 
 
 def first_failing_code(critical_ps, widths_ps, start_code):
@@ -28,8 +26,18 @@ def first_failing_code(critical_ps, widths_ps, start_code):
     return NONE
 
 
+def steps_between(reported_code, implied_code):
+    """Distance in codes; a pass against a failure either way is MISSED_FAILURE_STEPS."""
+    for code in (reported_code, implied_code):
+        if not NONE <= code <= 15:
+            raise ValueError(f"code {code} is outside -1 to 15")
+    if reported_code == NONE and implied_code == NONE:
+        return 0
+    if NONE in (reported_code, implied_code):
+        return MISSED_FAILURE_STEPS
+    return abs(reported_code - implied_code)
+
+
 def code_error_steps(reported_code, critical_ps, widths_ps, start_code):
     """Steps between the reported code (NONE for a row that passed) and the implied one."""
-    if not NONE <= reported_code <= 15:
-        raise ValueError(f"reported code {reported_code} is outside -1 to 15")
-    return abs(reported_code - first_failing_code(critical_ps, widths_ps, start_code))
+    return steps_between(reported_code, first_failing_code(critical_ps, widths_ps, start_code))

@@ -1,16 +1,7 @@
 """Screen bench: screen_ctrl in Icarus against row 15 with one weak cell, at one corner.
 
-Three simulations run in the signoff run folder, each with the corner's header and
-the leaf netlists that signoff hands over:
-
-1. the controller, through ngspice's d_cosim, screens row 15 of yamtac_row15 whose
-   far cell (column 15) carries a 4-sigma threshold shift on its weakest write device;
-2. the write-margin deck bisects that same weak cell's critical width;
-3. the pulse deck measures every code's width at the far cell's word-line pin.
-
-The code that the measured widths imply for the critical width is compared with the
-code the controller reports. Prints code_error_steps, reported_code, implied_code
-and tcrit_ps, and exits non-zero when any simulation fails.
+The controller's reported code is compared with the code that the weak cell's own critical
+width implies, from that width and every code's width at the far cell's word-line pin.
 """
 
 import os
@@ -25,6 +16,11 @@ from yamtac import pulse, screen
 # 29.4 mV in the kit's mismatch model (300 samples at tt).
 SHIFTED_DEVICE = "XMAXB"
 SHIFT_V = 4 * 0.0294
+
+# Defect case: a resistive bitline contact on the X access device, sized so that the
+# cell's critical width lies near code 5 at tt, ss_cold and ff_hot.
+DEFECT_DEVICE = "XMAX"
+DEFECT_OHMS = 30e3
 
 START_CODE = 10
 PERIOD_NS = 5.0
@@ -48,21 +44,32 @@ def subcircuit(text, name):
     return match[0]
 
 
-def weak_cell(netlist):
-    """tcam_cell_weak: the cell with a DC source in series with one device's gate."""
+def weak_cell(netlist, case):
+    """tcam_cell_weak: the cell with the case's fault on one device.
+
+    weak: a DC source in series with the device's gate, which raises its threshold.
+    defect: a resistor between the device's drain and the cell's port (a resistive contact).
+    """
+    device = SHIFTED_DEVICE if case == "weak" else DEFECT_DEVICE
     cell = subcircuit(netlist, "tcam_cell")
     cell = re.sub(r"(?im)^(\.subckt\s+)tcam_cell\b", r"\1tcam_cell_weak", cell)
     cell = re.sub(r"(?im)^(\.ends)\b.*", r"\1 tcam_cell_weak", cell)
     lines = cell.replace("\n+", " ").split("\n")
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0].upper() == SHIFTED_DEVICE:
-            gate = words[2]
-            words[2] = "gate_shifted"
+        if words and words[0].upper() == device:
+            if case == "weak":
+                gate = words[2]
+                words[2] = "gate_shifted"
+                fault = f"vshift {gate} gate_shifted dc {SHIFT_V:.4f}"
+            else:
+                drain = words[1]
+                words[1] = "drain_contact"
+                fault = f"rdefect {drain} drain_contact {DEFECT_OHMS:.0f}"
             lines[index] = " ".join(words)
-            lines.insert(index, f"vshift {gate} gate_shifted dc {SHIFT_V:.4f}")
+            lines.insert(index, fault)
             return "\n".join(lines)
-    raise BenchError(f"no device {SHIFTED_DEVICE} in tcam_cell")
+    raise BenchError(f"no device {device} in tcam_cell")
 
 
 def absolute_includes(text, folder):
@@ -73,9 +80,11 @@ def absolute_includes(text, folder):
 
 
 def deck_body(path, substitutions=()):
-    """A bench deck without its title, .end or model lines, with project includes made absolute."""
+    """A bench deck without its title, .end or supply parameter, with project includes made absolute."""
+    # The deck's own supply parameter would override the corner's, as signoff drops it too.
     lines = path.read_text().split("\n")[1:]
-    text = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    text = "\n".join(line for line in lines
+                     if line.strip().lower() != ".end" and not re.match(r"(?i)\s*\.param\s+vdd\s*=", line))
     text, _ = absolute_includes(text, path.parent)
     for old, new in substitutions:
         if not re.search(old, text):
@@ -118,10 +127,10 @@ def cosim_body(vdd):
                + [f"care{b}" for b in range(15, -1, -1)] + ["done", "result_fail"]
                + [f"result_code{b}" for b in (3, 2, 1, 0)])
     inputs = ["clk", "rst_n", "start"] + [f"rx{b}" for b in range(15, -1, -1)] + [f"ry{b}" for b in range(15, -1, -1)]
-    lines = [f".include {rows}/row15.spice", f".include {rows}/row.spice", f".include {rows}/control.spice",
+    lines = [f".include {rows}/write15.spice", f".include {rows}/row.spice", f".include {rows}/control.spice",
              f".include {rows}/decoder.spice", f".include {rows}/loads.spice", ".include weak.spice", "",
              f"vsupply supply 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "iiref 0 iref 10u", "rref iref 0 1meg", "cref iref 0 2p", "",
+             "iiref 0 iref 10u", "rref iref 0 10meg", "cref iref 0 2p", "",
              f"vclk clk_in 0 pulse(0 {vdd} {low}n 50p 50p {HIGH_NS - 0.05}n {PERIOD_NS}n)",
              "xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
              f"vrst rst_n 0 pwl(0 0 {RESET_CYCLES * PERIOD_NS - 1}n 0 {RESET_CYCLES * PERIOD_NS - 0.95}n {vdd})",
@@ -138,13 +147,11 @@ def cosim_body(vdd):
              "aout [" + " ".join(f"{n}_q" for n in outputs) + "] [" + " ".join(f"{n}_a" for n in outputs) + "] to_analog", ""]
     for name in outputs:
         lines.append(f"xb{name} {name}_a 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
-    lines.append("vkey key 0 0")
     pins = (["clk", "search", "write", "read", "test"] + [f"code{b}" for b in (3, 2, 1, 0)]
-            + [f"addr{b}" for b in (3, 2, 1, 0)] + ["key"] * 16 + ["key"] * 16
+            + [f"addr{b}" for b in (3, 2, 1, 0)]
             + [f"data{b}" for b in range(15, -1, -1)] + [f"care{b}" for b in range(15, -1, -1)] + ["iref"]
-            + [f"match{b}" for b in range(15, -1, -1)] + [f"rx{b}" for b in range(15, -1, -1)]
-            + [f"ry{b}" for b in range(15, -1, -1)] + ["supply", "0"])
-    lines.append("xdut " + " ".join(pins) + " yamtac_row15")
+            + [f"rx{b}" for b in range(15, -1, -1)] + [f"ry{b}" for b in range(15, -1, -1)] + ["supply", "0"])
+    lines.append("xdut " + " ".join(pins) + " yamtac_write15")
     lines += ["", ".control", "save v(done) v(result_fail) v(result_code3) v(result_code2) v(result_code1) v(result_code0)",
               f"tran 50p {stop}n",
               "let last = length(time) - 1",
@@ -163,7 +170,15 @@ def logic(text, name, vdd):
     return int(level > 0.5 * vdd)
 
 
-def main():
+def controller_report(text, vdd):
+    """The code that the controller reported for row 15 at the end of the run, or NONE."""
+    if logic(text, "done_v", vdd) != 1:
+        raise BenchError("the controller never finished")
+    code = sum(logic(text, f"result_code{bit}_v", vdd) << bit for bit in range(4))
+    return code if logic(text, "result_fail_v", vdd) else screen.NONE
+
+
+def main(case):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -174,19 +189,14 @@ def main():
     weak_row = weak_row.replace(".subckt tcam_row ", ".subckt tcam_row_weak ").replace(".ends tcam_row", ".ends tcam_row_weak")
     if weak_row.count("tcam_cell_weak") != 1:
         raise BenchError("row 15's far cell was not found in tcam_row")
-    (folder / "weak.spice").write_text(weak_cell(netlist) + "\n\n" + weak_row + "\n")
+    (folder / "weak.spice").write_text(weak_cell(netlist, case) + "\n\n" + weak_row + "\n")
 
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "screen.vvp"), str(ROOT / "rtl" / "screen_ctrl.sv"),
                     str(ROOT / "benches" / "screen_cosim.v")], check=True)
 
     # 1. co-simulation
-    body = re.sub(r"(?m)^(xdut .*) yamtac_row15$", r"\1 yamtac_row15_weak", cosim_body(vdd))
-    text = run(folder, "cosim", body + "\n" + weak_macro())
-    if logic(text, "done_v", vdd) != 1:
-        raise BenchError("the controller never finished")
-    fail = logic(text, "result_fail_v", vdd)
-    code = sum(logic(text, f"result_code{b}_v", vdd) << b for b in range(4))
-    reported = code if fail else screen.NONE
+    body = re.sub(r"(?m)^(xdut .*) yamtac_write15$", r"\1 yamtac_write15_weak", cosim_body(vdd))
+    reported = controller_report(run(folder, "cosim", body + "\n" + weak_macro()), vdd)
 
     # 2. critical width of the same weak cell, in a copy of the write deck that holds it
     (folder / "weak_deck.spice").write_text(weak_deck())
@@ -199,7 +209,7 @@ def main():
     widths = pulse.measure(folder / pulse.DATA_FILE)
 
     implied = screen.first_failing_code(critical, widths, START_CODE)
-    print(f"code_error_steps = {abs(reported - implied)}")
+    print(f"code_error_steps = {screen.steps_between(reported, implied)}")
     print(f"reported_code = {reported}")
     print(f"implied_code = {implied}")
     print(f"tcrit_ps = {critical:.1f}")
@@ -216,19 +226,21 @@ def weak_deck():
 
 
 def weak_macro():
-    """yamtac_row15_weak: the row-15 macro whose row 15 holds the weak cell."""
-    text = (ROOT / "spice" / "row15.spice").read_text()
-    text = subcircuit(text, "yamtac_row15")
-    text = text.replace(".subckt yamtac_row15 ", ".subckt yamtac_row15_weak ").replace(".ends yamtac_row15", ".ends yamtac_row15_weak")
+    """yamtac_write15_weak: the write path whose row 15 holds the weak cell."""
+    text = subcircuit((ROOT / "spice" / "write15.spice").read_text(), "yamtac_write15")
+    text = text.replace(".subckt yamtac_write15 ", ".subckt yamtac_write15_weak ")
+    text = text.replace(".ends yamtac_write15", ".ends yamtac_write15_weak")
     text, count = re.subn(r"(?m)^(xrow15 (?:.*\n\+)*.*) tcam_row$", r"\1 tcam_row_weak", text)
     if count != 1:
-        raise BenchError("row 15 was not found in yamtac_row15")
+        raise BenchError("row 15 was not found in yamtac_write15")
     return text
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if len(sys.argv) != 2 or sys.argv[1] not in ("weak", "defect"):
+            raise BenchError("usage: python3 -m yamtac.screen_bench weak|defect")
+        main(sys.argv[1])
     except (BenchError, pulse.PulseDataError, ValueError, subprocess.CalledProcessError) as error:
         print(f"screen bench failed: {error}", file=sys.stderr)
         sys.exit(1)
