@@ -24,7 +24,7 @@ function: netlists
 	signoff sim signoff/yamtac.toml function --corner tt
 
 test: netlists
-	python3 -m pip install -q --disable-pip-version-check pytest numpy
+	python3 -m pip install -q --disable-pip-version-check pytest
 	python3 -m pytest -q tests
 
 clean:

@@ -163,3 +163,144 @@ Second review
      - medium
      - The extracted row's search time and flags run at all five corners.
      - not built yet: the drawn ml8 and its configuration are pending.
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed as a whole circuit before the corners were closed,
+and the fixed plan was read once more against the specification (P1 to P4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The screen cannot see a weak cell. The critical width is mostly the
+       word line's own edge, the 4-sigma cell writes at every code, and a
+       report of no code scored one step, so a controller whose compare is
+       stuck at pass still met screen_cosim.
+     - high
+     - A pass against a failure, either way, scores 16 steps. A second
+       co-simulated case carries a resistive bitline contact on the X access
+       device, sized for a critical width near code 5. The cell is to be
+       re-centred so that it sets its own critical width.
+     - screen bench at every corner (``screen.code_error_steps``), the
+       defect case at tt, ss_cold and ff_hot (``screen_defect``), and the
+       scoring tests in ``tests/test_screen.py``. The re-centring and the
+       device sensitivity run are not done yet.
+   * - D2
+     - Code widths depend on the cycles before them: in the screen's order
+       code 10 drifted from 760 to 646 ps over 45 cycles.
+     - high
+     - The mirror stays in saturation through the ramp, and widths are
+       measured in the screen's own order.
+     - not yet covered: pulse bench in screen order with a history row.
+   * - D3
+     - Search energy is 22.6 pJ against 12 pJ, 5.4 pJ of it pulse_gen's
+       mirror in cycles that never use it.
+     - high
+     - Smaller mirror, matchline discharge stopped at SAE_ML, narrower
+       compare devices, one SEN tree. Budget 10 pJ.
+     - energy bench (``search_energy``), pending until met.
+   * - D4
+     - A 1 Mohm source beside the 10 uA IREF source centres every width on
+       9.05 uA, so a tester's high-impedance source shortens every code.
+     - medium
+     - The datasheet gives 10 Mohm as the least source impedance and the
+       benches use 10 Mohm and 2 pF; a run with 1 Gohm is recorded.
+     - screen bench (10 Mohm); the other benches and the 1 Gohm run are
+       not yet changed.
+   * - D5
+     - The write-margin bench judged a write from the cell's nodes, not
+       from a read-back.
+     - medium
+     - A trial is judged by a read at the default code through column 15's
+       sense amplifiers, or the bisection's final bracket is confirmed so.
+     - not yet covered: write_margin, screen and model benches.
+   * - D6
+     - The controller restarts on a held start, and reports no valid bit,
+       start-code failure, failing bit, limit code or summary.
+     - medium
+     - Start on a rising edge, results held until a clear, and the missing
+       outputs. The flow reads the RTL through slang.
+     - not built: the controller's own work, with its bench around the
+       model, its reset test and its flow, comes after the circuit.
+   * - D7
+     - match_hold is measured after a long first precharge, not right after
+       a miss at the 1.5 ns minimum low time.
+     - medium
+     - The search bench adds a miss then a match at the minimum low time.
+     - not yet covered: search bench at ff_hot.
+   * - D8
+     - Start-up is not shown: every bench starts from .ic values, while the
+       IREF node and VREF take hundreds of nanoseconds to settle.
+     - medium
+     - A power-up bench ramps VDD with IREF applied and writes at code 10
+       after the datasheet's wait time.
+     - not yet covered: power-up bench.
+   * - D9
+     - Checks that cannot fail or are never judged: an empty function bench
+       gives 0 errors, keeper_ratio prints 1e6 without a plateau, and three
+       printed figures have no row.
+     - medium
+     - A row on the function bench's check count, the sequence errors, the
+       code-15 width of read_disturb and the bisection's resolution;
+       keeper_ratio fails without a plateau.
+     - ``function_checks`` row; the other rows are not added yet.
+   * - D10
+     - Bench fixtures: ideal resistors on the pulse bench's word line, no
+       PULSE wire load, a VCVS in the keeper fixture, and 5.2 ns of a 5 ns
+       cycle in the energy bench.
+     - low
+     - Kit wire resistors, the macro's PULSE load, no controlled source,
+       exactly one cycle.
+     - not yet covered: pulse, search and energy benches.
+   * - D11
+     - CI took 52 to 58 minutes on eight cores, about 220 CPU minutes, with
+       row-15 runs of 3.5 GB each.
+     - high
+     - All of CI within 150 CPU minutes and each ngspice run under 2.5 GB.
+       The screen bench runs on the write path alone (yamtac_write15).
+     - CI wall and CPU time printed by ``.ci/run``; not met yet.
+   * - D12
+     - Measurement code without tests: the screen bench's parsing, logic
+       decision, bit order and shift sign, the bisection, and error paths of
+       the pulse measurement.
+     - low
+     - Tests with canned logs in ``tests/cases/``.
+     - ``tests/test_screen_bench.py`` for the screen bench; the bisection
+       and pulse error paths are not tested yet.
+   * - P1
+     - The mirror cannot be switched on within CLK low: its gate holds about
+       6.5 pF behind a 10 uA diode, so a first write after idle would be up
+       to 20% short.
+     - high
+     - The mirror's current flows in every cycle but is cut to under 1 pJ a
+       cycle, unless its gate is driven from a buffered bias.
+     - not yet covered: pulse history row with codes 0 and 10 after idle.
+   * - P2
+     - A re-centred cell at 151 to 183 ps fails at code 0 in every row, so a
+       controller that ignores the weak cell still reports the right code.
+     - high
+     - The defect case stands several codes above its row; the controller
+       bench plants a weak half at every position.
+     - ``screen_defect`` at tt, ss_cold and ff_hot; the controller bench is
+       not built.
+   * - P3
+     - The 10 pJ budget dropped 3.3 pJ outside the search path.
+     - medium
+     - The energy bench prints every group, and the group outside the search
+       path gets its own measure.
+     - not yet covered: energy bench.
+   * - P4
+     - A write judged by a read-back costs three cycles a trial, about 20 to
+       29 s a sample on the write deck.
+     - high
+     - The bisection searches on the settled cell and confirms only its
+       final bracket by read-backs, 12 s a sample.
+     - not yet covered: write_margin CPU time per sample.
