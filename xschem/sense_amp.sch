@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {StrongARM latch with a NOR set-reset output latch} 40 -940 0 0 0.4 0.4 {}
-T {Input pair W 4 L 0.3 (two fingers) for offset: a 30-sample mismatch run at tt gives 6.2 mV sigma against a 15 mV budget} 40 -900 0 0 0.25 0.25 {}
+T {Input pair W 4 L 0.3 (two fingers) for offset: 5.1 mV sigma in the sense_offset bench (30 samples at tt) against 15 mV} 40 -900 0 0 0.25 0.25 {}
 T {Cross-coupled pair L 0.2, wider than minimum, so that its mismatch over the pair's gain adds only a few mV} 40 -870 0 0 0.25 0.25 {}
 T {Reset devices minimum, both latch nodes and both drain nodes reset high while SAE is low} 40 -840 0 0 0.25 0.25 {}
 T {LN and LP both high (reset) leaves the output latch holding, so OUT is valid through precharge} 40 -810 0 0 0.25 0.25 {}
