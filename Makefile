@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean function
+.PHONY: all netlists test clean function crossings
 
 all: netlists
 
@@ -26,6 +26,14 @@ function: netlists
 test: netlists
 	python3 -m pip install -q --disable-pip-version-check pytest
 	python3 -m pytest -q tests
+
+# each block's shortest bench at the crossings of the ranges, outside CI; its tables go into doc/crossings.md
+CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_rc_high,ss_cold_rc_low
+CROSSING_BENCHES := pulse search sense_offset
+
+crossings: netlists
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
+	cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build
