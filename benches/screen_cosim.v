@@ -21,10 +21,17 @@ module screen_cosim (
     output wire [15:0] care,
     output wire        done,
     output wire        result_fail,
-    output wire [3:0]  result_code
+    output wire [3:0]  result_code,
+    output reg         finished
 );
 
   wire busy;
+  reg  done_seen;
+
+  // two falling edges after done, so the results have settled when the run is stopped
+  always @(negedge clk or negedge rst_n)
+    if (!rst_n) {finished, done_seen} <= 2'b00;
+    else {finished, done_seen} <= {done_seen, done};
 
   screen_ctrl controller (
       .clk(clk), .rst_n(rst_n), .start(start),

@@ -125,7 +125,7 @@ def cosim_body(vdd):
     outputs = (["search", "write", "read", "test"] + [f"code{b}" for b in (3, 2, 1, 0)]
                + [f"addr{b}" for b in (3, 2, 1, 0)] + [f"data{b}" for b in range(15, -1, -1)]
                + [f"care{b}" for b in range(15, -1, -1)] + ["done", "result_fail"]
-               + [f"result_code{b}" for b in (3, 2, 1, 0)])
+               + [f"result_code{b}" for b in (3, 2, 1, 0)] + ["finished"])
     inputs = ["clk", "rst_n", "start"] + [f"rx{b}" for b in range(15, -1, -1)] + [f"ry{b}" for b in range(15, -1, -1)]
     lines = [f".include {rows}/write15.spice", f".include {rows}/row.spice", f".include {rows}/control.spice",
              f".include {rows}/decoder.spice", f".include {rows}/loads.spice", ".include weak.spice", "",
@@ -152,7 +152,9 @@ def cosim_body(vdd):
             + [f"data{b}" for b in range(15, -1, -1)] + [f"care{b}" for b in range(15, -1, -1)] + ["iref"]
             + [f"rx{b}" for b in range(15, -1, -1)] + [f"ry{b}" for b in range(15, -1, -1)] + ["supply", "0"])
     lines.append("xdut " + " ".join(pins) + " yamtac_write15")
-    lines += ["", ".control", "save v(done) v(result_fail) v(result_code3) v(result_code2) v(result_code1) v(result_code0)",
+    lines += ["", ".control", "save v(finished) v(done) v(result_fail) v(result_code3) v(result_code2) v(result_code1) v(result_code0)",
+              # the run ends once the controller is done, or at the longest screen's end
+              f"stop when v(finished) > {0.5 * vdd:.3f}",
               f"tran 50p {stop}n",
               "let last = length(time) - 1",
               "let t_end = time[last]",
