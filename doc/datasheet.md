@@ -20,7 +20,7 @@ gives the runs.
 | ADDR[3:0] | in | entry for WRITE and READ |
 | DATA[15:0], CARE[15:0] | in | write data; CARE low writes a don't-care |
 | TEST, CODE[3:0] | in | test mode, and the word-line pulse code that it uses |
-| IREF | in | 10 uA into the pin, from a source of at least 1 Mohm |
+| IREF | in | 10 uA into the pin, from a source of at least 10 Mohm |
 | MATCH[15:0] | out | match flags, high for a match |
 | RX[15:0], RY[15:0] | out | read data of the two halves of each cell |
 
@@ -72,10 +72,14 @@ code, writes the opposite word and reads again, and compares RX and RY bit by bi
 with the word just written. Before the loop it writes the opposite word once at
 the start code, so every half flips in both directions at every code.
 
-The screen bench (schematic, one 4-sigma weak cell in row 15) puts the reported code
-within one step of the code that the cell's critical width implies at all five corners;
-that cell fails at no code, so a row that fails inside the code range has not been
-screened on a bench yet.
+Two co-simulations check the controller against the transistors of row 15 (schematic).
+In the first, the far cell carries a 4-sigma threshold shift on one device. In the
+second, it carries a resistive contact of 30 kohm between BLX and its access device, a
+defect whose critical width lies near code 5. Each compares the reported code with the
+code that the cell's own critical width implies, where a row reported as passing
+against a failing code, or the reverse, counts as a miss of 16 steps. At tt the defect
+cell's critical width is 408 ps, which implies code 4, and the controller reports code 5
+(screen_defect bench).
 
 | Controller port | Direction | Function |
 |---|---|---|
