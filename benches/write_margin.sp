@@ -9,19 +9,21 @@ write margin: critical word-line pulse width of the far cell against the default
 vdd VDD 0 {vdd}
 vss VSS 0 0
 
-* bench sources, each through a kit buffer. Write enable is up and the precharge off from the
-* start, so the bitlines carry the new word long before the word line rises.
-vpre pre_src 0 {vdd}
-vwen wen_src 0 {vdd}
-vtrig trig_src 0 pwl(0 0 20p 0 50p {vdd})
-vsel sel_src 0 pwl(0 {vdd} 1n {vdd} 1.03n {vdd})
+* Bench sources, each through a kit buffer. Every source is a PWL with a fixed number of points,
+* so that the control loop can move its edges with alter. Edges parked at 100 ns never happen.
+* Write enable is up and the precharge off from the start, so the bitlines carry the new word long
+* before the word line rises.
+vpre pre_src 0 pwl(0 {vdd} 100n {vdd} 100.03n 0 101n 0 101.03n {vdd})
+vwen wen_src 0 pwl(0 {vdd} 100n {vdd} 100.03n 0)
+vtrig trig_src 0 pwl(0 0 20p 0 50p {vdd} 100n {vdd} 100.03n 0 101n 0 101.03n {vdd})
+vsel sel_src 0 pwl(0 {vdd} 100n {vdd} 100.03n 0 101n 0 101.03n {vdd})
 vdata data_src 0 {data*vdd}
 vcare care_src 0 {care*vdd}
-vsae sae_src 0 0
+vsae sae_src 0 pwl(0 0 100n 0 100.03n {vdd})
 vc3 c3_src 0 {vdd}
-vc2 c2_src 0 0
+vc2 c2_src 0 pwl(0 0 100n 0 100.03n 0)
 vc1 c1_src 0 {vdd}
-vc0 c0_src 0 0
+vc0 c0_src 0 pwl(0 0 100n 0 100.03n 0)
 xbpre pre_src VSS VSS VDD VDD blpre_b sky130_fd_sc_hd__buf_2
 xbwen wen_src VSS VSS VDD VDD wen sky130_fd_sc_hd__buf_2
 xbtrig trig_src VSS VSS VDD VDD trig sky130_fd_sc_hd__buf_2
@@ -34,9 +36,9 @@ xbc2 c2_src VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_2
 xbc1 c1_src VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_2
 xbc0 c0_src VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_2
 
-* reference current, 10 uA into the pin from a source of 1 Mohm and 2 pF
+* reference current, 10 uA into the pin from a source of 10 Mohm and 2 pF
 iref VSS iref 10u
-rref iref VSS 1Meg
+rref iref VSS 10Meg
 cref iref VSS 2p
 
 xdeck trig code3 code2 code1 code0 iref sel data care wen blpre_b sae wl blx blxb bly blyb rx ry VDD VSS
@@ -47,7 +49,7 @@ xdeck trig code3 code2 code1 code0 iref sel data care wen blpre_b sae wl blx blx
 
 .control
 set num_threads=1
-save wl xdeck.xcell.x xdeck.xcell.xb xdeck.xcell.y xdeck.xcell.yb
+save wl rx ry xdeck.xcell.x xdeck.xcell.xb xdeck.xcell.y xdeck.xcell.yb
 let half = supply / 2
 let vhigh = supply
 
@@ -76,16 +78,41 @@ let low = 0
 let high = 0
 let pass_ps = 0
 let fail_ps = 0
+let pass_at = 0
+let fail_at = 0
+let pass_off = 0
+let fail_off = 0
 let step = 0
 let tcrit = 0
 let resolution = 0
 let ratio = 0
+let t_off = 0
+let t_off2 = 0
+let t_idle = 0
+let t_idle2 = 0
+let t_sel = 0
+let t_sel2 = 0
+let t_read = 0
+let t_read0 = 0
+let t_read2 = 0
+let t_sense = 0
+let t_sense2 = 0
+let read_lag = 0
+let read_width = 0
+let read_new = 0
+let expect_new = 0
+let read_old = 0
+let rx_one = 0
+let ry_one = 0
+let readbacks = 0
+let readback_errors = 0
 
 * default code 10 with SEL held high, writing 1 over a stored 0
 tran 10p 2.5n
 meas tran code10 trig v(wl) val=$&half rise=1 targ v(wl) val=$&half fall=1
 meas tran rise when v(wl)=$&half rise=1
 let default_ps = code10 * 1e12
+let read_lag = rise + code10 - 50p
 destroy all
 
 * In the trials the word line rises with a code-15 PULSE, as in a real write, and SEL falls early
@@ -93,8 +120,8 @@ destroy all
 * a real pulse too. Each write flips both halves, and the bisection runs on the time of the SEL fall.
 * The first trial of each write measures the delay from that fall to the word line's, so that
 * the widths asked for are the widths measured.
-alter vc2 dc = $&vhigh
-alter vc0 dc = $&vhigh
+alter @vc2[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
+alter @vc0[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
 tran 10p 3n
 meas tran rise when v(wl)=$&half rise=1
 meas tran fall when v(wl)=$&half fall=1
@@ -103,7 +130,9 @@ destroy all
 
 * The search starts near the corner's nominal critical width and steps outward, doubling the
 * step, until one trial passes and one fails. Bisection then runs until the measured widths of
-* the closest passing and failing trials lie within 2 ps, or 14 trials.
+* the closest passing and failing trials lie within 2 ps, or 14 trials. A trial is judged on the
+* cell's settled state 600 ps after the word line falls. Write enable falls and the precharge
+* starts 150 ps after the word line, as in the read-back below, so that both see the same edges.
 if supply lt 1.7
   let start = 130p
 else
@@ -115,8 +144,8 @@ foreach write 1 0
     alterparam y0=0
     alterparam data=0
     reset
-    alter vc2 dc = $&vhigh
-    alter vc0 dc = $&vhigh
+    alter @vc2[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
+    alter @vc0[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
   end
   let width = start
   let stride = 12p
@@ -124,12 +153,18 @@ foreach write 1 0
   let high = -1
   let pass_ps = -1
   let fail_ps = -1
+  let pass_at = -1
+  let fail_at = -1
   let step = 0
   let open = 1
   while open
     let t1 = rise + width - lag
     let t2 = t1 + 30p
-    alter @vsel[pwl] = [ 0 $&vhigh $&t1 $&vhigh $&t2 0 ]
+    let t_off = t1 + lag + 150p
+    let t_off2 = t_off + 30p
+    alter @vsel[pwl] = [ 0 $&vhigh $&t1 $&vhigh $&t2 0 100n 0 100.03n 0 ]
+    alter @vwen[pwl] = [ 0 $&vhigh $&t_off $&vhigh $&t_off2 0 ]
+    alter @vpre[pwl] = [ 0 $&vhigh $&t_off $&vhigh $&t_off2 0 101n 0 101.03n $&vhigh ]
     let tstop = t2 + 600p
     tran 10p $&tstop
     let measured = 0
@@ -152,9 +187,13 @@ foreach write 1 0
     if written
       let high = width
       let pass_ps = measured * 1e12
+      let pass_at = t1
+      let pass_off = t_off
     else
       let low = width
       let fail_ps = measured * 1e12
+      let fail_at = t1
+      let fail_off = t_off
     end
     if high lt 0
       let width = width + stride
@@ -184,6 +223,73 @@ foreach write 1 0
     end
   end
 
+  * Read-back of the final bracket. Each end's trial is repeated, the column precharges while
+  * the code-15 PULSE runs out under a low SEL, and the cell is read at code 10 through column
+  * 15's sense amplifiers.
+  foreach side 1 0
+    if $side = 1
+      let t1 = pass_at
+      let t_off = pass_off
+      let expect_new = 1
+    else
+      let t1 = fail_at
+      let t_off = fail_off
+      let expect_new = 0
+    end
+    if (t1 gt 0) * ($side + (fail_ps gt 0))
+      let t2 = t1 + 30p
+      let t_off2 = t_off + 30p
+      let t_idle = fall + 100p
+      let t_idle2 = t_idle + 30p
+      let t_sel = t_idle + 150p
+      let t_sel2 = t_sel + 30p
+      let t_read = t_idle + 1n
+      let t_read0 = t_read - 30p
+      let t_read2 = t_read + 30p
+      let t_sense = t_read + read_lag + 150p
+      let t_sense2 = t_sense + 30p
+      let tstop = t_sense + 700p
+      alter @vsel[pwl] = [ 0 $&vhigh $&t1 $&vhigh $&t2 0 $&t_sel 0 $&t_sel2 $&vhigh ]
+      alter @vwen[pwl] = [ 0 $&vhigh $&t_off $&vhigh $&t_off2 0 ]
+      alter @vpre[pwl] = [ 0 $&vhigh $&t_off $&vhigh $&t_off2 0 $&t_read0 0 $&t_read $&vhigh ]
+      alter @vtrig[pwl] = [ 0 0 20p 0 50p $&vhigh $&t_idle $&vhigh $&t_idle2 0 $&t_read 0 $&t_read2 $&vhigh ]
+      alter @vc2[pwl] = [ 0 $&vhigh $&t_idle $&vhigh $&t_idle2 0 ]
+      alter @vc0[pwl] = [ 0 $&vhigh $&t_idle $&vhigh $&t_idle2 0 ]
+      alter @vsae[pwl] = [ 0 0 $&t_sense 0 $&t_sense2 $&vhigh ]
+      tran 10p $&tstop
+      let read_width = 0
+      meas tran read_width trig v(wl) val=$&half td=$&t_idle rise=1 targ v(wl) val=$&half td=$&t_idle fall=1
+      let last = length(time) - 1
+      let rx_one = v(rx)[last] gt half
+      let ry_one = v(ry)[last] gt half
+      if $write = 1
+        let read_new = rx_one * (ry_one = 0)
+        let read_old = (rx_one = 0) + ry_one
+      else
+        let read_new = (rx_one = 0) * ry_one
+        let read_old = rx_one + (ry_one = 0)
+      end
+
+      * The passing width must read the new value in both halves, and the failing width the old
+      * value in at least one. A read with no word-line pulse counts against the bracket as well.
+      let readbacks = readbacks + 1
+      if read_width lt 100p
+        let readback_errors = readback_errors + 1
+      else
+        if expect_new
+          let readback_errors = readback_errors + (read_new = 0)
+        else
+          let readback_errors = readback_errors + (read_old = 0)
+        end
+      end
+      destroy all
+      alter @vtrig[pwl] = [ 0 0 20p 0 50p $&vhigh 100n $&vhigh 100.03n 0 101n 0 101.03n $&vhigh ]
+      alter @vc2[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
+      alter @vc0[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
+      alter @vsae[pwl] = [ 0 0 100n 0 100.03n $&vhigh ]
+    end
+  end
+
   * no passing trial: the widest failing one stands as a lower bound
   if pass_ps lt 0
     let pass_ps = fail_ps
@@ -203,6 +309,8 @@ let ratio = default_ps / tcrit
 echo "default_ps = $&default_ps"
 echo "tcrit_ps = $&tcrit"
 echo "tcrit_resolution_ps = $&resolution"
+echo "readbacks = $&readbacks"
+echo "readback_errors = $&readback_errors"
 echo "pulse_ratio = $&ratio"
 .endc
 .end
