@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean function
+.PHONY: all netlists test clean function sensitivity
 
 all: netlists
 
@@ -26,6 +26,17 @@ function: netlists
 test: netlists
 	python3 -m pip install -q --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
+
+# Two-sigma threshold shift of each device of a cell half, both writes bisected, at every corner.
+# About 2.5 CPU minutes a corner; the figures go to build/sensitivity/CORNER.log.
+CORNERS := tt ss_cold ff_hot sf_cold fs_hot
+sensitivity: netlists
+	@mkdir -p build/sensitivity
+	for corner in $(CORNERS); do \
+	  signoff sim scripts/sweeps.toml sensitivity --corner $$corner -j 1 --out build/sensitivity/$$corner \
+	    > build/sensitivity/$$corner.log 2>&1 || exit 1; \
+	done
+	python3 scripts/sensitivity_table.py build/sensitivity
 
 clean:
 	rm -rf build

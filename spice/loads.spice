@@ -7,8 +7,8 @@
 * half is drawn with both terminals low and 20% narrower, which gives the same charge
 * in cal_loads without a path from VDD to VSS.
 .subckt wl_gates_16 WL VDD VSS
-xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=17.9 l=0.15 nf=32 ad=6.50 as=6.50 pd=63.4 ps=63.4
-xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=32 ad=6.50 as=6.50 pd=63.4 ps=63.4
+xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=10.75 l=0.15 nf=32 ad=3.90 as=3.90 pd=45.4 ps=45.4
+xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=3.90 as=3.90 pd=45.4 ps=45.4
 .ends wl_gates_16
 
 * The 32 compare stacks of a row that holds cared data: in each cell one data
@@ -26,5 +26,5 @@ xgates VSS SL VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=3.65 as=3.6
 
 * Access drains of the 15 other cells on one bitline, word lines low
 .subckt bitline_drains_15 BL VSS
-xother_drains BL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=15 ad=3.045 as=3.045 pd=29.7 ps=29.7
+xother_drains BL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 .ends bitline_drains_15

@@ -42,8 +42,8 @@ cblyb BLYB VSS 17f
 * Access gates of the 15 other cells on a word line during a write. Half of the 60 access
 * devices see both terminals low and half see both high, so each half is one device of 30 fingers.
 .subckt wl_gates_15 WL VDD VSS
-xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=30 ad=6.09 as=6.09 pd=59.4 ps=59.4
-xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=21 l=0.15 nf=30 ad=6.09 as=6.09 pd=59.4 ps=59.4
+xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
+xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
 .ends wl_gates_15
 
 

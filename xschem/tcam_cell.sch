@@ -15,8 +15,8 @@ C {devices/iopin.sym} -400 -590 0 0 {name=p8 lab=ML}
 C {devices/iopin.sym} -400 -560 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 -530 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPX
-L=0.3
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -51,8 +51,8 @@ C {devices/lab_pin.sym} -20 -350 0 0 {name=l6 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPXB
-L=0.3
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 220 -320 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=MAX
 L=0.15
-W=0.7
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 420 -470 0 0 {name=l19 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 420 -500 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -350 0 0 {name=MAXB
 L=0.15
-W=0.7
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,8 +123,8 @@ C {devices/lab_pin.sym} 380 -350 0 0 {name=l22 sig_type=std_logic lab=WL}
 C {devices/lab_pin.sym} 420 -320 0 0 {name=l23 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 420 -350 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MPY
-L=0.3
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -159,8 +159,8 @@ C {devices/lab_pin.sym} 680 -350 0 0 {name=l30 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 720 -320 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=MPYB
-L=0.3
-W=0.42
+L=0.15
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 920 -320 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -350 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -500 0 0 {name=MAY
 L=0.15
-W=0.7
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1120 -470 0 0 {name=l43 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1120 -500 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -350 0 0 {name=MAYB
 L=0.15
-W=0.7
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 720 -80 0 0 {name=l61 sig_type=std_logic lab=CY}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l62 sig_type=std_logic lab=SL}
 C {devices/lab_pin.sym} 720 -20 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Pull-up pfets 0.42/0.3: long and narrow, weak against the access device so a write pulls the high node down fast.} -400 -1000 0 0 0.25 0.25 {}
-T {Pull-down nfets 1.2/0.15 over access 0.7/0.15: cell ratio 1.71 for the 1020 ps read stress at ff_hot.} -400 -970 0 0 0.25 0.25 {}
-T {Access 0.7/0.15: write through 16 rows of bitline well inside 240 ps at ss_cold, and less threshold spread than minimum size.} -400 -940 0 0 0.25 0.25 {}
+T {Pull-up pfets 0.84/0.15: they fight the access device in a write, so the cell and not the word-line edge sets the critical width.} -400 -1000 0 0 0.25 0.25 {}
+T {Pull-down nfets 1.2/0.15 over access 0.42/0.15: cell ratio 2.86 for the 1020 ps read stress at ff_hot.} -400 -970 0 0 0.25 0.25 {}
+T {Access 0.42/0.15: weak against the pull-up, so its threshold moves the critical width (fs_hot is the slowest corner). Wider pull-ups broke the default-code ratio there.} -400 -940 0 0 0.25 0.25 {}
 T {Compare devices 0.84/0.15, data gate next to ML so a rising SL under a stored 0 shares no charge with ML.} -400 -910 0 0 0.25 0.25 {}
