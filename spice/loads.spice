@@ -4,10 +4,11 @@
 
 * Access gates of a whole row: 64 devices, half with both terminals high (precharged
 * bitline and a high node) and half between a high bitline and a low node. The low
-* half is drawn with both terminals low and 20% narrower, which gives the same charge
-* in cal_loads without a path from VDD to VSS.
+* half is drawn with both terminals low, 14% narrower and in 25 fingers (the kit has no
+* bin below 0.42 um a finger), which gives the same charge in cal_loads without a path
+* from VDD to VSS.
 .subckt wl_gates_16 WL VDD VSS
-xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=10.75 l=0.15 nf=32 ad=3.90 as=3.90 pd=45.4 ps=45.4
+xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=25 ad=3.36 as=3.36 pd=37.7 ps=37.7
 xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=3.90 as=3.90 pd=45.4 ps=45.4
 .ends wl_gates_16
 
