@@ -304,5 +304,5 @@ C {devices/lab_pin.sym} 720 -20 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {Pull-up pfets 0.84/0.15: they fight the access device in a write, so the cell and not the word-line edge sets the critical width.} -400 -1000 0 0 0.25 0.25 {}
 T {Pull-down nfets 1.2/0.15 over access 0.42/0.15: cell ratio 2.86 for the 1020 ps read stress at ff_hot.} -400 -970 0 0 0.25 0.25 {}
-T {Access 0.42/0.15: weak against the pull-up, so its threshold moves the critical width (fs_hot is the slowest corner). Wider pull-ups broke the default-code ratio there.} -400 -940 0 0 0.25 0.25 {}
+T {Access 0.42/0.15: weak against the pull-up, so its threshold moves the critical width (fs_hot is the slowest corner). Wider pull-ups pushed fs_hot toward half of code 10.} -400 -940 0 0 0.25 0.25 {}
 T {Compare devices 0.84/0.15, data gate next to ML so a rising SL under a stored 0 shares no charge with ML.} -400 -910 0 0 0.25 0.25 {}

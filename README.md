@@ -41,15 +41,23 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
 | search_time | at most 3.0 ns | 0.98 / 1.45 / 0.78 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
 | match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
-| write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
-| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
+| write_margin | at least 2.0 | worst of 30 samples: 5.48 / 3.50 / 6.97 / 6.39 / 2.83 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
+| write_margin_resolution, write_margin_readback | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket | all five | write_margin | met |
+| read_disturb, read_disturb_width | 0 flips; at least 816 ps | 0 flips in 30 samples, highest bump 178 mV; code 15 at 1033 to 1100 ps | ff_hot | read_disturb | met |
+| weak_cell_code, weak_cell_steps (stretch) | at least code 0; at least 1 code | 0 / 0 / 0 / -1 / 4; 1 / 1 / 1 / 0 / 3 | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | missed at sf_cold |
 | pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
-| screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width) | all five | screen | met |
+| screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width); run on the first cut's cell, not rerun since the cell was re-centred | all five | screen | met on the first cut's cell |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
+
+The cell was re-centred after the first cut (pull-ups 0.84/0.15 um and access devices
+0.42/0.15 um, so that mismatch moves the critical width), as the document "tcam_cell
+sizing" describes. The write_margin, read_disturb and weak_code rows above come from
+the re-centred cell. The function, search, search mismatch, energy and screen rows were
+made on the first cut's cell and have not been rerun since.
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
 crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at
@@ -69,6 +77,7 @@ OPEN` means that every failure is on the pending list, `signoff/pending`.
 |---|---|
 | `make function` | Netlists the leaf cells and runs the main job, the function bench at the typical corner |
 | `make test` | Netlists the leaf cells, installs pytest and runs the project's tests |
+| `make sensitivity` | Bisects the critical width with each device of a cell half shifted by two sigma, at every corner (about 13 CPU minutes, outside CI) |
 
 CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
 list and runs `signoff run` whole on each configuration in `signoff/`, with as many

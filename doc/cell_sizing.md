@@ -1,0 +1,157 @@
+# tcam_cell sizing
+
+The cell holds a ternary value in two SRAM halves, X and Y, each a pair of cross-coupled
+inverters with two access devices on the word line. The screen measures the critical
+word-line pulse width of every cell, so we want that width to be set by the cell's own
+devices and to move with their mismatch, not to be the word line's edge. In the first cut
+the access devices were wide and the pull-ups long and narrow, every cell wrote in about
+80 ps, and a 4-sigma cell needed 74 to 96 ps against about 130 ps at code 0, so the screen
+could never see mismatch. The cell is now re-centred so that the access device fights a
+pull-up of comparable strength.
+
+| Device | W/L (um) | Role | Reason |
+|---|---|---|---|
+| MPX, MPXB, MPY, MPYB (pfet_01v8) | 0.84/0.15 | pull-up | Fights the access device during a write, so the cell sets its own critical width. Wider pull-ups pushed the critical width at fs_hot toward half of code 10 (see the trials below). |
+| MNX, MNXB, MNY, MNYB (nfet_01v8) | 1.2/0.15 | pull-down | Unchanged. Cell ratio 1.2/0.42 = 2.86 (at least 1.6 is needed for the code-15 read at ff_hot). |
+| MAX, MAXB, MAY, MAYB (nfet_01v8) | 0.42/0.15 | access | Minimum size. Weak against the pull-up, and its large threshold spread is what the screen is meant to see. |
+| MDX, MSX, MDY, MSY (nfet_01v8) | 0.84/0.15 | compare | Unchanged; part of the search path. |
+
+The calibrated loads that stand for access devices were resized with them: `wl_gates_15`
+in the write deck, and `wl_gates_16` and `bitline_drains_15` in `spice/loads.spice`. Their
+calibration rows at tt (schematic) are cal_write_wl -0.0001%, cal_write_bl -0.007%,
+cal_wl_gates_16 +1.33%, cal_search_row +2.17% and cal_search_sl +0.03%, from
+`signoff sim signoff/yamtac.toml cal_wl` (and cal_bl, cal_loads, cal_ml_row, cal_ml_sl)
+`--corner tt`.
+
+## How the critical width is measured
+
+The write_margin bench runs the write deck (the far cell of row 15 with its real word-line
+driver, column 15's col_io and sense amplifiers, pulse_gen and calibrated loads). A code-15
+PULSE raises the word line and SEL falls early to end it, so both edges come through the
+real driver. The bisection judges each trial on the cell's settled state 600 ps after the
+word line falls, and stops when the last passing and last failing widths lie within 2 ps.
+It then repeats the two trials of that final bracket and reads the cell back at code 10
+through column 15's sense amplifiers. The passing width must read the new value in both
+halves and the failing width the old value in at least one half, which is the
+specification's definition of a failed write. A read-back that disagrees is counted in
+`write_margin.readback_errors`, whose row allows none, so the run fails instead of passing
+silently. IREF comes from 10 uA with 10 Mohm and 2 pF beside it.
+
+## Threshold sigma
+
+`scripts/device_sigma.py` runs 200 diode-connected devices of each size at 0.1 uA a square
+with the kit's mismatch switched on (tt, seed 1, plain ngspice) and takes the spread of
+VGS as the threshold sigma. The nfet figures are 1.9 to 3.7 times the Pelgrom term of
+3.356 mV um, as the kit's small-device factors predict. The pfet figures come out below
+the 5.856 mV um term, so we use the measured values.
+
+| Device | W/L (um) | Pelgrom term (mV) | Measured sigma (mV) |
+|---|---|---|---|
+| nfet_01v8 | 1.2/0.15 | 7.9 | 15.1 |
+| nfet_01v8 | 0.7/0.15 | 10.4 | 26.0 |
+| nfet_01v8 | 0.42/0.15 | 13.4 | 49.3 |
+| nfet_01v8 | 0.42/0.25 | 10.4 | 27.5 |
+| pfet_01v8 | 0.42/0.3 | 16.5 | 14.2 |
+| pfet_01v8 | 0.84/0.15 | 16.5 | 12.4 |
+| pfet_01v8 | 1.0/0.15 | 15.1 | 11.3 |
+
+## Write margin and read stress with mismatch
+
+Each row below is one run of `signoff sim signoff/yamtac.toml write_margin --corner C -j 2`
+(30 fixed-seed mismatch samples, which include pulse_gen, schematic). The ratio is code 10's
+applied width over the worst critical width of the sample.
+
+| Corner | Critical width, 30 samples | Sigma | Code 10 applied | Worst ratio (at least 2.0) | CPU per sample |
+|---|---|---|---|---|---|
+| tt | 101.7 to 132.6 ps | 7.8 ps | 682 to 734 ps | 5.48 | 10.9 s |
+| ss_cold | 140.4 to 188.3 ps | 11.9 ps | 620 to 666 ps | 3.50 | 13.1 s |
+| ff_hot | 84.7 to 110.2 ps | 6.1 ps | 727 to 778 ps | 6.97 | 9.5 s |
+| sf_cold | 102.1 to 118.7 ps | 4.1 ps | 724 to 762 ps | 6.39 | 12.5 s |
+| fs_hot | 136.2 to 241.7 ps | 28.0 ps | 641 to 695 ps | 2.83 | 10.3 s |
+
+Every sample's bracket was 2 ps or narrower (row write_margin_resolution, at most 5 ps) and
+no read-back contradicted its bracket (row write_margin_readback). The first cut's spread at
+tt was 1.7 ps sigma, against 7.8 ps now. Note that ss_cold takes 13.1 s a sample against the
+12 s budget.
+
+`signoff sim signoff/yamtac.toml read_disturb --corner ff_hot -j 2` (30 samples,
+schematic) gives no flipped cell and no misread, with the low node rising by at most
+178 mV (232 to 250 mV with the first cut's sizes) under code-15 read pulses of 1033 to
+1100 ps (row read_disturb_width, at least 816 ps). It takes 3.2 s a sample.
+
+## Sensitivity
+
+`make sensitivity` shifts each of the six devices of the X half by two sigma (weak raises
+the threshold's magnitude, strong lowers it), bisects both writes with the read-back check
+at every corner, and prints the table below (schematic, no other mismatch). A write of one
+raises X and lowers Y, so the Y half, which is not shifted, sets a floor under the write-one
+column. The whole run takes about 13 CPU minutes.
+
+| Shift (2 sigma) | Write | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| none | one | 109.7 | 129.5 | 98.3 | 89.5 | 167.3 |
+| none | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
+| MPX weak | zero | 107.0 | 127.7 | 96.7 | 88.9 | 162.1 |
+| MPX strong | zero | 111.3 | 131.7 | 99.9 | 90.5 | 172.4 |
+| MPXB weak | zero | 110.3 | 131.7 | 98.8 | 90.5 | 169.0 |
+| MPXB strong | zero | 108.1 | 129.7 | 97.8 | 88.9 | 165.5 |
+| MNX weak or strong | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
+| MNXB weak | zero | 108.1 | 127.7 | 96.7 | 88.9 | 162.1 |
+| MNXB strong | zero | 111.3 | 131.7 | 99.9 | 90.5 | 172.4 |
+| MAX weak | one | 109.7 | 131.5 | 98.3 | 89.5 | 172.4 |
+| MAX weak | zero | 123.0 | 147.1 | 109.1 | 96.3 | 213.1 |
+| MAX strong | zero | 105.9 | 125.7 | 95.7 | 87.3 | 162.2 |
+| MAXB weak | one | 117.7 | 141.4 | 105.6 | 94.1 | 205.2 |
+| MAXB weak | zero | 112.4 | 133.6 | 101.1 | 91.3 | 177.5 |
+| MAXB strong | zero | 106.0 | 125.7 | 95.7 | 89.0 | 162.2 |
+
+Rows left out change neither write by more than 0.1 ps. Widths are in ps.
+
+The access device of the falling node is the weak device of the screen: MAX when X is
+written to 0 (MAXB when X is written to 1, and MAY and MAYB in the Y half). Its 2-sigma
+weak shift lengthens the write by 6 to 46 ps, far more than any pull-up or pull-down. Its
+4-sigma shift is 4 x 49.3 mV = 0.197 V, a threshold increase.
+
+## The weak cell against the codes
+
+`signoff sim signoff/yamtac.toml weak_code --corner C -j 1` bisects the unshifted cell and
+the cell with MAX 0.197 V weak, measures every code's width at the far cell's word-line pin
+in the write deck, and prints the code that the weak cell's critical width implies (the
+highest code at or below 10 whose width is under it, -1 for none) and its distance above
+the unshifted cell's. Both are stretch rows (weak_cell_code, weak_cell_steps).
+
+| Corner | Unshifted cell | 4-sigma cell | Code 0 width | Implied code | Codes above the unshifted cell | CPU |
+|---|---|---|---|---|---|---|
+| tt | 109.7 ps | 140.2 ps | 117.4 ps | 0 | 1 | 33 s |
+| ss_cold | 129.7 ps | 173.4 ps | 135.5 ps | 0 | 1 | 36 s |
+| ff_hot | 98.3 ps | 124.2 ps | 115.0 ps | 0 | 1 | 32 s |
+| sf_cold | 90.5 ps | 105.1 ps | 134.8 ps | -1 | 0 | 33 s |
+| fs_hot | 167.3 ps | 339.7 ps | 115.5 ps | 4 | 3 | 31 s |
+
+The goal is met at four corners and missed at sf_cold. There the cell writes fast (the
+unshifted cell needs 90 ps) and the weak shift adds only 15 ps, 30 ps short of code 0.
+The window is narrow at the other end as well: at tt and ss_cold the unshifted cell sits
+only 6 to 8 ps below code 0, and at fs_hot the same 4-sigma cell already needs 340 ps, half
+of code 10. A slower cell would put the unshifted cell above code 0 at tt and ss_cold and
+push the 30-sample worst case at fs_hot toward the ratio limit.
+
+## Trial sizes
+
+Before choosing, we ran trial sizes through a copy of the write-margin deck with plain
+ngspice, without mismatch and still with the heavier word-line load of the 0.7 um access
+devices, so their widths run 5 to 20 ps above the final ones. The figure is the slower of
+the two writes.
+
+| Pull-up | Access | tt | sf_cold | fs_hot |
+|---|---|---|---|---|
+| 0.55/0.15 | 0.42/0.15 | | 109.4 ps | 131.9 ps |
+| 0.7/0.15 | 0.42/0.15 | 117.2 ps | 112.8 ps | 156.7 ps |
+| 0.7/0.15 | 0.42/0.2 | 125.3 ps | 119.4 ps | 173.5 ps |
+| 0.84/0.15 | 0.42/0.15 | 127.1 ps | 117.7 ps | 191.1 ps |
+| 1.0/0.15 | 0.42/0.15 | | 123.4 ps | 285.0 ps |
+| 1.0/0.15 | 0.42/0.25 | | 134.7 ps | 864.7 ps |
+
+With 1.0/0.15 pull-ups a 4-sigma access shift took fs_hot to 462 ps, beyond half of code
+10, while sf_cold moved by 6 ps. In every trial fs_hot was the slowest corner and sf_cold
+close to the fastest, so the two skew corners bound the window. The 0.84/0.15 pull-up is the strongest that leaves the 30-sample ratio at fs_hot well above 2.0
+(2.83).
