@@ -41,7 +41,8 @@ silently. IREF comes from 10 uA with 10 Mohm and 2 pF beside it.
 
 `scripts/device_sigma.py` runs 200 diode-connected devices of each size at 0.1 uA a square
 with the kit's mismatch switched on (tt, seed 1, plain ngspice) and takes the spread of
-VGS as the threshold sigma. The nfet figures are 1.9 to 3.7 times the Pelgrom term of
+VGS as the threshold sigma. The table comes from
+`python3 scripts/device_sigma.py --count 200`. The nfet figures are 1.9 to 3.7 times the Pelgrom term of
 3.356 mV um, as the kit's small-device factors predict. The pfet figures come out below
 the 5.856 mV um term, so we use the measured values.
 
@@ -85,7 +86,9 @@ schematic) gives no flipped cell and no misread, with the low node rising by at 
 the threshold's magnitude, strong lowers it), bisects both writes with the read-back check
 at every corner, and prints the table below (schematic, no other mismatch). A write of one
 raises X and lowers Y, so the Y half, which is not shifted, sets a floor under the write-one
-column. The whole run takes about 13 CPU minutes.
+column. The table comes from the target's five runs of
+`signoff sim scripts/sweeps.toml sensitivity --corner C -j 1`, which took 129 to 170 CPU
+seconds each.
 
 | Shift (2 sigma) | Write | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
