@@ -1,11 +1,4 @@
-"""Write-margin runs of the far cell with threshold shifts, at one corner.
-
-Two command benches share this module. The sensitivity bench shifts each of the six devices
-of the X half by two sigma in both directions and bisects the critical width of both writes.
-The weak-cell bench bisects the unshifted cell and the cell with the screen's 4-sigma shift,
-measures every code's width at the far cell's word-line pin in the write deck, and prints the
-code that each critical width implies and the distance between the two.
-"""
+"""Write-margin runs of the far cell with threshold shifts: the sensitivity sweep and the weak-cell code."""
 
 import os
 import re
