@@ -93,7 +93,8 @@ levels above them are SPICE in `spice/`: the row, the array and the macro
 `yamtac`, and `yamtac_row15`, the macro with row 15 as cells and the other rows as
 calibrated loads, which the function and screen benches use. The write deck
 (`spice/write_deck.spice`) holds the far cell with its real word-line driver,
-column 15's write path and pulse_gen, and serves write_margin and read_disturb.
+column 15's write path and pulse_gen, and serves write_margin, read_disturb, weak_code
+and the sensitivity sweep of `make sensitivity`.
 Each calibrated load has a calibration bench (`benches/cal_*.sp`) whose error is a
 row of `signoff/yamtac.toml`.
 
