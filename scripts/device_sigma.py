@@ -59,12 +59,16 @@ def main():
     args = parser.parse_args()
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # signoff runs ngspice in its hs compatibility mode, which changes the mismatch draw
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
     print("| Device | W (um) | L (um) | Pelgrom (mV) | Sigma from the model (mV) | Factor |")
     print("|---|---|---|---|---|---|")
     for kind, width, length in SIZES:
         name = f"{kind}_{width}_{length}"
         (folder / f"{name}.sp").write_text(deck(kind, width, length, args.count, args.seed))
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        if "Compatibility modes selected: hs" not in done.stdout + done.stderr:
+            raise SystemExit(f"{name}: ngspice did not run in hs compatibility mode")
         values = [float(v) for v in re.findall(r"(?m)^v\(g\d+\)\s*=\s*(\S+)", done.stdout)]
         if done.returncode != 0 or len(values) != args.count:
             raise SystemExit(f"{name}: ngspice gave {len(values)} of {args.count} values")

@@ -40,21 +40,22 @@ silently. IREF comes from 10 uA with 10 Mohm and 2 pF beside it.
 ## Threshold sigma
 
 `scripts/device_sigma.py` runs 200 diode-connected devices of each size at 0.1 uA a square
-with the kit's mismatch switched on (tt, seed 1, plain ngspice) and takes the spread of
-VGS as the threshold sigma. The table comes from
-`python3 scripts/device_sigma.py --count 200`. The nfet figures are 1.9 to 3.7 times the Pelgrom term of
-3.356 mV um, as the kit's small-device factors predict. The pfet figures come out below
-the 5.856 mV um term, so we use the measured values.
+with the kit's mismatch switched on (tt, seed 1) and takes the spread of VGS as the
+threshold sigma. It runs ngspice in the hs compatibility mode that signoff uses, because
+without it the same devices came out 12 to 14% tighter. The table comes from
+`python3 scripts/device_sigma.py --count 200`. The nfet figures are 2.2 to 4.3 times the
+Pelgrom term of 3.356 mV um, as the kit's small-device factors predict. The pfet figures
+come out slightly below the 5.856 mV um term, so we use the measured values.
 
 | Device | W/L (um) | Pelgrom term (mV) | Measured sigma (mV) |
 |---|---|---|---|
-| nfet_01v8 | 1.2/0.15 | 7.9 | 15.1 |
-| nfet_01v8 | 0.7/0.15 | 10.4 | 26.0 |
-| nfet_01v8 | 0.42/0.15 | 13.4 | 49.3 |
-| nfet_01v8 | 0.42/0.25 | 10.4 | 27.5 |
-| pfet_01v8 | 0.42/0.3 | 16.5 | 14.2 |
-| pfet_01v8 | 0.84/0.15 | 16.5 | 12.4 |
-| pfet_01v8 | 1.0/0.15 | 15.1 | 11.3 |
+| nfet_01v8 | 1.2/0.15 | 7.9 | 17.5 |
+| nfet_01v8 | 0.7/0.15 | 10.4 | 30.2 |
+| nfet_01v8 | 0.42/0.15 | 13.4 | 57.3 |
+| nfet_01v8 | 0.42/0.25 | 10.4 | 31.9 |
+| pfet_01v8 | 0.42/0.3 | 16.5 | 16.5 |
+| pfet_01v8 | 0.84/0.15 | 16.5 | 14.4 |
+| pfet_01v8 | 1.0/0.15 | 15.1 | 13.1 |
 
 ## Write margin and read stress with mismatch
 
@@ -141,8 +142,9 @@ push the 30-sample worst case at fs_hot toward the ratio limit.
 ## Trial sizes
 
 Before choosing, we ran trial sizes through a copy of the write-margin deck with plain
-ngspice, without mismatch and still with the heavier word-line load of the 0.7 um access
-devices, so their widths run 5 to 20 ps above the final ones. The figure is the slower of
+ngspice, without mismatch, without the hs compatibility mode and still with the heavier
+word-line load of the 0.7 um access devices, so their widths run 5 to 25 ps above the
+final ones and serve only to compare sizes. The figure is the slower of
 the two writes.
 
 | Pull-up | Access | tt | sf_cold | fs_hot |
@@ -154,7 +156,7 @@ the two writes.
 | 1.0/0.15 | 0.42/0.15 | | 123.4 ps | 285.0 ps |
 | 1.0/0.15 | 0.42/0.25 | | 134.7 ps | 864.7 ps |
 
-With 1.0/0.15 pull-ups a 4-sigma access shift took fs_hot to 462 ps, beyond half of code
+With 1.0/0.15 pull-ups a 0.197 V access shift took fs_hot to 462 ps, beyond half of code
 10, while sf_cold moved by 6 ps. In every trial fs_hot was the slowest corner and sf_cold
 close to the fastest, so the two skew corners bound the window. The 0.84/0.15 pull-up is the strongest that leaves the 30-sample ratio at fs_hot well above 2.0
 (2.83).
