@@ -44,7 +44,7 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | write_margin | at least 2.0 | worst of 30 samples: 5.48 / 3.50 / 6.97 / 6.39 / 2.83 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
 | write_margin_resolution, write_margin_readback | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket | all five | write_margin | met |
 | read_disturb, read_disturb_width | 0 flips; at least 816 ps | 0 flips in 30 samples, highest bump 178 mV; code 15 at 1033 to 1100 ps | ff_hot | read_disturb | met |
-| weak_cell_code, weak_cell_steps (stretch) | at least code 0; at least 1 code | 0 / 0 / 0 / -1 / 4; 1 / 1 / 1 / 0 / 3 | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | missed at sf_cold |
+| weak_cell_code, weak_cell_steps (stretch) | at least code 0; at least 1 code | 0 / 1 / 0 / -1 / 6; 1 / 2 / 1 / 0 / 5 | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | missed at sf_cold |
 | pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |

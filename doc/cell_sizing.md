@@ -88,56 +88,57 @@ the threshold's magnitude, strong lowers it), bisects both writes with the read-
 at every corner, and prints the table below (schematic, no other mismatch). A write of one
 raises X and lowers Y, so the Y half, which is not shifted, sets a floor under the write-one
 column. The table comes from the target's five runs of
-`signoff sim scripts/sweeps.toml sensitivity --corner C -j 1`, which took 129 to 170 CPU
-seconds each.
+`signoff sim scripts/sweeps.toml sensitivity --corner C -j 1`, each of 2.3 to 2.6 CPU minutes.
 
 | Shift (2 sigma) | Write | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
 | none | one | 109.7 | 129.5 | 98.3 | 89.5 | 167.3 |
 | none | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
-| MPX weak | zero | 107.0 | 127.7 | 96.7 | 88.9 | 162.1 |
-| MPX strong | zero | 111.3 | 131.7 | 99.9 | 90.5 | 172.4 |
+| MPX weak | zero | 107.0 | 126.7 | 96.7 | 88.9 | 162.1 |
+| MPX strong | zero | 111.3 | 132.7 | 99.9 | 90.5 | 174.1 |
 | MPXB weak | zero | 110.3 | 131.7 | 98.8 | 90.5 | 169.0 |
 | MPXB strong | zero | 108.1 | 129.7 | 97.8 | 88.9 | 165.5 |
-| MNX weak or strong | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
-| MNXB weak | zero | 108.1 | 127.7 | 96.7 | 88.9 | 162.1 |
-| MNXB strong | zero | 111.3 | 131.7 | 99.9 | 90.5 | 172.4 |
-| MAX weak | one | 109.7 | 131.5 | 98.3 | 89.5 | 172.4 |
-| MAX weak | zero | 123.0 | 147.1 | 109.1 | 96.3 | 213.1 |
-| MAX strong | zero | 105.9 | 125.7 | 95.7 | 87.3 | 162.2 |
-| MAXB weak | one | 117.7 | 141.4 | 105.6 | 94.1 | 205.2 |
-| MAXB weak | zero | 112.4 | 133.6 | 101.1 | 91.3 | 177.5 |
-| MAXB strong | zero | 106.0 | 125.7 | 95.7 | 89.0 | 162.2 |
+| MNX weak | zero | 109.2 | 129.7 | 98.8 | 90.5 | 167.3 |
+| MNX strong | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
+| MNXB weak | zero | 107.0 | 127.7 | 95.7 | 88.9 | 162.1 |
+| MNXB strong | zero | 111.3 | 131.7 | 99.9 | 90.5 | 174.1 |
+| MAX weak | one | 109.7 | 131.5 | 98.3 | 89.5 | 174.1 |
+| MAX weak | zero | 125.0 | 150.8 | 111.0 | 97.6 | 225.5 |
+| MAX strong | zero | 105.9 | 125.7 | 95.7 | 87.3 | 162.1 |
+| MAXB weak | one | 121.5 | 145.1 | 107.6 | 95.4 | 216.1 |
+| MAXB weak | zero | 112.4 | 135.7 | 101.1 | 91.3 | 179.1 |
+| MAXB strong | zero | 106.0 | 125.7 | 95.7 | 87.3 | 162.1 |
 
-Rows left out change neither write by more than 0.1 ps. Widths are in ps.
+Widths are in ps. The write-one column of every shift left out of the table stays within
+1.7 ps of the unshifted cell, which is the bisection's resolution.
 
 The access device of the falling node is the weak device of the screen: MAX when X is
 written to 0 (MAXB when X is written to 1, and MAY and MAYB in the Y half). Its 2-sigma
-weak shift lengthens the write by 6 to 46 ps, far more than any pull-up or pull-down. Its
-4-sigma shift is 4 x 49.3 mV = 0.197 V, a threshold increase.
+weak shift lengthens the write by 7 to 58 ps, far more than any pull-up or pull-down. Its
+4-sigma shift is 4 x 57.3 mV = 0.229 V, a threshold increase.
 
 ## The weak cell against the codes
 
 `signoff sim signoff/yamtac.toml weak_code --corner C -j 1` bisects the unshifted cell and
-the cell with MAX 0.197 V weak, measures every code's width at the far cell's word-line pin
+the cell with MAX 0.229 V weak, measures every code's width at the far cell's word-line pin
 in the write deck, and prints the code that the weak cell's critical width implies (the
 highest code at or below 10 whose width is under it, -1 for none) and its distance above
 the unshifted cell's. Both are stretch rows (weak_cell_code, weak_cell_steps).
 
 | Corner | Unshifted cell | 4-sigma cell | Code 0 width | Implied code | Codes above the unshifted cell | CPU |
 |---|---|---|---|---|---|---|
-| tt | 109.7 ps | 140.2 ps | 117.4 ps | 0 | 1 | 33 s |
-| ss_cold | 129.7 ps | 173.4 ps | 135.5 ps | 0 | 1 | 36 s |
-| ff_hot | 98.3 ps | 124.2 ps | 115.0 ps | 0 | 1 | 32 s |
-| sf_cold | 90.5 ps | 105.1 ps | 134.8 ps | -1 | 0 | 33 s |
-| fs_hot | 167.3 ps | 339.7 ps | 115.5 ps | 4 | 3 | 31 s |
+| tt | 109.7 ps | 149.0 ps | 117.4 ps | 0 | 1 | 33 s |
+| ss_cold | 129.7 ps | 185.5 ps | 135.5 ps | 1 | 2 | 34 s |
+| ff_hot | 98.3 ps | 129.7 ps | 115.0 ps | 0 | 1 | 33 s |
+| sf_cold | 90.5 ps | 108.7 ps | 134.8 ps | -1 | 0 | 35 s |
+| fs_hot | 167.3 ps | 477.8 ps | 115.5 ps | 6 | 5 | 32 s |
 
 The goal is met at four corners and missed at sf_cold. There the cell writes fast (the
-unshifted cell needs 90 ps) and the weak shift adds only 15 ps, 30 ps short of code 0.
+unshifted cell needs 90 ps) and the weak shift adds only 18 ps, 26 ps short of code 0.
 The window is narrow at the other end as well: at tt and ss_cold the unshifted cell sits
-only 6 to 8 ps below code 0, and at fs_hot the same 4-sigma cell already needs 340 ps, half
-of code 10. A slower cell would put the unshifted cell above code 0 at tt and ss_cold and
-push the 30-sample worst case at fs_hot toward the ratio limit.
+only 6 to 8 ps below code 0, and at fs_hot the same 4-sigma cell already needs 478 ps,
+72% of code 10. A slower cell would put the unshifted cell above code 0 at tt and ss_cold
+and push the 30-sample worst case at fs_hot toward the ratio limit.
 
 ## Trial sizes
 

@@ -9,5 +9,5 @@ corner. The screen could then never report a code for a cell weakened by mismatc
 The pull-ups are now 0.84/0.15 um and the access devices 0.42/0.15 um, so the access device
 of the falling node fights a pull-up of comparable strength. The 30-sample spread at tt is
 7.8 ps sigma, and the 4-sigma cell implies code 0 against none for the unshifted cell at
-tt, ss_cold and ff_hot, and code 4 against code 1 at fs_hot. The sizing notes ("tcam_cell
+tt and ff_hot, code 1 against none at ss_cold, and code 6 against code 1 at fs_hot. The sizing notes ("tcam_cell
 sizing") give the runs and the sf_cold case that still misses.
