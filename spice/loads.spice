@@ -4,11 +4,12 @@
 
 * Access gates of a whole row: 64 devices, half with both terminals high (precharged
 * bitline and a high node) and half between a high bitline and a low node. The low
-* half is drawn with both terminals low and 20% narrower, which gives the same charge
-* in cal_loads without a path from VDD to VSS.
+* half is drawn with both terminals low, 14% narrower and in 25 fingers (the kit has no
+* bin below 0.42 um a finger), which gives the same charge in cal_loads without a path
+* from VDD to VSS.
 .subckt wl_gates_16 WL VDD VSS
-xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=17.9 l=0.15 nf=32 ad=6.50 as=6.50 pd=63.4 ps=63.4
-xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=32 ad=6.50 as=6.50 pd=63.4 ps=63.4
+xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=25 ad=3.36 as=3.36 pd=37.7 ps=37.7
+xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=3.90 as=3.90 pd=45.4 ps=45.4
 .ends wl_gates_16
 
 * The 32 compare stacks of a row that holds cared data: in each cell one data
@@ -26,7 +27,7 @@ xgates VSS SL VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=3.65 as=3.6
 
 * Access drains of the 15 other cells on one bitline, word lines low
 .subckt bitline_drains_15 BL VSS
-xother_drains BL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 nf=15 ad=3.045 as=3.045 pd=29.7 ps=29.7
+xother_drains BL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 .ends bitline_drains_15
 
 * PULSE inputs of the 15 unselected word-line drivers. SEL is low there, so the NAND output sits
