@@ -62,31 +62,32 @@ def test_shift_raises_the_threshold():
     cell = screen_bench.weak_cell(read("screen_cell.spice"), "weak")
     lines = cell.split("\n")
     source = next(line for line in lines if line.startswith("vshift"))
-    device = next(line for line in lines if line.startswith("XMAXB"))
+    device = next(line for line in lines if line.startswith("XMAX "))
     # positive end on the word line, so the device's gate sits the shift below it
     assert source.split()[1:3] == ["WL", "gate_shifted"]
     assert float(source.split()[-1]) == pytest.approx(screen_bench.SHIFT_V)
     assert screen_bench.SHIFT_V > 0
-    assert device.split()[1:4] == ["BLXB", "gate_shifted", "XB"]
-    assert "XMAX BLX WL X" in cell
+    assert device.split()[1:4] == ["BLX", "gate_shifted", "X"]
+    assert "XMAXB BLXB WL XB" in cell
     assert cell.startswith(".subckt tcam_cell_weak ")
 
 
 def test_defect_sits_between_bitline_and_drain():
-    cell = screen_bench.weak_cell(read("screen_cell.spice"), "defect")
+    cell = screen_bench.weak_cell(read("screen_cell.spice"), "defect", 5100)
     lines = cell.split("\n")
     resistor = next(line for line in lines if line.startswith("rdefect"))
     device = next(line for line in lines if line.startswith("XMAX "))
     assert resistor.split()[1:3] == ["BLX", "drain_contact"]
-    assert float(resistor.split()[3]) == screen_bench.DEFECT_OHMS
+    assert float(resistor.split()[3]) == 5100
     assert device.split()[1:4] == ["drain_contact", "WL", "X"]
     assert "XMAXB BLXB WL XB" in cell
 
 
 def test_cell_without_the_device_fails():
-    text = read("screen_cell.spice").replace("XMAXB", "XMAYB")
-    with pytest.raises(BenchError, match="no device"):
-        screen_bench.weak_cell(text, "weak")
+    text = read("screen_cell.spice").replace("XMAX ", "XMAY ")
+    for case in ("weak", "defect"):
+        with pytest.raises(BenchError, match="no device"):
+            screen_bench.weak_cell(text, case, 5100)
 
 
 def test_deck_body_drops_title_supply_and_end():

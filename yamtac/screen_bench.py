@@ -12,15 +12,17 @@ from pathlib import Path
 
 from yamtac import pulse, screen
 
-# The access device on XB, 4 sigma weak. Its threshold sigma at 0.7 by 0.15 um is
-# 29.4 mV in the kit's mismatch model (300 samples at tt).
-SHIFTED_DEVICE = "XMAXB"
-SHIFT_V = 4 * 0.0294
+# The access device of the falling X node, 4 sigma weak. Its threshold sigma at 0.42 by
+# 0.15 um is 57.3 mV (scripts/device_sigma.py, 200 devices at tt).
+SHIFTED_DEVICE = "XMAX"
+SHIFT_V = 4 * 0.0573
 
-# Defect case: a resistive bitline contact on the X access device, sized so that the
-# cell's critical width lies near code 5 at tt, ss_cold and ff_hot.
+# Defect case: a resistive bitline contact on the X access device. The re-centred cell
+# writes against its pull-up, so the critical width climbs steeply toward a resistance at
+# which the cell no longer writes, and that resistance moves with the corner. The contact
+# is sized for each corner to put the critical width between codes 5 and 6.
 DEFECT_DEVICE = "XMAX"
-DEFECT_OHMS = 30e3
+DEFECT_OHMS = {"tt": 5100, "ss_cold": 5800, "ff_hot": 4300}
 
 START_CODE = 10
 PERIOD_NS = 5.0
@@ -44,7 +46,7 @@ def subcircuit(text, name):
     return match[0]
 
 
-def weak_cell(netlist, case):
+def weak_cell(netlist, case, defect_ohms=None):
     """tcam_cell_weak: the cell with the case's fault on one device.
 
     weak: a DC source in series with the device's gate, which raises its threshold.
@@ -65,7 +67,7 @@ def weak_cell(netlist, case):
             else:
                 drain = words[1]
                 words[1] = "drain_contact"
-                fault = f"rdefect {drain} drain_contact {DEFECT_OHMS:.0f}"
+                fault = f"rdefect {drain} drain_contact {defect_ohms:.0f}"
             lines[index] = " ".join(words)
             lines.insert(index, fault)
             return "\n".join(lines)
@@ -191,7 +193,13 @@ def main(case):
     weak_row = weak_row.replace(".subckt tcam_row ", ".subckt tcam_row_weak ").replace(".ends tcam_row", ".ends tcam_row_weak")
     if weak_row.count("tcam_cell_weak") != 1:
         raise BenchError("row 15's far cell was not found in tcam_row")
-    (folder / "weak.spice").write_text(weak_cell(netlist, case) + "\n\n" + weak_row + "\n")
+    ohms = None
+    if case == "defect":
+        corner = os.environ["SIGNOFF_CORNER"]
+        if corner not in DEFECT_OHMS:
+            raise BenchError(f"the defect is not sized for corner {corner}")
+        ohms = DEFECT_OHMS[corner]
+    (folder / "weak.spice").write_text(weak_cell(netlist, case, ohms) + "\n\n" + weak_row + "\n")
 
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "screen.vvp"), str(ROOT / "rtl" / "screen_ctrl.sv"),
                     str(ROOT / "benches" / "screen_cosim.v")], check=True)
