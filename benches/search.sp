@@ -13,11 +13,14 @@ vss vss 0 0
 * clock and the column 0 key bit through kit buffers
 * A long first precharge (5 ns) lets the cared row settle before search 1, which matches everywhere.
 * Key bit 0 and every ROWMISS flip in the low phase, so search 2 misses by one bit in every row.
-vclk clk_src 0 pwl(0 0 5n 0 5.05n {vdd} 9n {vdd} 9.05n 0 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0)
+* They flip back in the next low phase, which is the datasheet's minimum of 1.5 ns, so search 3
+* matches everywhere right after the miss, while the matchlines and mid nodes recharge.
+vclk clk_src 0 pwl(0 0 5n 0 5.05n {vdd} 9n {vdd} 9.05n 0 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0
++ 16.55n 0 16.6n {vdd} 20.5n {vdd} 20.55n 0)
 xbclk clk_src vss vss supply supply clk sky130_fd_sc_hd__buf_2
-vkey0 key0_src 0 pwl(0 0 10n 0 10.05n {vdd})
+vkey0 key0_src 0 pwl(0 0 10n 0 10.05n {vdd} 15.8n {vdd} 15.85n 0)
 xbkey0 key0_src vss vss supply supply key0 sky130_fd_sc_hd__buf_2
-vmiss miss_src 0 pwl(0 0 10n 0 10.05n {vdd})
+vmiss miss_src 0 pwl(0 0 10n 0 10.05n {vdd} 15.8n {vdd} 15.85n 0)
 xbmiss miss_src vss vss supply supply rowmiss sky130_fd_sc_hd__buf_2
 
 * control phases from the macro's own control cells
@@ -55,16 +58,21 @@ xo14 match14 vss vss supply supply o14 sky130_fd_sc_hd__inv_1
 xo15 match15 vss vss supply supply o15 sky130_fd_sc_hd__inv_1
 
 * keeper against one compare stack
-* The matchline of a spare ml_sense and of one searched cell (written through its open word line,
-* X = 1, Y = 0) steps down from 0.95 to 0.3 VDD in 1 ns plateaus; currents are taken at each plateau end.
+* The matchline of a spare ml_sense and that of one searched cell (written through its open word
+* line, X = 1, Y = 0) step down together from 0.95 to 0.3 VDD in 1 ns plateaus, each from its own
+* source, and both currents are taken at each plateau end.
 vkml kml 0 pwl(0 {0.95*vdd} 1n {0.95*vdd} 1.02n {0.9*vdd} 2n {0.9*vdd} 2.02n {0.85*vdd} 3n {0.85*vdd}
++ 3.02n {0.8*vdd} 4n {0.8*vdd} 4.02n {0.75*vdd} 5n {0.75*vdd} 5.02n {0.7*vdd} 6n {0.7*vdd}
++ 6.02n {0.65*vdd} 7n {0.65*vdd} 7.02n {0.6*vdd} 8n {0.6*vdd} 8.02n {0.55*vdd} 9n {0.55*vdd}
++ 9.02n {0.5*vdd} 10n {0.5*vdd} 10.02n {0.45*vdd} 11n {0.45*vdd} 11.02n {0.4*vdd} 12n {0.4*vdd}
++ 12.02n {0.35*vdd} 13n {0.35*vdd} 13.02n {0.3*vdd} 14n {0.3*vdd})
+vsml sml 0 pwl(0 {0.95*vdd} 1n {0.95*vdd} 1.02n {0.9*vdd} 2n {0.9*vdd} 2.02n {0.85*vdd} 3n {0.85*vdd}
 + 3.02n {0.8*vdd} 4n {0.8*vdd} 4.02n {0.75*vdd} 5n {0.75*vdd} 5.02n {0.7*vdd} 6n {0.7*vdd}
 + 6.02n {0.65*vdd} 7n {0.65*vdd} 7.02n {0.6*vdd} 8n {0.6*vdd} 8.02n {0.55*vdd} 9n {0.55*vdd}
 + 9.02n {0.5*vdd} 10n {0.5*vdd} 10.02n {0.45*vdd} 11n {0.45*vdd} 11.02n {0.4*vdd} 12n {0.4*vdd}
 + 12.02n {0.35*vdd} 13n {0.35*vdd} 13.02n {0.3*vdd} 14n {0.3*vdd})
 xkeep kml supply vss kref kmatch supply vss ml_sense
 vkref kref 0 {0.6*vdd}
-esml sml 0 kml 0 1
 xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 
 * row 15 storage
@@ -97,39 +105,61 @@ xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 
 .control
 set noaskquit
-save sae pre_b supply i(vkml) i(esml) xsp.sld0 xsp.slf0 xsp.vref match0 match1 match2 match3 match4 match5 match6 match7 match8
+save sae pre_b supply i(vkml) i(vsml) xsp.slrd xsp.sld0 xsp.slf0 xsp.vref match0 match1 match2 match3 match4 match5 match6 match7 match8
 + match9 match10 match11 match12 match13 match14 match15 xsp.ml0 xsp.ml1 xsp.ml2 xsp.ml3 xsp.ml4
 + xsp.ml5 xsp.ml6 xsp.ml7 xsp.ml8 xsp.ml9 xsp.ml10 xsp.ml11 xsp.ml12 xsp.ml13 xsp.ml14 xsp.ml15
-tran 25p 16.5n
+tran 25p 22n
 let level = v(supply)[0]
 let half = level / 2
 set supply_value = "$&level"
 
-* strobe and search-line edges of both searches
+* strobe and search-line edges of the three searches
 * Every measured vector is preset, so a measurement that fails leaves a figure that fails too.
 let pre1 = 0
 let sae1 = 0
 let pre2 = 0
 let sae2 = 0
+let pre3 = 0
+let sae3 = 0
 let sl2 = 1
 meas tran pre1 when v(pre_b)=$&half rise=1
 meas tran sae1 when v(sae)=$&half rise=1
 meas tran pre2 when v(pre_b)=$&half rise=2
 meas tran sae2 when v(sae)=$&half rise=2
+meas tran pre3 when v(pre_b)=$&half rise=3
+meas tran sae3 when v(sae)=$&half rise=3
 meas tran sl2 when v(xsp.sld0)=$&half rise=1
 let sequence = 0
-if sae1 < pre1 or pre2 < sae1 or sae2 < pre2 or sl2 < pre2 or sae2 < sl2
+if sae1 < pre1 or pre2 < sae1 or sae2 < pre2 or sl2 < pre2 or sae2 < sl2 or pre3 < sae2 or sae3 < pre3
   let sequence = 1
 end
 
-* search 1: every row matches; lowest matchline less VREF up to the strobe
+* one strobe and one replica search-line pulse per search, no more
+foreach node sae xsp.slrd
+  let above = v($node) gt $&half
+  let samples = length(above)
+  let later = above[1,samples-1]
+  let earlier = above[0,samples-2]
+  let rises = mean((later - earlier) gt 0) * (samples - 1)
+  if rises > 3.5 or rises < 2.5
+    let sequence = sequence + 1
+  end
+end
+
+* searches 1 and 3: every row matches; lowest matchline less VREF up to the strobe
+* Search 3 follows the miss after the minimum low time, so a matchline left low shows here.
 let margin = level
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let low$row = -1
+  let again$row = -1
   let above$row = v(xsp.ml$row) - v(xsp.vref)
   meas tran low$row min above$row from=$&pre1 to=$&sae1
+  meas tran again$row min above$row from=$&pre3 to=$&sae3
   if low$row < margin
     let margin = low$row
+  end
+  if again$row < margin
+    let margin = again$row
   end
 end
 
@@ -163,8 +193,10 @@ foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran hit$row find v(match$row) at=8.95n
   meas tran held$row find v(match$row) at=10.95n
   meas tran miss$row find v(match$row) at=14.95n
-  meas tran kept$row find v(match$row) at=16.45n
-  if hit$row < half or held$row < half
+  meas tran kept$row find v(match$row) at=16.5n
+  meas tran rehit$row find v(match$row) at=20.45n
+  meas tran reheld$row find v(match$row) at=21.95n
+  if hit$row < half or held$row < half or rehit$row < half or reheld$row < half
     let errors = errors + 1
   end
   if miss$row > half or kept$row > half
@@ -187,20 +219,27 @@ echo "sl_edge_ps = $&sl_edge"
 echo "flag_errors = $&errors"
 echo "sequence_errors = $&sequence"
 
-* keeper against stack at the end of every plateau
-let ratio = 1e6
+* keeper against stack at the end of every plateau where the keeper conducts
+* With no such plateau the ratio is not printed, so the row fails.
+let ratio = 0
+let plateaus = 0
 foreach plateau 0.98n 1.98n 2.98n 3.98n 4.98n 5.98n 6.98n 7.98n 8.98n 9.98n 10.98n 11.98n 12.98n 13.98n
   let keeper = 0
   let stack = 0
   meas tran keeper find i(vkml) at=$plateau
-  meas tran stack find i(esml) at=$plateau
-  if keeper > 1e-12
-    if -stack / keeper < ratio
+  meas tran stack find i(vsml) at=$plateau
+  if keeper > 1e-9 and stack < 0
+    if plateaus = 0 or -stack / keeper < ratio
       let ratio = -stack / keeper
     end
+    let plateaus = plateaus + 1
   end
 end
-echo "keeper_ratio = $&ratio"
+if plateaus > 0
+  echo "keeper_ratio = $&ratio"
+else
+  echo "keeper: no plateau with the keeper conducting"
+end
 .endc
 
 .end

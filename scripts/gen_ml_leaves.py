@@ -8,18 +8,19 @@ from xschem_text import Sch
 X = str(Path(__file__).resolve().parent.parent / "xschem") + "/"
 GENERATOR = "gen_ml_leaves.py"
 
+# sl_driver NAND and output stage
+SEN_P, SEN_N = 0.6, 2.0
+OUT_P, OUT_N = 10, 1.5
+
 # sl_driver
 s=Sch(GENERATOR)
 for i,(k,n) in enumerate([('ipin','KEY'),('ipin','MASK'),('ipin','SEN'),('opin','SL'),('opin','SLB'),('iopin','VDD'),('iopin','VSS')]):
     s.pin(k,60,-900+40*i,n)
 s.text(200,-1000,'SL = SEN and not MASK and KEY, SLB = SEN and not MASK and not KEY',0.3)
 s.text(200,-960,'KEY and MASK settle before SEN, so the NOR gates are off the timing path and SEN meets only a two-high NAND')
-s.text(200,-900,'SEN is buffered here because it is shared by 17 drivers, so each driver puts only 1.3 um of gate on it')
-s.mos('MEP1','p',1200,-1000,0.84,0.15,'SEN_B','SEN','VDD')
-s.mos('MEN1','n',1200,-900,0.42,0.15,'SEN_B','SEN','VSS')
-s.mos('MEP2','p',1320,-1000,4,0.15,'SEN_LOCAL','SEN_B','VDD')
-s.mos('MEN2','n',1320,-900,2,0.15,'SEN_LOCAL','SEN_B','VSS')
-s.text(200,-930,'Output stage W 12 over 5 drives 17 compare gates and 18 fF of wire (about 45 fF) with edges under 100 ps at the far row')
+s.text(200,-930,'SEN comes from one buffer tree for all 17 drivers, and each driver puts 5.2 um of gate on it')
+s.text(200,-900,'Output stage W 10 over 1.5 drives 17 compare gates and 18 fF of wire (about 35 fF) with edges under 100 ps at the far row')
+s.text(200,-870,'Every node inside the driver is kept small against the line, since one NAND output swings in every search')
 s.mos('MKP','p',300,-700,0.84,0.15,'KEYB','KEY','VDD')
 s.mos('MKN','n',300,-600,0.42,0.15,'KEYB','KEY','VSS')
 # enables
@@ -34,20 +35,20 @@ s.mos('MCN1','n',940,-500,0.42,0.15,'ENCOMP','MASK','VSS')
 s.mos('MCN2','n',1060,-500,0.42,0.15,'ENCOMP','KEY','VSS')
 # SL side
 s.text(1180,-800,'SL side')
-s.mos('MAP1','p',1200,-700,2,0.15,'NTRUE','SEN_LOCAL','VDD')
-s.mos('MAP2','p',1320,-700,2,0.15,'NTRUE','ENTRUE','VDD')
-s.mos('MAN1','n',1200,-560,4,0.15,'NTRUE','SEN_LOCAL','TRUE1')
-s.mos('MAN2','n',1200,-440,4,0.15,'TRUE1','ENTRUE','VSS')
-s.mos('MSLP','p',1480,-700,12,0.15,'SL','NTRUE','VDD',nf=4)
-s.mos('MSLN','n',1480,-560,5,0.15,'SL','NTRUE','VSS',nf=2)
+s.mos('MAP1','p',1200,-700,SEN_P,0.15,'NTRUE','SEN','VDD')
+s.mos('MAP2','p',1320,-700,SEN_P,0.15,'NTRUE','ENTRUE','VDD')
+s.mos('MAN1','n',1200,-560,SEN_N,0.15,'NTRUE','SEN','TRUE1')
+s.mos('MAN2','n',1200,-440,SEN_N,0.15,'TRUE1','ENTRUE','VSS')
+s.mos('MSLP','p',1480,-700,OUT_P,0.15,'SL','NTRUE','VDD',nf=2)
+s.mos('MSLN','n',1480,-560,OUT_N,0.15,'SL','NTRUE','VSS')
 # SLB side
 s.text(1660,-800,'SLB side')
-s.mos('MBP1','p',1680,-700,2,0.15,'NCOMP','SEN_LOCAL','VDD')
-s.mos('MBP2','p',1800,-700,2,0.15,'NCOMP','ENCOMP','VDD')
-s.mos('MBN1','n',1680,-560,4,0.15,'NCOMP','SEN_LOCAL','COMP1')
-s.mos('MBN2','n',1680,-440,4,0.15,'COMP1','ENCOMP','VSS')
-s.mos('MSLBP','p',1960,-700,12,0.15,'SLB','NCOMP','VDD',nf=4)
-s.mos('MSLBN','n',1960,-560,5,0.15,'SLB','NCOMP','VSS',nf=2)
+s.mos('MBP1','p',1680,-700,SEN_P,0.15,'NCOMP','SEN','VDD')
+s.mos('MBP2','p',1800,-700,SEN_P,0.15,'NCOMP','ENCOMP','VDD')
+s.mos('MBN1','n',1680,-560,SEN_N,0.15,'NCOMP','SEN','COMP1')
+s.mos('MBN2','n',1680,-440,SEN_N,0.15,'COMP1','ENCOMP','VSS')
+s.mos('MSLBP','p',1960,-700,OUT_P,0.15,'SLB','NCOMP','VDD',nf=2)
+s.mos('MSLBN','n',1960,-560,OUT_N,0.15,'SLB','NCOMP','VSS')
 s.write(X+'sl_driver.sch')
 
 # ml_sense

@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
 """Types out spice/search_path.spice, the critical search path of the array."""
 
+import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from xschem_text import device_size  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
 WIDTH = 16
 ROWS = 16
 MISS_COLUMN = 0
-ROOT = Path(__file__).resolve().parent.parent
 
 # floorplan estimate, 0.2 fF per um of wire
 ROW_PITCH_UM = 5.4
 ROW_WIRE_FF = 1.08
 MATCHLINE_UM = 115.2
 MATCHLINE_FF = 23.04
-COMPARE_W = 0.84
+COMPARE_W = device_size(ROOT / "xschem" / "tcam_cell.sch", "MDX")[0]
 
 # rows 0 to 14 of every search line in three lumps of five rows each
 LUMPS = [(0, 5), (5, 10), (10, 15)]
@@ -95,10 +99,13 @@ def build():
     out.append("")
 
     # search-line drivers and wires
+    out.append("* search enable, dropped once SAE_ML fires")
+    out.append("xsen SEN SAE_ML sen_drv VDD VSS search_enable")
+    out.append("")
     out.append("* search lines, 92 um of met2 from the driver past rows 0 to 15 and the replica")
     miss_line_nodes = {}
     for column in range(WIDTH):
-        out.append(f"xsl{column} KEY[{column}] MASK[{column}] SEN sld{column} slbd{column} VDD VSS sl_driver")
+        out.append(f"xsl{column} KEY[{column}] MASK[{column}] sen_drv sld{column} slbd{column} VDD VSS sl_driver")
         sl_nodes = search_line(out, "sl", column, f"sld{column}", f"slf{column}", column != MISS_COLUMN)
         search_line(out, "slb", column, f"slbd{column}", f"slbf{column}", True)
         if column == MISS_COLUMN:
@@ -106,7 +113,7 @@ def build():
     out.append("")
 
     out.append("* replica search line, loaded like a column line (16 dummy gates sit in ml_replica)")
-    out.append("xslr VDD VSS SEN slrd slrbd VDD VSS sl_driver")
+    out.append("xslr VDD VSS sen_drv slrd slrbd VDD VSS sl_driver")
     out.append(f"rslr slrd slrf sky130_fd_pr__res_generic_m2 w=0.14 l={17 * ROW_PITCH_UM:.4g}")
     out.append(f"cslrd slrd VSS {ROW_WIRE_FF * 8.5:.4g}f")
     out.append(f"cslrf slrf VSS {ROW_WIRE_FF * 8.5:.4g}f")
@@ -147,7 +154,7 @@ def build():
     out.append("")
     out.append("* precharge across 17 rows, search enable across 17 drivers")
     out.append(f"cpre PRE_B VSS {17 * ROW_WIRE_FF:.4g}f")
-    out.append(f"csen SEN VSS {MATCHLINE_FF:.4g}f")
+    out.append(f"csen sen_drv VSS {MATCHLINE_FF:.4g}f")
     out.append(".ends search_path")
     return "\n".join(out) + "\n"
 

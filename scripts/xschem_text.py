@@ -44,3 +44,12 @@ mult={mult}}}''')
         for dx,dy,net in pins: s.lab(x+dx,y+dy,net)
     def write(s,path):
         open(path,'w').write('\n'.join(s.lines)+'\n')
+
+
+def device_size(path, name):
+    """W and L of one device in an xschem schematic."""
+    import re
+    found = re.search(rf"name={name}\nL=([0-9.]+)\nW=([0-9.]+)\n", open(path).read())
+    if not found:
+        raise SystemExit(f"{name} not found in {path}")
+    return float(found.group(2)), float(found.group(1))

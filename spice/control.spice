@@ -12,7 +12,7 @@ xsrchd srch VSS VSS VDD VDD srch_d sky130_fd_sc_hd__clkdlybuf4s25_1
 xpreo srch srch_d VSS VSS VDD VDD pre_b_i sky130_fd_sc_hd__or2_1
 xsena srch srch_d VSS VSS VDD VDD sen_i sky130_fd_sc_hd__and2_1
 xpreb pre_b_i VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_4
-xsenb sen_i VSS VSS VDD VDD SEN sky130_fd_sc_hd__buf_4
+xsenb sen_i VSS VSS VDD VDD SEN sky130_fd_sc_hd__buf_1
 
 * write and read phase
 * The bitline precharge stays off one delay past the falling edge, so the
@@ -46,3 +46,13 @@ xcs2 VSS CODE[2] TEST VSS VSS VDD VDD CSEL[2] sky130_fd_sc_hd__mux2_4
 xcs1 VDD CODE[1] TEST VSS VSS VDD VDD CSEL[1] sky130_fd_sc_hd__mux2_4
 xcs0 VSS CODE[0] TEST VSS VSS VDD VDD CSEL[0] sky130_fd_sc_hd__mux2_4
 .ends control
+
+* Search enable for the 17 search-line drivers, one tree for all of them.
+* SEN falls as soon as SAE_ML fires, so every search line drops and each missing
+* matchline stops discharging partway. SAE_ML stays high until the precharge has
+* restored the replica in the low phase, so SEN cannot rise twice in one cycle.
+.subckt search_enable SEN_CLK SAE_ML SEN VDD VSS
+xsaen SAE_ML VSS VSS VDD VDD sae_n sky130_fd_sc_hd__inv_2
+xseng SEN_CLK sae_n VSS VSS VDD VDD sen_g sky130_fd_sc_hd__and2_1
+xsenb sen_g VSS VSS VDD VDD SEN sky130_fd_sc_hd__buf_8
+.ends search_enable

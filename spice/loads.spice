@@ -14,14 +14,14 @@ xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=22.4 l=0.15 nf=32 ad=6.50 as=6.50
 * The 32 compare stacks of a row that holds cared data: in each cell one data
 * device is on and joins its stack's mid node to the matchline, the other is off.
 .subckt matchline_drains_16 ML VSS VDD
-xon ML VDD mid VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=16 ad=3.90 as=3.90 pd=36.2 ps=36.2
-xsearch mid VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=16 ad=3.90 as=3.90 pd=36.2 ps=36.2
-xoff ML VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=16 ad=3.90 as=3.90 pd=36.2 ps=36.2
+xon ML VDD mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.3 ps=25.3
+xsearch mid VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.3 ps=25.3
+xoff ML VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.3 ps=25.3
 .ends matchline_drains_16
 
 * Search-device gates of 15 rows on one search line
 .subckt search_gates_15 SL VSS
-xgates VSS SL VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=15 ad=3.65 as=3.65 pd=34.0 ps=34.0
+xgates VSS SL VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=15 ad=2.18 as=2.18 pd=23.7 ps=23.7
 .ends search_gates_15
 
 * Access drains of the 15 other cells on one bitline, word lines low

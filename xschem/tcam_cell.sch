@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} 1120 -320 0 0 {name=l47 sig_type=std_logic lab=YB}
 C {devices/lab_pin.sym} 1120 -350 0 0 {name=l48 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=MDX
 L=0.15
-W=0.84
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 20 -120 0 0 {name=l51 sig_type=std_logic lab=CX}
 C {devices/lab_pin.sym} 20 -150 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -50 0 0 {name=MSX
 L=0.15
-W=0.84
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 20 -20 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -50 0 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MDY
 L=0.15
-W=0.84
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -286,7 +286,7 @@ C {devices/lab_pin.sym} 720 -120 0 0 {name=l59 sig_type=std_logic lab=CY}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -50 0 0 {name=MSY
 L=0.15
-W=0.84
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -305,4 +305,4 @@ C {devices/lab_pin.sym} 720 -50 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {Pull-up pfets 0.42/0.3: long and narrow, weak against the access device so a write pulls the high node down fast.} -400 -1000 0 0 0.25 0.25 {}
 T {Pull-down nfets 1.2/0.15 over access 0.7/0.15: cell ratio 1.71 for the 1020 ps read stress at ff_hot.} -400 -970 0 0 0.25 0.25 {}
 T {Access 0.7/0.15: write through 16 rows of bitline well inside 240 ps at ss_cold, and less threshold spread than minimum size.} -400 -940 0 0 0.25 0.25 {}
-T {Compare devices 0.84/0.15, data gate next to ML so a rising SL under a stored 0 shares no charge with ML.} -400 -910 0 0 0.25 0.25 {}
+T {Compare devices 0.5/0.15 (narrowed for search energy), data gate next to ML so a rising SL under a stored 0 shares no charge with ML.} -400 -910 0 0 0.25 0.25 {}
