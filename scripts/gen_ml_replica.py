@@ -113,12 +113,12 @@ def build():
 
     # detector and SAE_ML buffer
     x += 500
-    sch.text(x, -1250, "Skewed detector trips near 0.4 VDD (pfet W 1 against nfet W 4) and sees only a small load")
+    sch.text(x, -1250, "Detector (pfet W 4 against nfet W 1.5) trips near half VDD, so SAE_ML comes about twice a single-miss row's VREF crossing after the search-line edge")
     sch.text(x, -1220, "Two stages drive 16 sense amplifier strobes and 23 fF of wire (about 215 fF)")
-    sch.mos("MDETP", "p", x, -1150, 1, 0.15, "DET", "MLR", "VDD")
-    sch.mos("MDETN", "n", x, -1030, 4, 0.15, "DET", "MLR", "VSS", nf=2)
-    sch.mos("MBUFP", "p", x + 160, -1150, 1, 0.15, "DET_B", "DET", "VDD")
-    sch.mos("MBUFN", "n", x + 160, -1030, 2, 0.15, "DET_B", "DET", "VSS")
+    sch.mos("MDETP", "p", x, -1150, 4, 0.15, "DET", "MLR", "VDD")
+    sch.mos("MDETN", "n", x, -1030, 1.5, 0.15, "DET", "MLR", "VSS")
+    sch.mos("MBUFP", "p", x + 160, -1150, 2, 0.15, "DET_B", "DET", "VDD")
+    sch.mos("MBUFN", "n", x + 160, -1030, 4, 0.15, "DET_B", "DET", "VSS")
     sch.mos("MSAEP", "p", x + 320, -1150, 20, 0.15, "SAE_ML", "DET_B", "VDD", nf=4)
     sch.mos("MSAEN", "n", x + 320, -1030, 6, 0.15, "SAE_ML", "DET_B", "VSS", nf=2)
     return "\n".join(sch.lines) + "\n"
