@@ -163,3 +163,64 @@ Second review
      - medium
      - The extracted row's search time and flags run at all five corners.
      - not built yet: the drawn ml8 and its configuration are pending.
+
+Review of the first cut: search path
+------------------------------------
+
+The first cut was reviewed as a whole circuit. The rows below are the findings on the
+search path and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D3
+     - Search energy was 22.6 pJ against 12 pJ. The search-line drivers spent over
+       half of their 5.3 pJ on their own nodes, the matchlines swung fully, and
+       pulse_gen's mirror flows in every cycle.
+     - high
+     - SEN from one tree, smaller drivers, compare devices at W 0.5, and SEN
+       dropped once SAE_ML fires so that a missing matchline stops discharging.
+       The mirror is cut in pulse_gen.
+     - energy bench at tt with every group printed beside the total
+       (``energy.search_energy_pj``): 17.55 pJ with today's pulse_gen, 9.51 pJ
+       without its group. Not met until the mirror is cut; listed in
+       ``signoff/pending``.
+   * - D7
+     - match_hold was measured after a long first precharge, not for a match
+       right after a miss at the minimum low time.
+     - medium
+     - The search bench adds a third search, a match after the miss at the
+       1.5 ns minimum low time, and ``search.match_margin_mv`` is the worst of
+       both matches.
+     - search bench at every corner, row ``match_hold`` at ff_hot (804 mV).
+   * - D9
+     - The keeper ratio printed 1e6 when the keeper never conducted, and the
+       search bench's sequence errors were judged by no row.
+     - medium
+     - The ratio is taken only over plateaus where the keeper conducts and is
+       not printed when there is none. The sequence check also counts one
+       strobe and one replica search-line pulse per search, and has a row.
+     - rows ``search_keeper`` and ``search_sequence`` at every corner.
+   * - D10
+     - The keeper fixture used a VCVS, and the energy bench integrated 5.2 ns
+       of a 5 ns cycle.
+     - low
+     - The keeper's and the stack's matchlines come from two independent
+       sources with the same steps. The energy bench integrates one clock
+       period, rising edge to rising edge.
+     - search bench; energy bench.
+   * - P3
+     - The 4.8 pJ left outside the search path and the mirror had no measure.
+     - medium
+     - The energy bench prints every group. The groups outside the search
+       path and the mirror came to 0.52 pJ in the first cut; the rest was the
+       mirror (8.0 pJ a cycle, not 5.4) and the sense amplifiers (1.8 pJ, not
+       0.9). Control was the largest of them, mostly the SEN buffer, which now
+       sits in the search lines' tree.
+     - energy bench, ``energy.control_pj`` (0.31 pJ) and the other groups.

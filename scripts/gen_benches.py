@@ -283,7 +283,8 @@ def energy_deck():
     # would take hundreds of ns to charge, at its divider's 0.6 VDD.
     saved = " ".join(f"i(vdd_{group})" for group in gen_levels.GROUPS)
     out += [".ic v(iref)=0.95 v(xdut.vref)={0.6*vdd}", "", f".save {saved} v(clk) v(match15) v(match0)",
-            f".tran 100p {stop + 0.5:.1f}n uic",
+            "* At a 100 ps step the search lines' edges came out 15% high; 20 ps is within 0.3% of 10 ps.",
+            f".tran 20p {stop + 0.5:.1f}n uic",
             f"* one cycle, {start:.1f} to {stop:.1f} ns"]
     for group, name in ENERGY_GROUPS:
         out.append(f".meas tran q_{group} integ i(vdd_{group}) from={start:.3f}n to={stop:.3f}n")

@@ -39,21 +39,25 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | Row | Limit | Result | Corner | Run (bench) | Status |
 |---|---|---|---|---|---|
 | function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
-| search_time | at most 3.0 ns | 0.98 / 1.45 / 0.78 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
-| match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
+| search_time | at most 3.0 ns | 1.02 / 1.60 / 0.78 / 1.19 / 0.98 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
+| match_hold | at least 0 mV | 804 mV (worst of a match after a long precharge and a match right after a miss at the 1.5 ns minimum low time) | ff_hot | search | met |
 | write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
 | read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
 | pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
+| search_energy | at most 12 pJ | 17.55 pJ, of which pulse_gen 8.04 pJ (9.51 pJ without it) | tt | energy (whole macro, one clock period) | not met until pulse_gen's mirror is cut |
 | screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width) | all five | screen | met |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
-crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at
-least 16.5 and a far search-line edge of at most 84 ps over the five corners. The pulse
+crossing of VREF, both from the search-line edge) of 1.74 to 2.63, a VREF dip of at
+most 38.0 mV, a keeper ratio of at least 8.5, a far search-line edge of at most 87 ps
+and no sequence error over the five corners (rows search_strobe_margin,
+search_vref_dip, search_keeper, search_line_edge and search_sequence). The energy
+bench prints each group's energy beside the total, and `doc/search_energy.md` gives
+the split and what changed in the search path to cut it. The pulse
 bench drives TRIG and the code lines through the macro's own control cells at the
 datasheet's clock, one code per cycle from 0 to 15; its widths per code are plotted in
 `doc/pulse_widths.png` (pulse bench, five corners, schematic).
@@ -82,7 +86,9 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by `make` into
 `build/xschem/`; some are typed out by the scripts in `scripts/`, which say so. The
 levels above them are SPICE in `spice/`: the row, the array and the macro
 `yamtac`, and `yamtac_row15`, the macro with row 15 as cells and the other rows as
-calibrated loads, which the function and screen benches use. The write deck
+calibrated loads, which the function and screen benches use. The energy bench uses
+`yamtac_energy`, the macro with a supply pin for each group of blocks and rows 0 to 14
+reduced to their compare devices (`doc/search_energy.md`). The write deck
 (`spice/write_deck.spice`) holds the far cell with its real word-line driver,
 column 15's write path and pulse_gen, and serves write_margin and read_disturb.
 Each calibrated load has a calibration bench (`benches/cal_*.sp`) whose error is a

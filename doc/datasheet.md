@@ -36,8 +36,9 @@ While CLK is low every matchline and bitline is precharged and the search lines
 are low. The operation runs while CLK is high:
 
 - SEARCH releases the matchline precharge, drives the unmasked search lines and
-  latches MATCH when the replica matchline fires. MATCH holds through the next
-  precharge.
+  latches MATCH when the replica matchline fires. The search lines fall again as
+  soon as the replica fires, so a missing matchline stops discharging. MATCH holds
+  through the next precharge.
 - WRITE drives the bitlines from DATA and CARE and pulses the addressed word line
   for the width set by the pulse code. The bitlines are held until CLK falls.
 - READ pulses the addressed word line with the bitlines floating, and the column
