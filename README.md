@@ -38,7 +38,7 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 
 | Row | Limit | Result | Corner | Run (bench) | Status |
 |---|---|---|---|---|---|
-| function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
+| function_tt, function | 0 errors | 0 of 512 checks at each corner, rerun after the search-energy changes | all five | function | met |
 | search_time | at most 3.0 ns | 1.02 / 1.60 / 0.78 / 1.19 / 0.98 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
 | match_hold | at least 0 mV | 804 mV (worst of a match after a long precharge and a match right after a miss at the 1.5 ns minimum low time) | ff_hot | search | met |
 | write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |

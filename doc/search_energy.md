@@ -38,8 +38,8 @@ lines of ml_sense with the sense_amp instance moved to VDD_SA). Rows 0 to 14 are
 searched rows (`tcam_row_search`): the four compare devices of every cell, copied from
 the tcam_cell netlist, with their data gates tied to the stored levels, the row's
 wires, `wl_gates_16` on the word line, and `bitline_drains_15` on every bitline in
-place of the access devices. Row 15 is whole cells. In a search the storage latches,
-word lines and bitlines of those rows do not move, so the search energy is unchanged.
+place of the access devices. Row 15 is whole cells. We leave the rest out because in
+a search the storage latches, word lines and bitlines of those rows do not move.
 `tests/test_energy_bench.py` checks that the committed copy still matches the leaf
 netlists.
 
@@ -70,12 +70,11 @@ fast edges came out 15% high (3.78 pJ), while a 10 ps step gave within 0.3% of t
 20 ps figures.
 
 The 4.8 pJ that the first cut left outside the search path and the mirror was not
-control, columns or array: those four groups add up to 0.52 pJ. It was mostly the
+control, word-line drivers, columns or array: those four groups add up to 0.52 pJ. It was mostly the
 pulse generator, whose mirror takes 8.0 pJ in one cycle rather than the 5.4 pJ
 assumed, and the sense amplifiers, which take 1.8 pJ rather than 0.9. Of the 0.52 pJ,
 control is the largest group, and most of its share was the SEN buffer, which now
-belongs to the search lines' tree. Control is left with 0.31 pJ, mostly the PRE_B
-buffer and the clock gates.
+belongs to the search lines' tree. Control is left with 0.31 pJ.
 
 The search energy row is met once the pulse generator's mirror is cut to under 1 pJ
 a cycle, as the plan asks: 9.51 pJ plus under 1 pJ stays under 12 pJ. With today's
@@ -98,8 +97,8 @@ pulse generator the total is 17.55 pJ and the row stays in `signoff/pending`.
   missing matchline stops discharging. In the search bench at tt (the signoff deck
   rerun in plain ngspice with more nodes saved) the search lines fall about 0.6 ns
   after SAE_ML, 0.35 ns of it in the SEN tree, when a single-miss line is already
-  near 0.07 V, so the stop saves little there. Most of the matchline group's
-  drop comes from the narrower compare devices. The search bench shows that every
+  near 0.07 V, so the stop saves little there, and we take most of the matchline
+  group's drop to come from the narrower compare devices. The search bench shows that every
   line is back at VDD in time: search 3 is a match right after the miss, after the
   minimum low time of 1.5 ns.
 - **Replica detector.** The detector trips near half VDD (pfet 4 against nfet 1.5),
