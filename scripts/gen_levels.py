@@ -79,7 +79,7 @@ def wire(length_um):
     return f"{length_um * WIRE_FF_PER_UM:.3g}f"
 
 
-# supply net of each group of the macro; the energy variant gives every group its own
+# supply groups of the macro (the energy variant gives each its own pin)
 GROUPS = ("control", "pulse", "wordline", "array", "columns", "search", "matchline", "sense", "replica", "vref")
 
 
