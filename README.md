@@ -46,7 +46,7 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | search_energy | at most 12 pJ | 17.55 pJ, of which pulse_gen 8.04 pJ (9.51 pJ without it) | tt | energy (whole macro, one clock period) | not met until pulse_gen's mirror is cut |
-| screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width) | all five | screen | met |
+| screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width); rerun at tt alone after the search-energy changes, 0 steps with a critical width of 83.3 ps | all five | screen | met |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |

@@ -97,8 +97,12 @@ pulse generator the total is 17.55 pJ and the row stays in `signoff/pending`.
   missing matchline stops discharging. In the search bench at tt (the signoff deck
   rerun in plain ngspice with more nodes saved) the search lines fall about 0.6 ns
   after SAE_ML, 0.35 ns of it in the SEN tree, when a single-miss line is already
-  near 0.07 V, so the stop saves little there, and we take most of the matchline
-  group's drop to come from the narrower compare devices. The search bench shows that every
+  near 0.07 V. The stop still saves 0.51 pJ on the matchlines and 0.03 pJ on the
+  replica: with the SAE_ML input of the SEN gate tied high (the signoff energy deck
+  at tt rerun in plain ngspice) the matchlines take 3.53 pJ and the total less the
+  pulse generator is 10.05 pJ. Without the stop every missing line sits at 0 V until
+  the clock falls, and the precharge meets search lines that are still falling. The
+  rest of the matchline group's drop comes from the narrower compare devices. The search bench shows that every
   line is back at VDD in time: search 3 is a match right after the miss, after the
   minimum low time of 1.5 ns.
 - **Replica detector.** The detector trips near half VDD (pfet 4 against nfet 1.5),
