@@ -100,9 +100,12 @@ pulse generator the total is 17.55 pJ and the row stays in `signoff/pending`.
   near 0.07 V. The stop still saves 0.51 pJ on the matchlines and 0.03 pJ on the
   replica: with the SAE_ML input of the SEN gate tied high (the signoff energy deck
   at tt rerun in plain ngspice) the matchlines take 3.53 pJ and the total less the
-  pulse generator is 10.05 pJ. The lines end at about the same level either way, and
-  we have not yet traced where that 0.51 pJ goes. The rest of the matchline group's
-  drop comes from the narrower compare devices. The search bench shows that every
+  pulse generator is 10.05 pJ. Most of it is a fight at the clock's falling edge:
+  without the stop the search lines are still high when CLK falls, and in that run
+  a search line was still at 0.67 V when PRE_B had reached 0 V, so precharge and
+  stacks conducted together. The matchlines drew 0.46 pJ more in the 0.5 ns after
+  the clock fell than with the stop. The rest of the matchline group's drop comes
+  from the narrower compare devices. The search bench shows that every
   line is back at VDD in time: search 3 is a match right after the miss, after the
   minimum low time of 1.5 ns.
 - **Replica detector.** The detector trips near half VDD (pfet 4 against nfet 1.5),
