@@ -201,12 +201,17 @@ and the fixed plan was read once more against the specification (P1 to P4).
        measured in the screen's own order.
      - not yet covered: pulse bench in screen order with a history row.
    * - D3
-     - Search energy is 22.6 pJ against 12 pJ, 5.4 pJ of it pulse_gen's
-       mirror in cycles that never use it.
+     - Search energy was 22.6 pJ against 12 pJ. The search-line drivers spent over
+       half of their 5.3 pJ on their own nodes, the matchlines swung fully, and
+       pulse_gen's mirror flows in every cycle.
      - high
-     - Smaller mirror, matchline discharge stopped at SAE_ML, narrower
-       compare devices, one SEN tree. Budget 10 pJ.
-     - energy bench (``search_energy``), pending until met.
+     - SEN from one tree, smaller drivers, compare devices at W 0.5, and SEN
+       dropped once SAE_ML fires so that a missing matchline stops discharging.
+       The mirror is cut in pulse_gen.
+     - energy bench at tt with every group printed beside the total
+       (``energy.search_energy_pj``): 17.55 pJ with today's pulse_gen, 9.51 pJ
+       without its group. Not met until the mirror is cut; listed in
+       ``signoff/pending``.
    * - D4
      - A 1 Mohm source beside the 10 uA IREF source centres every width on
        9.05 uA, so a tester's high-impedance source shortens every code.
@@ -231,11 +236,13 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - not built: the controller's own work, with its bench around the
        model, its reset test and its flow, comes after the circuit.
    * - D7
-     - match_hold is measured after a long first precharge, not right after
-       a miss at the 1.5 ns minimum low time.
+     - match_hold was measured after a long first precharge, not for a match
+       right after a miss at the minimum low time.
      - medium
-     - The search bench adds a miss then a match at the minimum low time.
-     - not yet covered: search bench at ff_hot.
+     - The search bench adds a third search, a match after the miss at the
+       1.5 ns minimum low time, and ``search.match_margin_mv`` is the worst of
+       both matches.
+     - search bench at every corner, row ``match_hold`` at ff_hot (804 mV).
    * - D8
      - Start-up is not shown: every bench starts from .ic values, while the
        IREF node and VREF take hundreds of nanoseconds to settle.
@@ -245,21 +252,25 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - not yet covered: power-up bench.
    * - D9
      - Checks that cannot fail or are never judged: an empty function bench
-       gives 0 errors, keeper_ratio prints 1e6 without a plateau, and three
-       printed figures have no row.
+       gave 0 errors, keeper_ratio printed 1e6 when the keeper never conducted,
+       and the sequence errors, the code-15 width of read_disturb and the
+       bisection's resolution were printed but judged by no row.
      - medium
-     - A row on the function bench's check count, the sequence errors, the
-       code-15 width of read_disturb and the bisection's resolution;
-       keeper_ratio fails without a plateau.
-     - ``function_checks`` row; the other rows are not added yet.
+     - A row on the function bench's check count, the search sequence (which
+       also counts one strobe and one replica search-line pulse per search),
+       the code-15 width applied in read_disturb and the bisection's
+       resolution. The keeper ratio is taken only over plateaus where the
+       keeper conducts and is not printed when there is none.
+     - rows ``function_checks``, ``search_keeper``, ``search_sequence``,
+       ``read_disturb_width`` and ``write_margin_resolution``.
    * - D10
-     - Bench fixtures: ideal resistors on the pulse bench's word line, no
-       PULSE wire load, a VCVS in the keeper fixture, and 5.2 ns of a 5 ns
-       cycle in the energy bench.
+     - The keeper fixture used a VCVS, and the energy bench integrated 5.2 ns
+       of a 5 ns cycle.
      - low
-     - Kit wire resistors, the macro's PULSE load, no controlled source,
-       exactly one cycle.
-     - not yet covered: pulse, search and energy benches.
+     - The keeper's and the stack's matchlines come from two independent
+       sources with the same steps. The energy bench integrates one clock
+       period, rising edge to rising edge.
+     - search bench; energy bench.
    * - D11
      - CI took 52 to 58 minutes on eight cores, about 220 CPU minutes, with
        row-15 runs of 3.5 GB each.
@@ -292,11 +303,14 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - ``screen_defect`` at tt, ss_cold and ff_hot; the controller bench is
        not built.
    * - P3
-     - The 10 pJ budget dropped 3.3 pJ outside the search path.
+     - The 4.8 pJ left outside the search path and the mirror had no measure.
      - medium
-     - The energy bench prints every group, and the group outside the search
-       path gets its own measure.
-     - not yet covered: energy bench.
+     - The energy bench prints every group. The groups outside the search
+       path and the mirror came to 0.52 pJ in the first cut; the rest was the
+       mirror (8.0 pJ a cycle, not 5.4) and the sense amplifiers (1.8 pJ, not
+       0.9). Control was the largest of them, mostly the SEN buffer, which now
+       sits in the search lines' tree.
+     - energy bench, ``energy.control_pj`` (0.31 pJ) and the other groups.
    * - P4
      - A write judged by a read-back costs three cycles a trial, about 20 to
        29 s a sample on the write deck.
