@@ -29,7 +29,7 @@ test: netlists
 
 # each block's shortest bench at the crossings of the ranges, outside CI; its tables go into doc/crossings.md
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_rc_high,ss_cold_rc_low
-CROSSING_BENCHES := pulse search sense_offset
+CROSSING_BENCHES := pulse powerup search sense_offset weak_code
 
 crossings: netlists
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from yamtac.cell_bench import implied_codes, parse_code_widths, shifted_cell
-from yamtac.screen_bench import BenchError
+from yamtac.decks import BenchError
 
 CASES = Path(__file__).parent / "cases"
 NOMINAL = [120.0 + 60.0 * k for k in range(16)]

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from yamtac import screen, screen_bench
-from yamtac.screen_bench import BenchError
+from yamtac.decks import BenchError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -61,13 +61,12 @@ def test_last_printed_value_counts():
 def test_shift_raises_the_threshold():
     cell = screen_bench.weak_cell(read("screen_cell.spice"), "weak")
     lines = cell.split("\n")
-    source = next(line for line in lines if line.startswith("vshift"))
+    source = next(line for line in lines if line.startswith("vxmax"))
     device = next(line for line in lines if line.startswith("XMAX "))
     # positive end on the word line, so the device's gate sits the shift below it
-    assert source.split()[1:3] == ["WL", "gate_shifted"]
-    assert float(source.split()[-1]) == pytest.approx(screen_bench.SHIFT_V)
-    assert screen_bench.SHIFT_V > 0
-    assert device.split()[1:4] == ["BLX", "gate_shifted", "X"]
+    assert source.split()[1:3] == ["WL", "gate_xmax"]
+    assert float(source.split()[-1]) == pytest.approx(4 * 0.0573, abs=1e-5)
+    assert device.split()[1:4] == ["BLX", "gate_xmax", "X"]
     assert "XMAXB BLXB WL XB" in cell
     assert cell.startswith(".subckt tcam_cell_weak ")
 

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from yamtac import screen
-from yamtac.screen_bench import BenchError, absolute_includes, deck_body, run, subcircuit, value
+from yamtac.decks import BenchError, absolute_includes, deck_body, run, subcircuit, value
 
 ROOT = Path.cwd()
 START_CODE = 10
@@ -61,9 +61,9 @@ def write_deck(cell_name):
     return text.replace(".ends write_deck", f".ends write_deck_{cell_name}")
 
 
-def critical_widths(folder, netlist, name, shifts):
-    """Critical widths (write one, write zero) in ps of the far cell with the given shifts."""
-    (folder / f"{name}.spice").write_text(shifted_cell(netlist, name, shifts) + "\n\n" + write_deck(name))
+def critical_widths(folder, name, cell):
+    """Critical widths (write one, write zero) in ps of the far cell, a subcircuit called name."""
+    (folder / f"{name}.spice").write_text(cell + "\n\n" + write_deck(name))
     body = deck_body(ROOT / "benches" / "write_margin.sp",
                      [(r"(?m)^\.include \S*/spice/write_deck\.spice$", f".include {name}.spice"),
                       (r"(?m)^(\+ )write_deck$", rf"\1write_deck_{name}")])
@@ -158,21 +158,21 @@ def implied_codes(nominal_ps, weak_ps, widths_ps):
 
 
 def sensitivity(folder, netlist):
-    one, zero = critical_widths(folder, netlist, "cell_nominal", {})
+    one, zero = critical_widths(folder, "cell_nominal", shifted_cell(netlist, "cell_nominal", {}))
     print(f"nominal_one_ps = {one:.2f}")
     print(f"nominal_zero_ps = {zero:.2f}")
     for device, sigma in SIGMA_V.items():
         for sign, label in ((1, "weak"), (-1, "strong")):
             name = f"cell_{device.lower()}_{label}"
-            one, zero = critical_widths(folder, netlist, name, {device: 2 * sign * sigma})
+            one, zero = critical_widths(folder, name, shifted_cell(netlist, name, {device: 2 * sign * sigma}))
             print(f"{device.lower()}_{label}_one_ps = {one:.2f}")
             print(f"{device.lower()}_{label}_zero_ps = {zero:.2f}")
 
 
 def weak_code(folder, netlist, vdd):
-    nominal = max(critical_widths(folder, netlist, "cell_nominal", {}))
+    nominal = max(critical_widths(folder, "cell_nominal", shifted_cell(netlist, "cell_nominal", {})))
     shift = 4 * WEAK_SIGN * SIGMA_V[WEAK_DEVICE]
-    weak = max(critical_widths(folder, netlist, "cell_weak", {WEAK_DEVICE: shift}))
+    weak = max(critical_widths(folder, "cell_weak", shifted_cell(netlist, "cell_weak", {WEAK_DEVICE: shift})))
     widths = code_widths(folder, vdd)
     implied, steps = implied_codes(nominal, weak, widths)
     print(f"nominal_tcrit_ps = {nominal:.2f}")

@@ -10,12 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from yamtac import pulse, screen
-
-# The access device of the falling X node, 4 sigma weak. Its threshold sigma at 0.42 by
-# 0.15 um is 57.3 mV (scripts/device_sigma.py, 200 devices at tt).
-SHIFTED_DEVICE = "XMAX"
-SHIFT_V = 4 * 0.0573
+from yamtac import cell_bench, pulse, screen
+from yamtac.decks import BenchError, deck_body, run, subcircuit, value  # noqa: F401 (value for tests)
 
 # Defect case: a resistive bitline contact on the X access device. The re-centred cell
 # writes against its pull-up, so the critical width climbs steeply toward a resistance at
@@ -35,88 +31,26 @@ OUTPUT_DELAY_NS = 0.6
 ROOT = Path.cwd()
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def subcircuit(text, name):
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text)
-    if not match:
-        raise BenchError(f"no .subckt {name} in the netlist")
-    return match[0]
-
-
 def weak_cell(netlist, case, defect_ohms=None):
-    """tcam_cell_weak: the cell with the case's fault on one device.
+    """tcam_cell_weak: the cell with the case's fault.
 
-    weak: a DC source in series with the device's gate, which raises its threshold.
-    defect: a resistor between the device's drain and the cell's port (a resistive contact).
+    weak: the sensitivity run's weak device shifted by 4 sigma.
+    defect: a resistor between the access device's drain and the bitline (a resistive contact).
     """
-    device = SHIFTED_DEVICE if case == "weak" else DEFECT_DEVICE
-    cell = subcircuit(netlist, "tcam_cell")
-    cell = re.sub(r"(?im)^(\.subckt\s+)tcam_cell\b", r"\1tcam_cell_weak", cell)
-    cell = re.sub(r"(?im)^(\.ends)\b.*", r"\1 tcam_cell_weak", cell)
-    lines = cell.replace("\n+", " ").split("\n")
+    if case == "weak":
+        shift = 4 * cell_bench.WEAK_SIGN * cell_bench.SIGMA_V[cell_bench.WEAK_DEVICE]
+        return cell_bench.shifted_cell(netlist, "tcam_cell_weak", {cell_bench.WEAK_DEVICE: shift})
+    cell = cell_bench.shifted_cell(netlist, "tcam_cell_weak", {})
+    lines = cell.split("\n")
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0].upper() == device:
-            if case == "weak":
-                gate = words[2]
-                words[2] = "gate_shifted"
-                fault = f"vshift {gate} gate_shifted dc {SHIFT_V:.4f}"
-            else:
-                drain = words[1]
-                words[1] = "drain_contact"
-                fault = f"rdefect {drain} drain_contact {defect_ohms:.0f}"
+        if words and words[0].upper() == DEFECT_DEVICE:
+            drain = words[1]
+            words[1] = "drain_contact"
             lines[index] = " ".join(words)
-            lines.insert(index, fault)
+            lines.insert(index, f"rdefect {drain} drain_contact {defect_ohms:.0f}")
             return "\n".join(lines)
-    raise BenchError(f"no device {device} in tcam_cell")
-
-
-def absolute_includes(text, folder):
-    """Text whose relative .include lines name their files from folder, and how many there were."""
-    def absolute(match):
-        return f".include {(folder / match[1]).resolve()}"
-    return re.subn(r"(?im)^\.include\s+['\"]?([^'\"\s/][^'\"\s]*).*$", absolute, text)
-
-
-def deck_body(path, substitutions=()):
-    """A bench deck without its title, .end or supply parameter, with project includes made absolute."""
-    # The deck's own supply parameter would override the corner's, as signoff drops it too.
-    lines = path.read_text().split("\n")[1:]
-    text = "\n".join(line for line in lines
-                     if line.strip().lower() != ".end" and not re.match(r"(?i)\s*\.param\s+vdd\s*=", line))
-    text, _ = absolute_includes(text, path.parent)
-    for old, new in substitutions:
-        if not re.search(old, text):
-            raise BenchError(f"{path.name}: nothing matches {old!r}")
-        text = re.sub(old, new, text)
-    return text
-
-
-def run(folder, name, body):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* screen bench: {name}\n.include {os.environ['SIGNOFF_HEADER']}\n"
-                    f".include {os.environ['SIGNOFF_NETLIST']}\n{body}\n.end\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.split("\n") if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small", line)]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {name}: {bad[0] if bad else 'exit ' + str(done.returncode)}; see {log}")
-    return text
-
-
-def value(text, name):
-    found = re.findall(rf"(?im)^\s*{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise BenchError(f"{name} was not printed")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise BenchError(f"{name} = {found[-1]} is not a number") from None
+    raise BenchError(f"no device {DEFECT_DEVICE} in tcam_cell")
 
 
 def cosim_body(vdd):
@@ -199,7 +133,8 @@ def main(case):
         if corner not in DEFECT_OHMS:
             raise BenchError(f"the defect is not sized for corner {corner}")
         ohms = DEFECT_OHMS[corner]
-    (folder / "weak.spice").write_text(weak_cell(netlist, case, ohms) + "\n\n" + weak_row + "\n")
+    cell = weak_cell(netlist, case, ohms)
+    (folder / "weak.spice").write_text(cell + "\n\n" + weak_row + "\n")
 
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "screen.vvp"), str(ROOT / "rtl" / "screen_ctrl.sv"),
                     str(ROOT / "benches" / "screen_cosim.v")], check=True)
@@ -209,10 +144,7 @@ def main(case):
     reported = controller_report(run(folder, "cosim", body + "\n" + weak_macro()), vdd)
 
     # 2. critical width of the same weak cell, in a copy of the write deck that holds it
-    (folder / "weak_deck.spice").write_text(weak_deck())
-    text = run(folder, "bisect", "\n.include weak.spice\n" + deck_body(
-        ROOT / "benches" / "write_margin.sp", [(r"(?m)^\.include \S*/spice/write_deck\.spice$", ".include weak_deck.spice")]))
-    critical = value(text, "tcrit_ps")
+    critical = max(cell_bench.critical_widths(folder, "tcam_cell_weak", cell))
 
     # 3. code widths at the far cell's word-line pin
     run(folder, "widths", deck_body(ROOT / "benches" / "pulse.sp"))
@@ -223,16 +155,6 @@ def main(case):
     print(f"reported_code = {reported}")
     print(f"implied_code = {implied}")
     print(f"tcrit_ps = {critical:.1f}")
-
-
-def weak_deck():
-    """The write deck whose far cell is the weak one, with its own includes made absolute."""
-    path = ROOT / "spice" / "write_deck.spice"
-    text, includes = absolute_includes(path.read_text(), path.parent)
-    text, cells = re.subn(r"(?m)^(xcell .*) tcam_cell$", r"\1 tcam_cell_weak", text)
-    if includes != 1 or cells != 1:
-        raise BenchError("the write deck's include or far cell was not found")
-    return text
 
 
 def weak_macro():
