@@ -1,29 +1,33 @@
-"""Word-line pulse widths from the pulse bench (benches/pulse.sp).
+"""Word-line pulse widths from the pulse and power-up benches.
 
-The bench runs codes 0 to 15 in turn, one code window each, and writes the far
-cell's word line, TRIG and VDD with ngspice's ``wrdata`` into ``pulse_wl.txt``
-in its run folder. Window k starts at TRIG's k-th rising crossing of VDD/2 and
-ends at the next one (the last ends with the file). In each window the word
-line must rise through VDD/2 once and then fall through it once:
+Both benches write the far cell's word line, TRIG and VDD with ngspice's
+``wrdata`` into ``pulse_wl.txt`` in their run folder. Window n starts at TRIG's
+n-th rising crossing of half the final supply and ends at the next one (the
+last ends with the file). In each window the word line must rise through that
+level once and then fall through it once, and
 
-    width_k = t_fall_k - t_rise_k
+    width_n = t_fall_n - t_rise_n
 
-Each crossing time is interpolated linearly between the two samples that
-straddle the level:
+with each crossing interpolated linearly between the two samples around it.
+The bench's schedule (``screen_schedule`` or ``POWERUP_SCHEDULE``) says which
+code and which kind of cycle each window is.
 
-    t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+The typical width of code k is its nominal width, nominal_k = 120 + 60 k ps,
+and its band is max(20% of nominal_k, 50 ps). The pulse bench reports, from the
+two writes at each code in the screen's order,
 
-The typical width of code k is its nominal width, nominal_k = 120 + 60 k ps.
-Its band is max(20% of nominal_k, 50 ps), and
+    width_k       = mean of the two writes
+    band_use_pct  = 100 * max_k |width_k - nominal_k| / band_k
+    min_step_ps   = min_k (width_(k+1) - width_k)     (negative if not monotonic)
 
-    band_use_pct = 100 * max_k |width_k - nominal_k| / band_k
-    min_step_ps  = min_k (width_(k+1) - width_k)     (negative if not monotonic)
+and, over every pulse at code k (the writes in the sequence, the reads at code
+10, the write after 1 us of idle and the first write after power-up),
 
-Run as ``python3 -m yamtac.pulse`` with SIGNOFF_DIR set to the run folder (or
-the folder as the first argument). It prints ``width_00_ps = ...`` to
-``width_15_ps``, ``min_step_ps`` and ``band_use_pct``, and exits non-zero when
-the file is missing or garbled or the waveform does not hold one pulse per
-window.
+    history_pct   = 100 * max_k (max - min) / max(2% of nominal_k, 5 ps)
+
+Run as ``python3 -m yamtac.pulse [powerup] [FOLDER]`` with SIGNOFF_DIR set to
+the run folder unless FOLDER is given. It exits non-zero when the file is
+missing or garbled or the waveform does not hold one pulse per window.
 """
 
 import math
@@ -32,14 +36,32 @@ import sys
 
 DATA_FILE = "pulse_wl.txt"
 CODES = 16
+DEFAULT_CODE = 10
+START_CODE = 15
 NOMINAL_BASE_PS = 120.0
 NOMINAL_STEP_PS = 60.0
 BAND_SHARE = 0.20
 BAND_FLOOR_PS = 50.0
+HISTORY_SHARE = 0.02
+HISTORY_FLOOR_PS = 5.0
+
+POWERUP, NOOP, PRESET, WRITE, READ, IDLE = "powerup", "noop", "preset", "write", "read", "idle"
 
 
 class PulseDataError(ValueError):
     """The waveform file or the waveform in it is not what the bench writes."""
+
+
+def screen_schedule():
+    """Cycles of the pulse bench in order, as (kind, code); a noop cycle clocks without a pulse."""
+    cycles = [(POWERUP, DEFAULT_CODE), (NOOP, None), (PRESET, START_CODE)]
+    for k in range(START_CODE, -1, -1):
+        cycles += [(WRITE, k), (READ, DEFAULT_CODE), (WRITE, k), (READ, DEFAULT_CODE)]
+    cycles += [(IDLE, k) for k in range(START_CODE, -1, -1)]
+    return cycles
+
+
+POWERUP_SCHEDULE = [(POWERUP, DEFAULT_CODE)]
 
 
 def nominal_ps(code):
@@ -50,6 +72,11 @@ def nominal_ps(code):
 def band_ps(code):
     """Allowed distance from the typical width: 20% of it or 50 ps, whichever is larger."""
     return max(BAND_SHARE * nominal_ps(code), BAND_FLOOR_PS)
+
+
+def history_tolerance_ps(code):
+    """Allowed spread of one code's widths: 2% of its nominal width or 5 ps, whichever is larger."""
+    return max(HISTORY_SHARE * nominal_ps(code), HISTORY_FLOOR_PS)
 
 
 def crossings(t, v, level, rising):
@@ -102,6 +129,28 @@ def min_step_ps(widths_ps):
     return min(b - a for a, b in zip(widths_ps, widths_ps[1:]))
 
 
+def history(schedule, widths_ps):
+    """Worst spread of one code's widths over the schedule, as a share of its tolerance, and that code."""
+    by_code = {}
+    for (kind, code), w in zip(pulsed(schedule), widths_ps):
+        by_code.setdefault(code, []).append(w)
+    worst = None
+    for code, ws in sorted(by_code.items()):
+        if len(ws) < 2:
+            continue
+        pct = 100.0 * (max(ws) - min(ws)) / history_tolerance_ps(code)
+        if worst is None or pct > worst[0]:
+            worst = (pct, code)
+    if worst is None:
+        raise PulseDataError("no code was pulsed twice, so there is no history to compare")
+    return worst
+
+
+def pulsed(schedule):
+    """The cycles of a schedule that fire TRIG, one word-line window each."""
+    return [c for c in schedule if c[0] != NOOP]
+
+
 def read_wrdata(path):
     """Read ngspice wrdata columns (time value, once per vector) into (t, [vectors])."""
     try:
@@ -134,41 +183,71 @@ def read_wrdata(path):
     return t, vectors
 
 
-def measure(path):
-    """Widths in ps of every code from the bench's file: columns word line, TRIG, VDD."""
+def measure(path, schedule):
+    """Width in ps of every pulsed cycle of the schedule, from the bench's file (word line, TRIG, VDD)."""
     t, vectors = read_wrdata(path)
     if len(vectors) != 3:
         raise PulseDataError("%s holds %d vectors, expected the word line, TRIG and VDD" % (path, len(vectors)))
     wl, trig, vdd = vectors
-    supply = sum(vdd) / len(vdd)
+    supply = vdd[-1]
     if not supply > 0:
-        raise PulseDataError("%s: VDD is not positive" % path)
+        raise PulseDataError("%s: VDD is not positive at the end" % path)
     widths = [w * 1e12 for w in pulse_widths(t, wl, trig, 0.5 * supply)]
-    if len(widths) != CODES:
-        raise PulseDataError("%s: %d code windows, expected %d" % (path, len(widths), CODES))
+    expected = len(pulsed(schedule))
+    if len(widths) != expected:
+        raise PulseDataError("%s: %d TRIG windows, expected %d" % (path, len(widths), expected))
     return widths
 
 
-def report(widths_ps):
-    """The lines that the bench's post step prints."""
-    lines = ["width_%02d_ps = %.1f" % (k, w) for k, w in enumerate(widths_ps)]
-    lines.append("min_step_ps = %.2f" % min_step_ps(widths_ps))
-    lines.append("band_use_pct = %.1f" % band_use_pct(widths_ps))
+def code_widths(schedule, widths_ps, kind=WRITE):
+    """Mean width of each code over the cycles of one kind, codes 0 to 15."""
+    sums = {}
+    for (k, code), w in zip(pulsed(schedule), widths_ps):
+        if k == kind:
+            sums.setdefault(code, []).append(w)
+    if sorted(sums) != list(range(CODES)):
+        raise PulseDataError("the %s cycles cover codes %s, expected 0 to %d" % (kind, sorted(sums), CODES - 1))
+    return [sum(sums[k]) / len(sums[k]) for k in range(CODES)]
+
+
+def report(schedule, widths_ps):
+    """The lines that the pulse bench's post step prints."""
+    sequence = code_widths(schedule, widths_ps)
+    idle = code_widths(schedule, widths_ps, IDLE)
+    pct, code = history(schedule, widths_ps)
+    lines = ["width_%02d_ps = %.1f" % (k, w) for k, w in enumerate(sequence)]
+    lines.append("min_step_ps = %.2f" % min_step_ps(sequence))
+    lines.append("band_use_pct = %.1f" % band_use_pct(sequence))
+    lines.append("idle_band_use_pct = %.1f" % band_use_pct(idle))
+    lines.append("history_pct = %.1f" % pct)
+    lines.append("history_code = %d" % code)
     return lines
 
 
+def report_powerup(schedule, widths_ps):
+    """The lines that the power-up bench's post step prints: the first write's width and its band use."""
+    (kind, code), width = pulsed(schedule)[0], widths_ps[0]
+    return ["width_ps = %.1f" % width,
+            "band_use_pct = %.1f" % (100.0 * abs(width - nominal_ps(code)) / band_ps(code))]
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = list(sys.argv[1:] if argv is None else argv)
+    powerup = bool(argv) and argv[0] == "powerup"
+    if powerup:
+        argv.pop(0)
     folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("yamtac.pulse: no run folder (set SIGNOFF_DIR or give it as an argument)", file=sys.stderr)
         return 2
+    schedule = POWERUP_SCHEDULE if powerup else screen_schedule()
     try:
-        widths = measure(os.path.join(folder, DATA_FILE))
+        widths = measure(os.path.join(folder, DATA_FILE), schedule)
+        lines = (report_powerup if powerup else report)(schedule, widths)
     except PulseDataError as e:
         print("yamtac.pulse: %s" % e, file=sys.stderr)
         return 1
-    print("\n".join(report(widths)))
+    print("\n".join(lines))
     return 0
 
 
