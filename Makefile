@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean function
+.PHONY: all netlists test clean function pulse-1g
 
 all: netlists
 
@@ -22,6 +22,10 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 
 function: netlists
 	signoff sim signoff/yamtac.toml function --corner tt
+
+# pulse bench with 1 Gohm beside the IREF source instead of the datasheet's 10 Mohm
+pulse-1g: netlists
+	signoff sim signoff/yamtac.toml pulse --corner tt --at riref=1G
 
 test: netlists
 	python3 -m pip install -q --disable-pip-version-check pytest numpy

@@ -163,3 +163,62 @@ Second review
      - medium
      - The extracted row's search time and flags run at all five corners.
      - not built yet: the drawn ml8 and its configuration are pending.
+
+Review of the first cut: pulse generator
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - After each ramp the mirror's drain collapsed and IREF dipped 80 mV, so
+       in the screen's order code 10 drifted from 760 to 646 ps over 45 cycles
+       and codes 0 to 7 came out about one step short.
+     - high
+     - Each ramp's current returns to VDD one gate after its detector trips,
+       the mirror's drain always has a path, and the detector trips above the
+       drain, so the mirror stays in saturation.
+     - pulse bench in the screen's order with each code again after 1 us of
+       idle and code 10 after power-up (row ``pulse_history``, every corner).
+   * - D3
+     - pulse_gen's 640 uA mirror cost about 5.4 pJ in every search cycle.
+     - high
+     - Two ramps of 40 uA from one 10 uA reference, with the bank sized for
+       that current.
+     - pulse bench, energy over a cycle that does not pulse (row
+       ``pulse_idle_energy``, every corner). The whole-macro energy bench has
+       not been rerun with this pulse_gen.
+   * - D4
+     - The 1 Mohm beside the IREF source took 0.95 uA, so every code was
+       centred on 9.05 uA.
+     - medium
+     - The datasheet asks for at least 10 Mohm and the benches use 10 Mohm
+       and 2 pF.
+     - pulse and power-up benches; a recorded pulse run at tt with 1 Gohm.
+   * - D8
+     - No bench started from zero, so the wait after power-up was unknown.
+     - medium
+     - The datasheet gives a wait of 2 us after VDD is up.
+     - power-up bench (rows ``powerup_width`` and ``powerup_vref``, every
+       corner), which ramps VDD from zero with IREF applied.
+   * - D10
+     - The pulse bench's word line used ideal resistors and PULSE had no wire
+       load.
+     - low
+     - The word line is kit met1 (res_generic_m1) with the other cells'
+       access gates, and PULSE carries its wire and the 15 other drivers'
+       inputs, as in the write deck.
+     - pulse and power-up benches.
+   * - P1
+     - The mirror cannot be switched on within the low phase, so a first
+       write after idle would be short.
+     - high
+     - The mirror is never switched; its current flows in every cycle at
+       80 uA.
+     - row ``pulse_history`` with every code after 1 us of idle.

@@ -43,20 +43,30 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
 | write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
 | read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
-| pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_monotonic | at least 1 ps | 45.14 / 40.36 / 42.83 / 46.15 / 40.52 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_accuracy | at most 100% | 73.2 / 49.7 / 69.0 / 86.2 / 52.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_history (own row) | at most 100% | 23.6 / 11.4 / 11.9 / 33.6 / 49.6% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_idle_energy (own row) | at most 1 pJ | 0.72 / 0.64 / 0.85 / 0.63 / 0.84 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| powerup_width, powerup_vref (own rows) | at most 100%; within 1% | 20.2 / 27.3 / 12.5 / 27.0 / 20.6%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
 | screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width) | all five | screen | met |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
 
+The pulse and power-up rows come from the current pulse_gen (two 40 uA ramps). The
+function, write_margin, read_disturb, screen and energy figures above were made with the
+previous pulse_gen (one 640 uA ramp) and have not been rerun with this one.
+
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
 crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at
 least 16.5 and a far search-line edge of at most 84 ps over the five corners. The pulse
-bench drives TRIG and the code lines through the macro's own control cells at the
-datasheet's clock, one code per cycle from 0 to 15; its widths per code are plotted in
-`doc/pulse_widths.png` (pulse bench, five corners, schematic).
+bench drives CLK, WRITE, READ and CODE through the macro's own control cells at the
+datasheet's clock, in the screen's order (a preset at code 15, then a write at each code
+from 15 down to 0, a read at code 10, a write and a read), then writes each code again
+after 1 us of idle; its widths per code are plotted in `doc/pulse_widths.png` (pulse
+bench, five corners, schematic). The pulse generator, its figures and what is not yet
+run on it are described in `doc/pulse_gen.md`.
 
 ## Using it
 
@@ -69,6 +79,7 @@ OPEN` means that every failure is on the pending list, `signoff/pending`.
 |---|---|
 | `make function` | Netlists the leaf cells and runs the main job, the function bench at the typical corner |
 | `make test` | Netlists the leaf cells, installs pytest and runs the project's tests |
+| `make pulse-1g` | Runs the pulse bench at tt with 1 Gohm instead of 10 Mohm beside the IREF source |
 
 CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
 list and runs `signoff run` whole on each configuration in `signoff/`, with as many

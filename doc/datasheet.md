@@ -20,7 +20,7 @@ gives the runs.
 | ADDR[3:0] | in | entry for WRITE and READ |
 | DATA[15:0], CARE[15:0] | in | write data; CARE low writes a don't-care |
 | TEST, CODE[3:0] | in | test mode, and the word-line pulse code that it uses |
-| IREF | in | 10 uA into the pin, from a source of at least 1 Mohm |
+| IREF | in | 10 uA into the pin, from a source of at least 10 Mohm |
 | MATCH[15:0] | out | match flags, high for a match |
 | RX[15:0], RY[15:0] | out | read data of the two halves of each cell |
 
@@ -56,6 +56,18 @@ falling edge of CLK.
 | CLK low | 1.5 | ns | precharge of matchlines, bitlines and the pulse generator |
 | Input change | | | only while CLK is low |
 
+After power-up, VDD must be at its final value for at least 2 us, with IREF applied,
+before the first operation. Within that time the IREF node (about 0.4 pF of mirror
+gates plus the source's own capacitance) charges to about 0.79 V from the 10 uA, and
+VREF, a divider with MOS decoupling, settles to 0.6 VDD. The power-up bench ramps VDD
+from zero over 1 us with IREF applied, waits 2 us and writes at code 10 (`signoff sim
+signoff/yamtac.toml powerup --corner CORNER`, schematic):
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| First write at code 10 (ps) | 749.0 | 680.7 | 738.0 | 758.8 | 690.3 |
+| VREF against 0.6 VDD (%) | -0.003 | -0.005 | -0.001 | -0.002 | -0.004 |
+
 The function bench runs the macro at these times. A shorter high time may serve
 searches and default-code writes alone, but it is not characterised.
 
@@ -64,6 +76,19 @@ searches and default-code writes alone, but it is not characterised.
 The word-line pulse width is 120 + 60k ps for code k. In normal operation the
 code is 10 (720 ps). With TEST high the code comes from CODE[3:0], for writes and
 reads alike, so a read with code 15 is a read stress.
+
+The pulse bench (schematic, `signoff sim signoff/yamtac.toml pulse --corner CORNER`)
+gives these widths at the far cell's word-line pin in the screen's order. A code's
+width after 1 us of idle and after power-up agrees with them within 2% or 5 ps.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Code 0 (ps) | 156.6 | 129.7 | 154.5 | 152.0 | 146.1 |
+| Code 10 (ps) | 748.1 | 680.2 | 737.2 | 758.9 | 691.3 |
+| Code 15 (ps) | 1019.5 | 918.6 | 996.6 | 1030.9 | 934.0 |
+
+The pulse generator draws 80 uA from VDD in every cycle, whether it pulses or not:
+0.72 pJ a cycle at tt and at most 0.85 pJ at ff_hot (same bench).
 
 The screen controller (rtl/screen_ctrl.sv) steps the code down from a start code
 and reports, for each row, the first code at which any half of any cell keeps its

@@ -7,7 +7,10 @@ VDD whenever TRIG is low, so that the mirror's drain and gate stay settled and t
 pulse width does not depend on how long the generator was idle. Over a 5 ns cycle
 that alone costs about 7 pJ, in searches that never use the generator.
 
-Not fixed yet. The way out is to switch the mirror on only for writes and reads
-(from the operation decode, a little ahead of TRIG) and to show that the width still
-holds its band after a long idle time, or to run the ramp from a smaller current with
-proportionally smaller code capacitors.
+Fixed in the current pulse_gen. The current now runs from a 10 uA reference into two
+mirror outputs of 40 uA, one for each of two ramps (see Pulse generator, Design), and the
+bank is sized for that current. The pulse bench integrates pulse_gen's own supply over
+one clock cycle that does not pulse: 0.72 pJ at tt (`signoff sim signoff/yamtac.toml
+pulse --corner tt`, schematic), of which the 80 uA at 1.8 V over 5 ns is 0.72 pJ. The
+other corners are in Pulse generator, Results. The mirror is not switched, because its gate
+node cannot be restored within the low phase.
