@@ -34,9 +34,9 @@ xbc2 c2_src VSS VSS VDD VDD code2 sky130_fd_sc_hd__buf_2
 xbc1 c1_src VSS VSS VDD VDD code1 sky130_fd_sc_hd__buf_2
 xbc0 c0_src VSS VSS VDD VDD code0 sky130_fd_sc_hd__buf_2
 
-* reference current, 10 uA into the pin from a source of 1 Mohm and 2 pF
+* reference current, 10 uA into the pin from a source of 10 Mohm and 2 pF
 iref VSS iref 10u
-rref iref VSS 1Meg
+rref iref VSS 10Meg
 cref iref VSS 2p
 
 xdeck trig code3 code2 code1 code0 iref sel data care wen blpre_b sae wl blx blxb bly blyb rx ry VDD VSS

@@ -177,7 +177,7 @@ def common(ops, macro, includes):
            "* the bench's buffers have their own supply, so the macro's energy is read from vsupply alone",
            "vbench vbench 0 {vdd}", "",
            "* reference current with its source's impedance",
-           "iiref 0 iref 10u", "rref iref 0 1meg", "cref iref 0 2p", "",
+           "iiref 0 iref 10u", "rref iref 0 10meg", "cref iref 0 2p", "",
            "* pins through kit buffers"]
     out.append(clock_source(len(ops) + 1))
     out.append("xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4")

@@ -121,7 +121,7 @@ def cosim_body(vdd):
     lines = [f".include {rows}/row15.spice", f".include {rows}/row.spice", f".include {rows}/control.spice",
              f".include {rows}/decoder.spice", f".include {rows}/loads.spice", ".include weak.spice", "",
              f"vsupply supply 0 {vdd}", f"vbench vbench 0 {vdd}",
-             "iiref 0 iref 10u", "rref iref 0 1meg", "cref iref 0 2p", "",
+             "iiref 0 iref 10u", "rref iref 0 10meg", "cref iref 0 2p", "",
              f"vclk clk_in 0 pulse(0 {vdd} {low}n 50p 50p {HIGH_NS - 0.05}n {PERIOD_NS}n)",
              "xbclk clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__buf_4",
              f"vrst rst_n 0 pwl(0 0 {RESET_CYCLES * PERIOD_NS - 1}n 0 {RESET_CYCLES * PERIOD_NS - 0.95}n {vdd})",
