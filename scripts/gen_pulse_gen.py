@@ -38,8 +38,8 @@ def ramp(tag, ramp_node, md, st, stx, std, det, det_a, note):
     d.append(fet("pfet", "MPRE" + tag, ramp_node, "T2", "VDD", "VDD", P["Wpre"],
                  note="precharges the ramp while TRIG is low" if first else ""))
     d.append(fet("pfet", "MDP" + tag, det, ramp_node, "VDD", "VDD", P["Wdp"], L=P["Ldp"], model="pfet_01v8_lvt",
-                 note="detector, low-threshold pfet against a weak nfet: trips about 0.7 V below VDD at every "
-                      "supply, above MD, so the steering switch stays saturated to the trip" if first else ""))
+                 note="detector, low-threshold pfet against a weak nfet: trips a threshold below VDD (about 0.8 V "
+                      "at tt), above MD, so the steering switch stays saturated to the trip" if first else ""))
     d.append(fet("nfet", "MDN" + tag, det, ramp_node, "VSS", "VSS", P["Wdn"], L=P["Ldn"]))
     d.append(fet("pfet", "MDK" + tag, det, det_a, "VDD", "VDD", 0.42, L=P["Lkeep"],
                  note="keeper: holds the trip once the current has been steered away" if first else ""))

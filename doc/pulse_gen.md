@@ -21,7 +21,7 @@ mirror currents are taken from VDD through MSD, so the mirrors never see a chang
 load. When TRIG rises, ST = NOR(T1, D1) turns on MSR and the main ramp (RAMP) starts to
 fall at 40 uA over its capacitance; STR does the same for the replica ramp (RR) at the
 same moment. Each ramp has its own detector, a low-threshold pfet against a weak nfet
-that trips about 0.7 V below VDD, and the replica's trip starts the pulse while the main
+that trips about 0.8 V below VDD at tt, and the replica's trip starts the pulse while the main
 ramp's trip ends it (P0B = NAND(DRB, D1C), then three inverters to PULSE).
 
 The replica carries everything that the main ramp carries (precharge device, steering
@@ -117,10 +117,18 @@ stay in their 50 ps bands with code 0 raised.
 
 ## What was not run
 
-- No mismatch run of pulse_gen has been made. The mirror (3 by 2 um reference, four
-  fingers per output) and the detectors (low-threshold pfet 1.5 by 0.35 um) were sized
-  for it, but their sigma on the width is not measured, and code 0 at ss_cold is the
-  case most exposed to it.
+- No mismatch run of the pulse bench has been made, so the plan's goal of under 2% sigma
+  is not shown. The read_disturb bench, whose 30 fixed-seed samples include pulse_gen in
+  the write deck, gives code 15 at ff_hot from 930 to 1065 ps with a sigma of 36 ps
+  (3.6%), which misses it (`signoff sim signoff/yamtac.toml read_disturb -j 1 --corner
+  ff_hot --samples 30`, schematic, 0 flips). A hand estimate from the kit's mismatch coefficients says it is likely
+  missed at the low codes: each detector's threshold (low-threshold pfet, 1.5 by
+  0.35 um, about 8 mV sigma) moves its trip by about 4 ps on the replica's ramp, and
+  the 0.6% sigma between the two 40 uA outputs moves the replica's 530 ps ramp by about
+  4 ps, which together give roughly 5% sigma at code 0 and 2% at code 10; the 3.6%
+  measured at code 15 says that the estimate is low. The detectors need more area.
+  Code 0 at ss_cold, which sits near the output path's limit, is the case most exposed
+  to it.
 - The crossings (fast devices at 1.98 V with high capacitance, and the opposite) were
   not run.
 - The part of the width not shared by both edges was read at tt from a plain design

@@ -23,4 +23,4 @@ Fixed by splitting the current into two equal ramps that start together (see Pul
 Design). The replica ramp carries everything that the main ramp carries except
 the bank and code 0's extra capacitors, so the fixed capacitance, the precharge's kick
 and the start cancel, and the detector is a low-threshold pfet against a weak nfet,
-tripping about 0.7 V below VDD, above the mirror's drain.
+tripping about 0.8 V below VDD at tt, above the mirror's drain.
