@@ -41,8 +41,8 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
 | search_time | at most 3.0 ns | 0.98 / 1.45 / 0.78 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
 | match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
-| write_margin | at least 2.0 | worst of 30 samples: 9.54 / 6.02 / 13.19 / 8.67 / 9.00 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
-| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 250 mV, code 15 at 1133 to 1207 ps | ff_hot | read_disturb | met |
+| write_margin | at least 2.0 | worst of 30 samples: 8.61 at tt with the current pulse_gen; 6.02 / 13.19 / 8.67 / 9.00 at the other corners with the previous one | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
+| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 259 mV, code 15 at 930 to 1065 ps | ff_hot | read_disturb | met |
 | pulse_monotonic | at least 1 ps | 45.14 / 40.36 / 42.83 / 46.15 / 40.52 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_accuracy | at most 100% | 73.2 / 49.7 / 69.0 / 86.2 / 52.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
 | pulse_history (own row) | at most 100% | 23.6 / 11.4 / 11.9 / 33.6 / 49.6% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
@@ -54,9 +54,10 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | model_agreement, screen_model, write_fail_rate | | no figure | | | model not built yet |
 | controller rows | | no figure | | | reset test and flow not built yet |
 
-The pulse and power-up rows come from the current pulse_gen (two 40 uA ramps). The
-function, write_margin, read_disturb, screen and energy figures above were made with the
-previous pulse_gen (one 640 uA ramp) and have not been rerun with this one.
+The pulse, power-up and read_disturb rows and write_margin at tt come from the current
+pulse_gen (two 40 uA ramps). The function, screen and energy figures and write_margin at
+the other four corners were made with the previous pulse_gen (one 640 uA ramp) and a
+1 Mohm IREF source, and have not been rerun.
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
 crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at

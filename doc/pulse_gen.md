@@ -117,16 +117,22 @@ stay in their 50 ps bands with code 0 raised.
 
 ## What was not run
 
-- No mismatch run of the pulse bench has been made, so the plan's goal of under 2% sigma
-  is not shown. The read_disturb bench, whose 30 fixed-seed samples include pulse_gen in
-  the write deck, gives code 15 at ff_hot from 930 to 1065 ps with a sigma of 36 ps
-  (3.6%), which misses it (`signoff sim signoff/yamtac.toml read_disturb -j 1 --corner
-  ff_hot --samples 30`, schematic, 0 flips). A hand estimate from the kit's mismatch coefficients says it is likely
+- No mismatch run of the pulse bench has been made. The write deck's benches sample
+  pulse_gen with the cell, and they show that the plan's goal of under 2% sigma is
+  missed: write_margin at tt gives code 10 from 680 to 818 ps with a sigma of 33 ps
+  (4.6%), and read_disturb at ff_hot gives code 15 from 930 to 1065 ps with a sigma of
+  36 ps (3.6%) (`signoff sim signoff/yamtac.toml write_margin -j 1 --corner tt
+  --samples 30` and `signoff sim signoff/yamtac.toml read_disturb -j 1 --corner ff_hot
+  --samples 30`, schematic, 30 fixed-seed samples each). Both rows are still met: the
+  worst default pulse is 8.6 times the worst critical width at tt, and no cell flips at
+  ff_hot. A hand estimate from the kit's mismatch coefficients says it is likely
   missed at the low codes: each detector's threshold (low-threshold pfet, 1.5 by
   0.35 um, about 8 mV sigma) moves its trip by about 4 ps on the replica's ramp, and
   the 0.6% sigma between the two 40 uA outputs moves the replica's 530 ps ramp by about
-  4 ps, which together give roughly 5% sigma at code 0 and 2% at code 10; the 3.6%
-  measured at code 15 says that the estimate is low. The detectors need more area.
+  4 ps, which together give roughly 5% sigma at code 0 and 2% at code 10; the 4.6%
+  measured at code 10 says that the estimate is low, most likely in the detectors'
+  small-device factors. The detectors need more area, which also slows the replica's
+  ramp, so the swing and the mirror's overdrive have to be revisited with them.
   Code 0 at ss_cold, which sits near the output path's limit, is the case most exposed
   to it.
 - The crossings (fast devices at 1.98 V with high capacitance, and the opposite) were
