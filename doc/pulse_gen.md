@@ -15,7 +15,7 @@ which also holds every size.
 
 ## Design
 
-MREF (3 by 2 um) mirrors the 10 uA into two outputs of 40 uA, MMIR for the main ramp and
+MREF (6 by 4 um) mirrors the 10 uA into two outputs of 40 uA, MMIR for the main ramp and
 MMIRR for the replica ramp. While TRIG is low both ramps are precharged to VDD and both
 mirror currents are taken from VDD through MSD, so the mirrors never see a change of
 load. When TRIG rises, ST = NOR(T1, D1) turns on MSR and the main ramp (RAMP) starts to
@@ -28,11 +28,11 @@ The replica carries everything that the main ramp carries (precharge device, ste
 switch, detector, the junctions of the code switches) except the code bank and code 0's
 extra capacitors MCX. The two ramps therefore differ only by the bank's charge, and the
 fixed capacitance, the precharge's kick at release and the detector's delay appear on
-both edges. Code 0's width comes from MCX (2.57 units), and the bank adds binary unit
-gate capacitors (nfet gates, 1.16 by 0.2 um a unit) through transmission gates. The bit
-weights are trimmed (0.448, 0.69, 0.81 and 0.897 of 1, 2, 4 and 8 units) because the
-switch junctions add most to the low bits and short pulses lose some width in the
-output path.
+both edges. Code 0's width comes from MCX (3.48 units), and the bank adds binary unit
+gate capacitors (nfet gates, 0.94 by 0.15 um a unit) through transmission gates. The bit
+weights are trimmed (0.448, 0.69, 0.871 and 0.982 of 1, 2, 4 and 8 units) because the
+switch junctions add most to the low bits and code 0 is set high (see Short pulses at
+the slow corner).
 
 Once a detector trips, ST falls one gate later and the current goes back to VDD. The
 mirror's drain MD always has a path: MSD while TRIG is low, MSF from the trip on (a gate
