@@ -7,9 +7,9 @@ from pathlib import Path
 
 from xschem_grid import emit, fet
 
-P = dict(Wref=6, Lref=4, Nmir=4, Wu=0.94, Lu=0.15, Nextra=3.48, Wsw=0.42, Wst=1, Wsd=1, Wse=1, Wsf=0.5,
-         Wnorp=4, Wnorn=1.68, Wpre=4, Wdp=3, Ldp=0.7, Wdn=0.84, Ldn=2.0, Lkeep=0.5, Wap=3.36, Wan=1.68,
-         Wgn=10, Wbuf=[[8, 4], [30, 15], [90, 45]], trim=[0.448, 0.69, 0.871, 0.982])
+P = dict(Wref=6, Lref=4, Nmir=4, Wu=0.94, Lu=0.15, Nextra=3.78, Wsw=0.42, Wst=1, Wsd=1, Wse=1, Wsf=0.5,
+         Wnorp=4, Wnorn=1.68, Wpre=4, Wdp=3, Ldp=0.35, Wdn=0.84, Ldn=1.0, Lkeep=0.5, Wap=3.36, Wan=1.68,
+         Wgn=10, Wbuf=[[8, 4], [30, 15], [90, 45]], trim=[0.54, 0.963, 1.19, 1.3])
 # sizing sweeps override entries from the environment
 P.update(json.loads(os.environ.get("PULSE_GEN_SIZES", "{}")))
 ports = [("TRIG", "in"), ("CODE[3:0]", "in"), ("IREF", "in"), ("PULSE", "out"), ("VDD", "inout"), ("VSS", "inout")]
