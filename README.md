@@ -41,13 +41,13 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | function_tt, function | 0 errors | 0 of 512 checks at each corner | all five | function | met |
 | search_time | at most 3.0 ns | 0.98 / 1.45 / 0.78 / 1.15 / 0.95 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
 | match_hold | at least 0 mV | 808 mV | ff_hot | search | met |
-| write_margin | at least 2.0 | worst of 30 samples: 8.61 at tt with the current pulse_gen; 6.02 / 13.19 / 8.67 / 9.00 at the other corners with the previous one | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
-| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 259 mV, code 15 at 930 to 1065 ps | ff_hot | read_disturb | met |
-| pulse_monotonic | at least 1 ps | 45.14 / 40.36 / 42.83 / 46.15 / 40.52 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_accuracy | at most 100% | 73.2 / 49.7 / 69.0 / 86.2 / 52.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_history (own row) | at most 100% | 23.6 / 11.4 / 11.9 / 33.6 / 49.6% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_idle_energy (own row) | at most 1 pJ | 0.72 / 0.64 / 0.85 / 0.63 / 0.84 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| powerup_width, powerup_vref (own rows) | at most 100%; within 1% | 20.2 / 27.3 / 12.5 / 27.0 / 20.6%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | met |
+| write_margin | at least 2.0 | worst of 30 samples: 8.47 at tt with the current pulse_gen; 6.02 / 13.19 / 8.67 / 9.00 at the other corners with the previous one | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
+| read_disturb | 0 flips | 0 flips in 30 samples, highest bump 259 mV, code 15 at 913 to 1001 ps | ff_hot | read_disturb | met |
+| pulse_monotonic | at least 1 ps | 38.82 / 38.06 / 39.45 / 42.49 / 37.29 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_accuracy | at most 100% | 56.3 / 61.3 / 53.4 / 55.7 / 52.4% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_history (own row) | at most 100% | 17.2 / 31.2 / 23.2 / 10.6 / 11.5% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_idle_energy (own row) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| powerup_width, powerup_vref (own rows) | at most 100%; within 1% | 0.9 / 37.0 / 5.9 / 0.9 / 28.8%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | met |
 | search_energy | at most 12 pJ | 22.6 pJ | tt | energy (whole macro) | not met |
 | screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width) | all five | screen | met |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |

@@ -57,7 +57,7 @@ falling edge of CLK.
 | Input change | | | only while CLK is low |
 
 After power-up, VDD must be at its final value for at least 2 us, with IREF applied,
-before the first operation. Within that time the IREF node (about 0.4 pF of mirror
+before the first operation. Within that time the IREF node (about 1.8 pF of mirror
 gates plus the source's own capacitance) charges to about 0.79 V from the 10 uA, and
 VREF, a divider with MOS decoupling, settles to 0.6 VDD. The power-up bench ramps VDD
 from zero over 1 us with IREF applied, waits 2 us and writes at code 10 (`signoff sim
@@ -65,7 +65,7 @@ signoff/yamtac.toml powerup --corner CORNER`, schematic):
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| First write at code 10 (ps) | 749.0 | 680.7 | 738.0 | 758.8 | 690.3 |
+| First write at code 10 (ps) | 718.7 | 666.7 | 711.6 | 721.3 | 678.5 |
 | VREF against 0.6 VDD (%) | -0.003 | -0.005 | -0.001 | -0.002 | -0.004 |
 
 The function bench runs the macro at these times. A shorter high time may serve
@@ -83,12 +83,12 @@ width after 1 us of idle and after power-up agrees with them within 2% or 5 ps.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Code 0 (ps) | 156.6 | 129.7 | 154.5 | 152.0 | 146.1 |
-| Code 10 (ps) | 748.1 | 680.2 | 737.2 | 758.9 | 691.3 |
-| Code 15 (ps) | 1019.5 | 918.6 | 996.6 | 1030.9 | 934.0 |
+| Code 0 (ps) | 148.1 | 108.2 | 146.7 | 134.5 | 145.8 |
+| Code 10 (ps) | 717.6 | 663.8 | 709.3 | 721.3 | 678.5 |
+| Code 15 (ps) | 976.1 | 894.9 | 958.3 | 978.6 | 913.2 |
 
 The pulse generator draws 80 uA from VDD in every cycle, whether it pulses or not:
-0.72 pJ a cycle at tt and at most 0.85 pJ at ff_hot (same bench).
+0.72 pJ a cycle at tt and at most 0.86 pJ at ff_hot (same bench).
 
 The screen controller (rtl/screen_ctrl.sv) steps the code down from a start code
 and reports, for each row, the first code at which any half of any cell keeps its

@@ -22,15 +22,16 @@ load. When TRIG rises, ST = NOR(T1, D1) turns on MSR and the main ramp (RAMP) st
 fall at 40 uA over its capacitance; STR does the same for the replica ramp (RR) at the
 same moment. Each ramp has its own detector, a low-threshold pfet against a weak nfet
 that trips about 0.8 V below VDD at tt, and the replica's trip starts the pulse while the main
-ramp's trip ends it (P0B = NAND(DRB, D1C), then three inverters to PULSE).
+ramp's trip ends it (P0B = NAND(DRB, D1C), then three inverters to PULSE). At tt the
+replica trips about 0.7 ns after ST rises, so code 15 ends about 2 ns after TRIG.
 
 The replica carries everything that the main ramp carries (precharge device, steering
 switch, detector, the junctions of the code switches) except the code bank and code 0's
 extra capacitors MCX. The two ramps therefore differ only by the bank's charge, and the
 fixed capacitance, the precharge's kick at release and the detector's delay appear on
-both edges. Code 0's width comes from MCX (3.48 units), and the bank adds binary unit
+both edges. Code 0's width comes from MCX (3.78 units), and the bank adds binary unit
 gate capacitors (nfet gates, 0.94 by 0.15 um a unit) through transmission gates. The bit
-weights are trimmed (0.448, 0.69, 0.871 and 0.982 of 1, 2, 4 and 8 units) because the
+weights are trimmed (0.54, 0.963, 1.19 and 1.3 of 1, 2, 4 and 8 units) because the
 switch junctions add most to the low bits and code 0 is set high (see Short pulses at
 the slow corner).
 
@@ -62,18 +63,18 @@ PULSE carries its wire and the 15 other drivers' inputs.
 
 | Corner | Code 0 (ps) | Code 1 (ps) | Code 10 (ps) | Code 15 (ps) | Smallest step (ps) | Band use (%) | Band use after idle (%) | History (%) | Energy of a cycle without a pulse (pJ) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 156.6 | 210.8 | 748.1 | 1019.5 | 45.14 | 73.2 | 74.0 | 23.6 (code 4) | 0.72 | 113 |
-| ss_cold | 129.7 | 200.0 | 680.2 | 918.6 | 40.36 | 49.7 | 49.6 | 11.4 (code 10) | 0.64 | 115 |
-| ff_hot | 154.5 | 205.8 | 737.2 | 996.6 | 42.83 | 69.0 | 69.2 | 11.9 (code 10) | 0.85 | 108 |
-| sf_cold | 152.0 | 218.0 | 758.9 | 1030.9 | 46.15 | 86.2 | 84.1 | 33.6 (code 0) | 0.63 | 108 |
-| fs_hot | 146.1 | 196.5 | 691.3 | 934.0 | 40.52 | 52.1 | 57.1 | 49.6 (code 0) | 0.84 | 105 |
+| tt | 148.1 | 200.1 | 717.6 | 976.1 | 38.82 | 56.3 | 56.3 | 17.2 (code 14) | 0.72 | 120 |
+| ss_cold | 108.2 | 187.1 | 663.8 | 894.9 | 38.06 | 61.3 | 61.2 | 31.2 (code 0) | 0.64 | 122 |
+| ff_hot | 146.7 | 194.8 | 709.3 | 958.3 | 39.45 | 53.4 | 55.0 | 23.2 (code 10) | 0.86 | 114 |
+| sf_cold | 134.5 | 202.2 | 721.3 | 978.6 | 42.49 | 55.7 | 55.7 | 10.6 (code 10) | 0.64 | 112 |
+| fs_hot | 145.8 | 193.3 | 678.5 | 913.2 | 37.29 | 52.4 | 52.2 | 11.5 (code 2) | 0.85 | 114 |
 
 Every code of every corner is plotted in `doc/pulse_widths.png`, drawn by
 `scripts/plot_datasheet.py` from the five runs above. The rows pulse_monotonic,
 pulse_accuracy, pulse_history and pulse_idle_energy are met at all five corners. The
-worst band use is at sf_cold, where codes 1 to 3 run 38 to 43 ps long against a band
-of 50 ps. The bench costs 105 to 115 CPU seconds a corner, over the plan's 90, because it
-needs reltol 1e-4 (see the failure note on the pulse bench's time steps).
+worst band use is at ss_cold, where code 15 runs 125 ps short against a band of 204 ps.
+The bench costs 112 to 122 CPU seconds a corner, over the plan's 90, because it needs
+reltol 1e-4 (see the failure note on the pulse bench's time steps).
 
 The width of a code is the mean of its two writes in the sequence. History is the
 widest spread of one code over all its pulses (the two writes, the 32 reads for code
@@ -81,15 +82,15 @@ widest spread of one code over all its pulses (the two writes, the 32 reads for 
 of 2% of the code's nominal width or 5 ps, whichever is larger.
 
 The power-up bench ramps VDD from zero over 1 us with the 10 uA already applied, waits
-2 us and writes once at code 10. Every node starts at 0 V (IREF is 4.7 mV 1 ns in).
+2 us and writes once at code 10. Every node starts at 0 V (IREF is 4.1 mV 1 ns in).
 
 | Corner | Width (ps) | Band use (%) | IREF at the write (mV) | VREF against 0.6 VDD (%) | CPU (s) |
 |---|---|---|---|---|---|
-| tt | 749.0 | 20.2 | 793.0 | -0.003 | 4.8 |
-| ss_cold | 680.7 | 27.3 | 819.6 | -0.005 | 4.1 |
-| ff_hot | 738.0 | 12.5 | 758.8 | -0.001 | 3.8 |
-| sf_cold | 758.8 | 27.0 | 771.4 | -0.002 | 3.8 |
-| fs_hot | 690.3 | 20.6 | 807.5 | -0.004 | 4.2 |
+| tt | 718.7 | 0.9 | 768.4 | -0.003 | 4.2 |
+| ss_cold | 666.7 | 37.0 | 791.8 | -0.005 | 4.5 |
+| ff_hot | 711.6 | 5.9 | 738.6 | -0.001 | 4.0 |
+| sf_cold | 721.3 | 0.9 | 747.5 | -0.002 | 4.6 |
+| fs_hot | 678.5 | 28.8 | 783.1 | -0.004 | 4.3 |
 
 The first write after power-up is also part of the pulse bench's history row, where it
 matches code 10's reads within the row's 14.4 ps at every corner.
@@ -99,50 +100,81 @@ matches code 10's reads within the row's 14.4 ps at every corner.
 The benches put 10 Mohm and 2 pF beside the 10 uA source, the datasheet's minimum. With
 1 Gohm instead (`make pulse-1g`, which runs `signoff sim signoff/yamtac.toml pulse
 --corner tt --at riref=1G`) the bleed of about 80 nA goes away and every width shortens
-by about 0.6%. Every code stays in its band: the band use is 71.2% at tt and 53.1% at
-ss_cold (the same command with `--corner ss_cold`), against 73.2% and 49.7% with
-10 Mohm, and the history row reads 22.3% and 27.3%. The other corners were not run
-with 1 Gohm.
+by about 0.6%. Every code stays in its band: the band use is 54.1% at tt against 56.3%
+with 10 Mohm, and the history row reads 20.2%. The other corners were not run with
+1 Gohm on the final sizes; with the first sizing of this design, ss_cold gave 53.1%
+with 1 Gohm against 49.7% with 10 Mohm.
+
+## Crossings
+
+The pulse bench was also run outside the configuration at the two crossings, as a
+plain deck: the tt deck that signoff wrote, with the kit's model files and supply
+swapped by hand. Both hold:
+
+| Crossing | Band use (%) | History (%) | Smallest step (ps) | Code 0 (ps) | Code 15 (ps) |
+|---|---|---|---|---|---|
+| ff, 1.98 V, 85 C, res and cap high | 52.2 | 22.5 | 40.04 | 146.1 | 958.1 |
+| ss, 1.62 V, 0 C, res and cap low | 61.3 | 31.3 | 37.20 | 109.1 | 895.0 |
+
+The ramp capacitance is MOS gate capacitance, which follows the transistor corner, so
+the passives' corner moves the widths by under 1 ps here.
 
 ## Short pulses at the slow corner
 
 The output path (the NAND, three inverters, the 16 wl_driver inputs on PULSE and the
 word line) loses width on a short pulse at ss_cold, where its rising edges are slow:
 a 120 ps event between the two trips comes out at about 85 ps at PULSE and is lost at
-the word line. Code 0 is therefore set 2.57 units above the replica, which gives 157 ps
-at tt and 130 ps at ss_cold. With 2.32 units code 0 came to 141 ps at tt but only 59 ps
-at ss_cold (band use 122%), so code 0 at ss_cold sits about 20 ps above that cliff. The
-low bits are trimmed light (45 and 105 ps instead of 60 and 120) so that codes 1 to 3
-stay in their 50 ps bands with code 0 raised.
+the word line. Code 0 is therefore set high, 148 ps at tt and 108 ps at ss_cold. In an
+earlier sizing, lowering code 0 from 157 to 141 ps at tt took it from 130 to 59 ps at
+ss_cold (band use 122%), so code 0 at ss_cold sits close to that cliff, and in that
+sizing a 2 um precharge device left code 0 at ss_cold 12.5 ps shorter in the sequence
+than after idle. The
+low bits are trimmed light (about 50 and 110 ps instead of 60 and 120) so that codes 1
+to 3 stay in their 50 ps bands with code 0 raised.
+
+## Mismatch
+
+The first sizing of the two-ramp design (MREF 3 by 2 um, detector pfet 1.5 by 0.35 um
+against an nfet of 0.42 by 1 um, second stages and NOR gates near minimum) gave code 10
+a sigma of 33 ps (4.5%) at tt in write_margin's 30 samples, against the plan's 2%. To find the
+cause, a plain deck outside the configuration (pulse_gen with the PULSE and word-line
+loads of the pulse bench, TRIG and the code lines from kit buffers, code 10 at tt) was
+run with the kit's mismatch switched on, one seed a run:
+
+| Sizes | Seeds | Sigma of code 10 | Replica ramp (ps) |
+|---|---|---|---|
+| first sizing | 20 | 4.2% | 530 |
+| mirror area 4 times | 20 | 4.3% | |
+| detector area 4 times | 20 | 3.6% | |
+| detector 4 times, its second stage and NOR gate 2 times | 20 | 2.5% | |
+| detector 4 times, second stage and NOR gate 4 times | 20 | 2.4% | |
+| the same with the mirror 4 times | 20 | 1.9% | |
+| the same, bank re-centred | 30 | 2.2% | 1180 |
+| detector pfet 2 times, nfet 4 times, the rest as above (final) | 20 | 2.5% | 700 |
+
+The small logic gates right after each trip turned out to matter as much as the
+detectors. The largest detector also made the replica ramp 1.2 ns long, which pushed
+code 10's falling edge past the 2.5 ns window of write_margin's first transient (its
+30 runs failed to measure), so the final sizes take the detector pfet at 3 by 0.35 um
+against 0.84 by 1 um, with the second stage (3.36 and 1.68 um), the NOR gate (4 and
+1.68 um) and the mirror (6 by 4 um a finger) kept large. The same plain deck gives
+them 2.3% (30 seeds). In the write deck's 30 fixed-seed samples, code 10 at tt runs from
+668 to 759 ps with a sigma of 21 ps (2.9%), and code 15 at ff_hot from 913 to 1001 ps
+with a sigma of 20 ps (2.1%), so the plan's 2% is still missed by a little
+(`signoff sim signoff/yamtac.toml write_margin -j 1 --corner tt --samples 30` and
+`signoff sim signoff/yamtac.toml read_disturb -j 1 --corner ff_hot --samples 30`,
+schematic). Both rows are met: the worst default pulse is 8.47 times the worst critical
+width at tt, and no cell flips at ff_hot.
 
 ## What was not run
 
-- No mismatch run of the pulse bench has been made. The write deck's benches sample
-  pulse_gen with the cell, and they show that the plan's goal of under 2% sigma is
-  missed: write_margin at tt gives code 10 from 680 to 818 ps with a sigma of 33 ps
-  (4.6%), and read_disturb at ff_hot gives code 15 from 930 to 1065 ps with a sigma of
-  36 ps (3.6%) (`signoff sim signoff/yamtac.toml write_margin -j 1 --corner tt
-  --samples 30` and `signoff sim signoff/yamtac.toml read_disturb -j 1 --corner ff_hot
-  --samples 30`, schematic, 30 fixed-seed samples each). Both rows are still met: the
-  worst default pulse is 8.6 times the worst critical width at tt, and no cell flips at
-  ff_hot. A hand estimate from the kit's mismatch coefficients says it is likely
-  missed at the low codes: each detector's threshold (low-threshold pfet, 1.5 by
-  0.35 um, about 8 mV sigma) moves its trip by about 4 ps on the replica's ramp, and
-  the 0.6% sigma between the two 40 uA outputs moves the replica's 530 ps ramp by about
-  4 ps, which together give roughly 5% sigma at code 0 and 2% at code 10; the 4.6%
-  measured at code 10 says that the estimate is low, most likely in the detectors'
-  small-device factors. The detectors need more area, which also slows the replica's
-  ramp, so the swing and the mirror's overdrive have to be revisited with them.
-  Code 0 at ss_cold, which sits near the output path's limit, is the case most exposed
-  to it.
-- The crossings (fast devices at 1.98 V with high capacitance, and the opposite) were
-  not run.
+- No mismatch run of the pulse bench itself has been made (see Mismatch for what was).
 - The part of the width not shared by both edges was read at tt from a plain design
   deck outside the configuration (pulse_gen with the same PULSE and word-line loads,
   TRIG and the code lines from kit buffers), not from a bench row. At code 0 the word
-  line is 155.7 ps wide against 117.2 ps between the two detectors' 50% crossings, so
-  38 ps come from the logic after the trips, over the plan's 28 ps. The difference
-  grows to 101 ps at code 15, because the main detector's output rises more slowly on a
+  line is 147.9 ps wide against 112.5 ps between the two detectors' 50% crossings, so
+  35 ps come from the logic after the trips, over the plan's 28 ps. The difference
+  grows to 70 ps at code 15, because the main detector's output rises more slowly on a
   slower ramp; the bit trims absorb it at tt, and the five corners stay in band.
-- The function, write_margin, read_disturb, screen and energy benches all contain
-  pulse_gen and have not been rerun with this design.
+- The function, screen and energy benches contain pulse_gen and have not been rerun with
+  this design, and write_margin has been rerun at tt only.

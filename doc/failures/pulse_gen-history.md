@@ -21,8 +21,8 @@ detector trips (a gate ahead of MSR turning off), and MSE while ST is still risi
 before break). The precharge keeps its own signal, T2, so it never fights the ramp. The
 detector latches through a weak keeper, so the ramp can be left where it stopped. In the
 pulse bench (screen order, then each code after 1 us of idle, and the first write after
-power-up) the widest spread of one code is 1.7 ps at tt (code 4), and the history row
-reads 11 to 50% of its tolerance at the five corners (see Pulse generator, Results).
+power-up) the widest spread of one code is 3.3 ps at tt (code 14), and the history row
+reads 11 to 31% of its tolerance at the five corners (see Pulse generator, Results).
 
 On the way, with a 2 um precharge device, ss_cold still missed: code 0 came out 108.7 ps
 in the sequence and 121.2 ps after idle (history 249%). The precharge did not finish
