@@ -55,3 +55,9 @@ control cells at the datasheet's clock, one code per cycle, so its widths includ
 mirror's history (cause 2), which stays in the design: the widths it gives are the
 macro's. Screen bench after the fix: 0 steps at all five corners (no code implied
 and none reported for this cell).
+
+Cause 2 was fixed later in pulse_gen itself (see the failure note "pulse_gen: a code's
+width depended on the cycles before it"): each ramp's current now returns to VDD at its
+trip, and the pulse bench runs in the screen's own order, so the widths it gives no
+longer depend on the cycles before them. The screen bench has not been rerun with that
+pulse_gen.
