@@ -194,12 +194,15 @@ and the fixed plan was read once more against the specification (P1 to P4).
        scoring tests in ``tests/test_screen.py``. The re-centring and the
        device sensitivity run are not done yet.
    * - D2
-     - Code widths depend on the cycles before them: in the screen's order
-       code 10 drifted from 760 to 646 ps over 45 cycles.
+     - After each ramp the mirror's drain collapsed and IREF dipped 80 mV, so
+       in the screen's order code 10 drifted from 760 to 646 ps over 45 cycles
+       and codes 0 to 7 came out about one step short.
      - high
-     - The mirror stays in saturation through the ramp, and widths are
-       measured in the screen's own order.
-     - not yet covered: pulse bench in screen order with a history row.
+     - Each ramp's current returns to VDD one gate after its detector trips,
+       the mirror's drain always has a path, and the detector trips above the
+       drain, so the mirror stays in saturation.
+     - pulse bench in the screen's order with each code again after 1 us of
+       idle and code 10 after power-up (row ``pulse_history``, every corner).
    * - D3
      - Search energy was 22.6 pJ against 12 pJ. The search-line drivers spent over
        half of their 5.3 pJ on their own nodes, the matchlines swung fully, and
@@ -207,19 +210,20 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - high
      - SEN from one tree, smaller drivers, compare devices at W 0.5, and SEN
        dropped once SAE_ML fires so that a missing matchline stops discharging.
-       The mirror is cut in pulse_gen.
+       pulse_gen now runs two ramps of 40 uA from one 10 uA reference, with the bank sized for that current.
      - energy bench at tt with every group printed beside the total
        (``energy.search_energy_pj``): 17.55 pJ with today's pulse_gen, 9.51 pJ
        without its group. Not met until the mirror is cut; listed in
        ``signoff/pending``.
+       pulse_gen's own energy in a cycle that does not pulse is held by row
+       ``pulse_idle_energy`` at every corner.
    * - D4
-     - A 1 Mohm source beside the 10 uA IREF source centres every width on
-       9.05 uA, so a tester's high-impedance source shortens every code.
+     - The 1 Mohm beside the IREF source took 0.95 uA, so every code was
+       centred on 9.05 uA.
      - medium
-     - The datasheet gives 10 Mohm as the least source impedance and the
-       benches use 10 Mohm and 2 pF; a run with 1 Gohm is recorded.
-     - screen bench (10 Mohm); the other benches and the 1 Gohm run are
-       not yet changed.
+     - The datasheet asks for at least 10 Mohm and the benches use 10 Mohm
+       and 2 pF.
+     - pulse and power-up benches; a recorded pulse run at tt with 1 Gohm.
    * - D5
      - The write-margin bench judged a write from the cell's nodes, not
        from a read-back.
@@ -244,12 +248,11 @@ and the fixed plan was read once more against the specification (P1 to P4).
        both matches.
      - search bench at every corner, row ``match_hold`` at ff_hot (804 mV).
    * - D8
-     - Start-up is not shown: every bench starts from .ic values, while the
-       IREF node and VREF take hundreds of nanoseconds to settle.
+     - No bench started from zero, so the wait after power-up was unknown.
      - medium
-     - A power-up bench ramps VDD with IREF applied and writes at code 10
-       after the datasheet's wait time.
-     - not yet covered: power-up bench.
+     - The datasheet gives a wait of 2 us after VDD is up.
+     - power-up bench (rows ``powerup_width`` and ``powerup_vref``, every
+       corner), which ramps VDD from zero with IREF applied.
    * - D9
      - Checks that cannot fail or are never judged: an empty function bench
        gave 0 errors, keeper_ratio printed 1e6 when the keeper never conducted,
@@ -264,13 +267,16 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - rows ``function_checks``, ``search_keeper``, ``search_sequence``,
        ``read_disturb_width`` and ``write_margin_resolution``.
    * - D10
-     - The keeper fixture used a VCVS, and the energy bench integrated 5.2 ns
-       of a 5 ns cycle.
+     - The keeper fixture used a VCVS, the energy bench integrated 5.2 ns
+       of a 5 ns cycle, the pulse bench's word line used ideal resistors and
+       PULSE had no wire load.
      - low
      - The keeper's and the stack's matchlines come from two independent
        sources with the same steps. The energy bench integrates one clock
-       period, rising edge to rising edge.
-     - search bench; energy bench.
+       period, rising edge to rising edge. The pulse bench's word line is
+       kit met1 with the other cells' access gates, and PULSE carries its
+       wire and the 15 other drivers' inputs.
+     - search, energy, pulse and power-up benches.
    * - D11
      - CI took 52 to 58 minutes on eight cores, about 220 CPU minutes, with
        row-15 runs of 3.5 GB each.
@@ -287,13 +293,12 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - ``tests/test_screen_bench.py`` for the screen bench; the bisection
        and pulse error paths are not tested yet.
    * - P1
-     - The mirror cannot be switched on within CLK low: its gate holds about
-       6.5 pF behind a 10 uA diode, so a first write after idle would be up
-       to 20% short.
+     - The mirror cannot be switched on within the low phase, so a first
+       write after idle would be short.
      - high
-     - The mirror's current flows in every cycle but is cut to under 1 pJ a
-       cycle, unless its gate is driven from a buffered bias.
-     - not yet covered: pulse history row with codes 0 and 10 after idle.
+     - The mirror is never switched; its current flows in every cycle at
+       80 uA.
+     - row ``pulse_history`` with every code after 1 us of idle.
    * - P2
      - A re-centred cell at 151 to 183 ps fails at code 0 in every row, so a
        controller that ignores the weak cell still reports the right code.

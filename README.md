@@ -45,8 +45,11 @@ are the specification's; a row marked "not met" stands in `signoff/pending`.
 | write_margin_resolution, write_margin_readback | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket | all five | write_margin | met |
 | read_disturb, read_disturb_width | 0 flips; at least 816 ps | 0 flips in 30 samples, highest bump 178 mV; code 15 at 1033 to 1100 ps | ff_hot | read_disturb | met |
 | weak_cell_code, weak_cell_steps (stretch) | at least code 0; at least 1 code | 0 / 1 / 0 / -1 / 6; 1 / 2 / 1 / 0 / 5 | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | missed at sf_cold |
-| pulse_monotonic | at least 1 ps | 45.97 / 42.39 / 53.37 / 50.07 / 37.14 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_accuracy | at most 100% | 34.8 / 45.3 / 64.8 / 56.6 / 48.1% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_monotonic | at least 1 ps | 38.82 / 38.06 / 39.45 / 42.49 / 37.29 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_accuracy | at most 100% | 56.3 / 61.3 / 53.4 / 55.7 / 52.4% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_history (own row) | at most 100% | 17.2 / 31.2 / 23.2 / 10.6 / 11.5% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| pulse_idle_energy (own row) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
+| powerup_width, powerup_vref (own rows) | at most 100%; within 1% | 0.9 / 37.0 / 5.9 / 0.9 / 28.8%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | met |
 | search_energy | at most 12 pJ | 17.55 pJ, of which pulse_gen 8.04 pJ (9.51 pJ without it) | tt | energy (whole macro, one clock period) | not met until pulse_gen's mirror is cut |
 | screen_cosim | at most 1 step | 0 steps at each corner (reported none, implied none: the weak cell's critical width, 74 to 96 ps, is below code 0's width); run on the first cut's cell, not rerun since the cell was re-centred | all five | screen | met on the first cut's cell |
 | search_mismatch_flags, search_mismatch_strobe | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 3.06 / 2.58 | sf_cold / ss_cold | search, 30 mismatch samples | met |
@@ -70,6 +73,21 @@ bench drives TRIG and the code lines through the macro's own control cells at th
 datasheet's clock, one code per cycle from 0 to 15; its widths per code are plotted in
 `doc/pulse_widths.png` (pulse bench, five corners, schematic).
 
+The pulse, power-up and read_disturb rows and write_margin at tt come from the current
+pulse_gen (two 40 uA ramps). The function, screen and energy figures and write_margin at
+the other four corners were made with the previous pulse_gen (one 640 uA ramp) and a
+1 Mohm IREF source, and have not been rerun.
+
+The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
+crossing of VREF) of 2.67 to 3.42, a VREF dip of at most 37.6 mV, a keeper ratio of at
+least 16.5 and a far search-line edge of at most 84 ps over the five corners. The pulse
+bench drives CLK, WRITE, READ and CODE through the macro's own control cells at the
+datasheet's clock, in the screen's order (a preset at code 15, then a write at each code
+from 15 down to 0, a read at code 10, a write and a read), then writes each code again
+after 1 us of idle; its widths per code are plotted in `doc/pulse_widths.png` (pulse
+bench, five corners, schematic). The pulse generator, its figures and what is not yet
+run on it are described in `doc/pulse_gen.md`.
+
 ## Using it
 
 The tools come with the machine image: ngspice 45, xschem, Icarus Verilog, the
@@ -81,7 +99,11 @@ OPEN` means that every failure is on the pending list, `signoff/pending`.
 |---|---|
 | `make function` | Netlists the leaf cells and runs the main job, the function bench at the typical corner |
 | `make test` | Netlists the leaf cells, installs pytest and runs the project's tests |
+<<<<<<< HEAD
 | `make sensitivity` | Bisects the critical width with each device of a cell half shifted by two sigma, at every corner (about 13 CPU minutes, outside CI) |
+=======
+| `make pulse-1g` | Runs the pulse bench at tt with 1 Gohm instead of 10 Mohm beside the IREF source |
+>>>>>>> h-pulse
 
 CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
 list and runs `signoff run` whole on each configuration in `signoff/`, with as many

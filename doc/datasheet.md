@@ -57,6 +57,18 @@ falling edge of CLK.
 | CLK low | 1.5 | ns | precharge of matchlines, bitlines and the pulse generator |
 | Input change | | | only while CLK is low |
 
+After power-up, VDD must be at its final value for at least 2 us, with IREF applied,
+before the first operation. Within that time the IREF node (about 1.8 pF of mirror
+gates plus the source's own capacitance) charges to about 0.79 V from the 10 uA, and
+VREF, a divider with MOS decoupling, settles to 0.6 VDD. The power-up bench ramps VDD
+from zero over 1 us with IREF applied, waits 2 us and writes at code 10 (`signoff sim
+signoff/yamtac.toml powerup --corner CORNER`, schematic):
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| First write at code 10 (ps) | 718.7 | 666.7 | 711.6 | 721.3 | 678.5 |
+| VREF against 0.6 VDD (%) | -0.003 | -0.005 | -0.001 | -0.002 | -0.004 |
+
 The function bench runs the macro at these times. A shorter high time may serve
 searches and default-code writes alone, but it is not characterised.
 
@@ -65,6 +77,19 @@ searches and default-code writes alone, but it is not characterised.
 The word-line pulse width is 120 + 60k ps for code k. In normal operation the
 code is 10 (720 ps). With TEST high the code comes from CODE[3:0], for writes and
 reads alike, so a read with code 15 is a read stress.
+
+The pulse bench (schematic, `signoff sim signoff/yamtac.toml pulse --corner CORNER`)
+gives these widths at the far cell's word-line pin in the screen's order. A code's
+width after 1 us of idle and after power-up agrees with them within 2% or 5 ps.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Code 0 (ps) | 148.1 | 108.2 | 146.7 | 134.5 | 145.8 |
+| Code 10 (ps) | 717.6 | 663.8 | 709.3 | 721.3 | 678.5 |
+| Code 15 (ps) | 976.1 | 894.9 | 958.3 | 978.6 | 913.2 |
+
+The pulse generator draws 80 uA from VDD in every cycle, whether it pulses or not:
+0.72 pJ a cycle at tt and at most 0.86 pJ at ff_hot (same bench).
 
 The screen controller (rtl/screen_ctrl.sv) steps the code down from a start code
 and reports, for each row, the first code at which any half of any cell keeps its
