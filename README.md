@@ -99,11 +99,8 @@ OPEN` means that every failure is on the pending list, `signoff/pending`.
 |---|---|
 | `make function` | Netlists the leaf cells and runs the main job, the function bench at the typical corner |
 | `make test` | Netlists the leaf cells, installs pytest and runs the project's tests |
-<<<<<<< HEAD
 | `make sensitivity` | Bisects the critical width with each device of a cell half shifted by two sigma, at every corner (about 13 CPU minutes, outside CI) |
-=======
 | `make pulse-1g` | Runs the pulse bench at tt with 1 Gohm instead of 10 Mohm beside the IREF source |
->>>>>>> h-pulse
 
 CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
 list and runs `signoff run` whole on each configuration in `signoff/`, with as many
