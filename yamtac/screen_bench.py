@@ -146,9 +146,10 @@ def main(case):
     # 2. critical width of the same weak cell, in a copy of the write deck that holds it
     critical = max(cell_bench.critical_widths(folder, "tcam_cell_weak", cell))
 
-    # 3. code widths at the far cell's word-line pin
+    # 3. code widths at the far cell's word-line pin, written in the screen's own order
     run(folder, "widths", deck_body(ROOT / "benches" / "pulse.sp"))
-    widths = pulse.measure(folder / pulse.DATA_FILE)
+    schedule = pulse.screen_schedule()
+    widths = pulse.code_widths(schedule, pulse.measure(folder / pulse.DATA_FILE, schedule))
 
     implied = screen.first_failing_code(critical, widths, START_CODE)
     print(f"code_error_steps = {screen.steps_between(reported, implied)}")
