@@ -36,8 +36,8 @@ CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_rc_high,ss_cold_rc_low
 CROSSING_BENCHES := pulse powerup search sense_offset weak_code
 
 crossings: netlists
-	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings
-	cat build/crossings/spec/table.md
+	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	  --out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 
 # Two-sigma threshold shift of each device of a cell half, both writes bisected, at every corner.
 # About 2.5 CPU minutes a corner; the figures go to build/sensitivity/CORNER.log.
