@@ -180,19 +180,22 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - Fix
      - Covered by
    * - D1
-     - The screen cannot see a weak cell. The critical width is mostly the
-       word line's own edge, the 4-sigma cell writes at every code, and a
+     - The screen cannot see a weak cell. The critical width was mostly the
+       word line's own edge, the 4-sigma cell wrote at every code, and a
        report of no code scored one step, so a controller whose compare is
        stuck at pass still met screen_cosim.
      - high
-     - A pass against a failure, either way, scores 16 steps. A second
-       co-simulated case carries a resistive bitline contact on the X access
-       device, sized for a critical width near code 5. The cell is to be
-       re-centred so that it sets its own critical width.
-     - screen bench at every corner (``screen.code_error_steps``), the
-       defect case at tt, ss_cold and ff_hot (``screen_defect``), and the
-       scoring tests in ``tests/test_screen.py``. The re-centring and the
-       device sensitivity run are not done yet.
+     - A pass against a failure, either way, scores 16 steps. The cell is
+       re-centred (pull-ups 0.84/0.15, access devices 0.42/0.15) so that the
+       access device fights the pull-up and its threshold moves the critical
+       width. A sensitivity run picked the falling node's access device as
+       the weak device (4 sigma is 0.229 V). A second co-simulated case
+       carries a resistive bitline contact on that device, sized at each of
+       its corners for a critical width between codes 5 and 6.
+     - screen bench at every corner (``screen_cosim``), the defect case at
+       tt, ss_cold and ff_hot (``screen_defect``), ``make sensitivity``, the
+       stretch rows ``weak_cell_code`` and ``weak_cell_steps`` (missed at
+       sf_cold), and the scoring tests in ``tests/test_screen.py``.
    * - D2
      - After each ramp the mirror's drain collapsed and IREF dipped 80 mV, so
        in the screen's order code 10 drifted from 760 to 646 ps over 45 cycles
@@ -226,11 +229,16 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - pulse and power-up benches; a recorded pulse run at tt with 1 Gohm.
    * - D5
      - The write-margin bench judged a write from the cell's nodes, not
-       from a read-back.
+       from a read-back, and the bisection's edge came from a bench buffer.
      - medium
-     - A trial is judged by a read at the default code through column 15's
-       sense amplifiers, or the bisection's final bracket is confirmed so.
-     - not yet covered: write_margin, screen and model benches.
+     - The bisection searches on the settled cell, then repeats its final
+       bracket and reads the cell back at code 10 through column 15's sense
+       amplifiers. A read-back that contradicts the bracket is counted. The
+       word line ends through the real word-line driver.
+     - write_margin at every corner with 30 samples (rows ``write_margin``,
+       ``write_margin_readback`` and ``write_margin_resolution``); the screen
+       and weak_code benches use the same bisection and fail on a
+       contradicting read-back.
    * - D6
      - The controller restarts on a held start, and reports no valid bit,
        start-code failure, failing bit, limit code or summary.
@@ -282,16 +290,22 @@ and the fixed plan was read once more against the specification (P1 to P4).
        row-15 runs of 3.5 GB each.
      - high
      - All of CI within 150 CPU minutes and each ngspice run under 2.5 GB.
-       The screen bench runs on the write path alone (yamtac_write15).
-     - CI wall and CPU time printed by ``.ci/run``; not met yet.
+       The screen runs on the write path alone (``yamtac_write15``, 2.4 GB
+       instead of 3.3) and stops two cycles after the controller is done.
+     - CI wall time and each bench's CPU time, printed by ``.ci/run``. Not
+       met: the function and energy benches hold 3.5 and 4.2 GB, and the
+       screen, function and search benches are over their CPU budgets
+       (listed in ``signoff/pending``).
    * - D12
      - Measurement code without tests: the screen bench's parsing, logic
        decision, bit order and shift sign, the bisection, and error paths of
        the pulse measurement.
      - low
-     - Tests with canned logs in ``tests/cases/``.
-     - ``tests/test_screen_bench.py`` for the screen bench; the bisection
-       and pulse error paths are not tested yet.
+     - Tests with canned logs and netlists in ``tests/cases/``.
+     - ``tests/test_screen_bench.py``, ``tests/test_pulse.py``,
+       ``tests/test_cell_bench.py``. The bisection itself (ngspice control
+       code in ``benches/write_margin.sp``) has no test on a small deck with
+       a known crossing time yet.
    * - P1
      - The mirror cannot be switched on within the low phase, so a first
        write after idle would be short.
@@ -300,11 +314,12 @@ and the fixed plan was read once more against the specification (P1 to P4).
        80 uA.
      - row ``pulse_history`` with every code after 1 us of idle.
    * - P2
-     - A re-centred cell at 151 to 183 ps fails at code 0 in every row, so a
-       controller that ignores the weak cell still reports the right code.
+     - A re-centred cell that fails at code 0 in every row lets a controller
+       that ignores the weak cell still report the right code.
      - high
-     - The defect case stands several codes above its row; the controller
-       bench plants a weak half at every position.
+     - The defect case stands several codes above its row (its cell needs
+       about 430 ps, the row's other cells about 110 ps); the controller
+       bench around the model is to plant a weak half at every position.
      - ``screen_defect`` at tt, ss_cold and ff_hot; the controller bench is
        not built.
    * - P3
@@ -321,5 +336,6 @@ and the fixed plan was read once more against the specification (P1 to P4).
        29 s a sample on the write deck.
      - high
      - The bisection searches on the settled cell and confirms only its
-       final bracket by read-backs, 12 s a sample.
-     - not yet covered: write_margin CPU time per sample.
+       final bracket by read-backs.
+     - write_margin CPU time per sample: 9.5 to 13.1 s, over the 12 s budget
+       at ss_cold.
