@@ -105,6 +105,7 @@ let read_old = 0
 let rx_one = 0
 let ry_one = 0
 let readbacks = 0
+let settled_late = 0
 let readback_errors = 0
 
 * default code 10 with SEL held high, writing 1 over a stored 0
@@ -179,6 +180,19 @@ foreach write 1 0
     let last = length(time) - 1
     let dx = v(xdeck.xcell.x)[last] - v(xdeck.xcell.xb)[last]
     let dy = v(xdeck.xcell.y)[last] - v(xdeck.xcell.yb)[last]
+
+    * A width within a picosecond or so of the critical one leaves a half near its balance
+    * point, where it can still fall back. Such a trial is run again for 2.5 ns more, so that
+    * the bracket agrees with the read-back.
+    if (abs(dx) lt half) + (abs(dy) lt half)
+      destroy all
+      let tstop = t2 + 3.1n
+      tran 10p $&tstop
+      let last = length(time) - 1
+      let dx = v(xdeck.xcell.x)[last] - v(xdeck.xcell.xb)[last]
+      let dy = v(xdeck.xcell.y)[last] - v(xdeck.xcell.yb)[last]
+      let settled_late = settled_late + 1
+    end
     if $write = 1
       let written = (dx gt 0) * (dy lt 0)
     else
@@ -310,6 +324,7 @@ echo "default_ps = $&default_ps"
 echo "tcrit_ps = $&tcrit"
 echo "tcrit_resolution_ps = $&resolution"
 echo "readbacks = $&readbacks"
+echo "settled_late = $&settled_late"
 echo "readback_errors = $&readback_errors"
 echo "pulse_ratio = $&ratio"
 .endc
