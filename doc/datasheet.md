@@ -98,14 +98,27 @@ code, writes the opposite word and reads again, and compares RX and RY bit by bi
 with the word just written. Before the loop it writes the opposite word once at
 the start code, so every half flips in both directions at every code.
 
-Two co-simulations check the controller against the transistors of row 15 (schematic).
-In the first, the far cell carries a 4-sigma threshold shift on one device. In the
-second, it carries a resistive contact of 30 kohm between BLX and its access device, a
-defect whose critical width lies near code 5. Each compares the reported code with the
-code that the cell's own critical width implies, where a row reported as passing
-against a failing code, or the reverse, counts as a miss of 16 steps. At tt the defect
-cell's critical width is 408 ps, which implies code 4, and the controller reports code 5
-(screen_defect bench).
+Two co-simulations check the controller against the transistors of row 15 (schematic,
+`signoff sim signoff/yamtac.toml screen screen_defect`). In the first, the far cell's
+weakest device, the access device of its falling node, is 4 sigma weak (0.229 V). In the
+second, a resistive contact sits between that device and its bitline, sized at each
+corner so that the cell's critical width lies between codes 5 and 6. Each run compares
+the reported code with the code that the cell's own critical width implies, where a row
+reported as passing against a failing code, or the reverse, counts as a miss of 16
+steps.
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 4-sigma cell: critical width (ps) | 146 | 221 | 116 | 126 | 316 |
+| 4-sigma cell: reported and implied code | none | 1 | none | none | 3 |
+| Defect contact (kohm) | 5.1 | 5.8 | 4.3 | | |
+| Defect cell: critical width (ps) | 432 | 386 | 444 | | |
+| Defect cell: reported and implied code | 5 | 4 | 5 | | |
+
+The cell without a fault needs 90 to 152 ps over the corners, so at tt, ff_hot and
+sf_cold a 4-sigma cell still writes at code 0 and a screen reports its row as passing.
+A cell of the defect's kind, several codes above its row, is what the screen finds at
+every corner.
 
 | Controller port | Direction | Function |
 |---|---|---|
