@@ -43,7 +43,7 @@ project's. A row marked "not met" stands in `signoff/pending` with its figure.
 | function_tt, function, function_checks (own) | 0 errors; 512 checks | 0 errors in 512 checks at each corner | all five | function | met |
 | search_time | at most 3.0 ns | 1.02 / 1.60 / 0.78 / 1.19 / 0.98 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
 | match_hold | at least 0 mV | 804 mV, the worse of a match after a long precharge and a match right after a miss at the 1.5 ns minimum low time | ff_hot | search | met |
-| search_mismatch_flags, search_mismatch_strobe (own) | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 2.02 / 1.63 | sf_cold / ss_cold | search, 30 samples, on commit 4c93d90, before the cell's storage devices were re-sized | met |
+| search_mismatch_flags, search_mismatch_strobe (own) | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 2.06 / 1.65 | sf_cold / ss_cold | search, 30 samples, in the CI run of commit 1d5bfda | met |
 | write_margin | at least 2.0 | worst of 30 samples: 5.73 / 3.82 / 6.81 / 6.11 / 3.25 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
 | write_margin_resolution, write_margin_readback (own) | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket (ss_cold from a rerun after the fix in `doc/failures/write_margin-metastable-bracket.md`) | all five | write_margin | met |
 | read_disturb, read_disturb_width (own) | 0 flips; at least 816 ps | 0 flips in 30 samples, the low node rising by at most 190 mV; code 15 applied at 912 to 1000 ps | ff_hot | read_disturb | met |
@@ -134,10 +134,13 @@ reported as passing against a failing code, or the reverse, counts as 16 steps. 
 controller's outputs get an estimated output delay of 0.6 ns until the controller's
 flow gives routed delays. A co-simulation stops two cycles after the controller is done.
 
-CI cost is over the plan. The screen bench takes 9 to 14 CPU minutes a corner
-against a budget of 4, the function bench about 5 against 2 and the search bench about
-30 s a mismatch sample against 10, and the function and energy runs hold 3.5 and
-4.2 GB against 2.5. These stand in `signoff/pending`.
+CI cost is over the plan. The CI run of commit 1d5bfda on eight cores took 47 minutes
+of wall time and 214 CPU minutes against a budget of 150: the screen bench 69 CPU
+minutes over five corners and screen_defect 28 over three (budget 4 a corner),
+write_margin 39 (16 s a sample against 12), function 31 with its fault rerun (budget 2
+a corner), search 30 (about 30 s a mismatch sample against 10) and pulse 9. The
+function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
+`signoff/pending`.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in
