@@ -292,9 +292,10 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - All of CI within 150 CPU minutes and each ngspice run under 2.5 GB.
        The screen runs on the write path alone (``yamtac_write15``, 2.4 GB
        instead of 3.3) and stops two cycles after the controller is done.
-     - CI wall time and each bench's CPU time, printed by ``.ci/run``. Not
-       met: the function and energy benches hold 3.5 and 4.2 GB, and the
-       screen, function and search benches are over their CPU budgets
+     - CI wall time and each bench's CPU time, printed by ``.ci/run``: 47
+       minutes and 214 CPU minutes in the CI run of commit 1d5bfda. Not met:
+       the function and energy benches hold 3.5 and 4.2 GB, and the screen,
+       function, write_margin and search benches are over their CPU budgets
        (listed in ``signoff/pending``).
    * - D12
      - Measurement code without tests: the screen bench's parsing, logic
@@ -337,5 +338,5 @@ and the fixed plan was read once more against the specification (P1 to P4).
      - high
      - The bisection searches on the settled cell and confirms only its
        final bracket by read-backs.
-     - write_margin CPU time per sample: 9.5 to 13.1 s, over the 12 s budget
-       at ss_cold.
+     - write_margin CPU time per sample, about 16 s in the CI run of commit
+       1d5bfda (39 CPU minutes for 150 samples), over the 12 s budget.
