@@ -167,8 +167,8 @@ Second review
 Review of the first cut
 -----------------------
 
-The first cut was reviewed as a whole circuit before the corners were closed,
-and the fixed plan was read once more against the specification (P1 to P4).
+Findings D1 to D12 concern the first cut taken as a whole circuit, before the
+corners were closed. P1 to P4 concern the plan as it was fixed after them.
 
 .. list-table::
    :header-rows: 1
