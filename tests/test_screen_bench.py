@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from yamtac import screen, screen_bench
+from yamtac import decks, screen, screen_bench
 from yamtac.decks import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -55,7 +55,7 @@ def test_garbled_value_fails():
 
 def test_last_printed_value_counts():
     text = read("screen_cosim_none.log") + "result_fail_v = 1.8\ndone_v = 1.8\n"
-    assert screen_bench.value(text, "result_fail_v") == 1.8
+    assert decks.value(text, "result_fail_v") == 1.8
 
 
 def test_shift_raises_the_threshold():
@@ -90,7 +90,7 @@ def test_cell_without_the_device_fails():
 
 
 def test_deck_body_drops_title_supply_and_end():
-    body = screen_bench.deck_body(CASES / "screen_deck.sp")
+    body = decks.deck_body(CASES / "screen_deck.sp")
     assert "screen deck" not in body
     assert ".param vdd" not in body
     assert ".end" not in [line.strip() for line in body.split("\n")]
@@ -101,4 +101,4 @@ def test_deck_body_drops_title_supply_and_end():
 
 def test_deck_body_substitution_that_matches_nothing_fails():
     with pytest.raises(BenchError, match="nothing matches"):
-        screen_bench.deck_body(CASES / "screen_deck.sp", [("no such line", "x")])
+        decks.deck_body(CASES / "screen_deck.sp", [("no such line", "x")])

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from yamtac import cell_bench, pulse, screen
-from yamtac.decks import BenchError, deck_body, run, subcircuit, value  # noqa: F401 (value for tests)
+from yamtac.decks import BenchError, deck_body, run, subcircuit, value
 
 # Defect case: a resistive bitline contact on the X access device. The re-centred cell
 # writes against its pull-up, so the critical width climbs steeply toward a resistance at
