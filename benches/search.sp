@@ -84,14 +84,14 @@ xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 .ic v(xsp.xrow15.x5.x)={1*vdd} v(xsp.xrow15.x5.xb)={0*vdd} v(xsp.xrow15.x5.y)={0*vdd} v(xsp.xrow15.x5.yb)={1*vdd}
 .ic v(xsp.xrow15.x6.x)={0*vdd} v(xsp.xrow15.x6.xb)={1*vdd} v(xsp.xrow15.x6.y)={1*vdd} v(xsp.xrow15.x6.yb)={0*vdd}
 .ic v(xsp.xrow15.x7.x)={1*vdd} v(xsp.xrow15.x7.xb)={0*vdd} v(xsp.xrow15.x7.y)={0*vdd} v(xsp.xrow15.x7.yb)={1*vdd}
-.ic v(xsp.xrow15.x8.x)={0*vdd} v(xsp.xrow15.x8.xb)={1*vdd} v(xsp.xrow15.x8.y)={1*vdd} v(xsp.xrow15.x8.yb)={0*vdd}
-.ic v(xsp.xrow15.x9.x)={1*vdd} v(xsp.xrow15.x9.xb)={0*vdd} v(xsp.xrow15.x9.y)={0*vdd} v(xsp.xrow15.x9.yb)={1*vdd}
-.ic v(xsp.xrow15.x10.x)={0*vdd} v(xsp.xrow15.x10.xb)={1*vdd} v(xsp.xrow15.x10.y)={1*vdd} v(xsp.xrow15.x10.yb)={0*vdd}
-.ic v(xsp.xrow15.x11.x)={1*vdd} v(xsp.xrow15.x11.xb)={0*vdd} v(xsp.xrow15.x11.y)={0*vdd} v(xsp.xrow15.x11.yb)={1*vdd}
-.ic v(xsp.xrow15.x12.x)={0*vdd} v(xsp.xrow15.x12.xb)={1*vdd} v(xsp.xrow15.x12.y)={1*vdd} v(xsp.xrow15.x12.yb)={0*vdd}
-.ic v(xsp.xrow15.x13.x)={1*vdd} v(xsp.xrow15.x13.xb)={0*vdd} v(xsp.xrow15.x13.y)={0*vdd} v(xsp.xrow15.x13.yb)={1*vdd}
-.ic v(xsp.xrow15.x14.x)={0*vdd} v(xsp.xrow15.x14.xb)={1*vdd} v(xsp.xrow15.x14.y)={1*vdd} v(xsp.xrow15.x14.yb)={0*vdd}
-.ic v(xsp.xrow15.x15.x)={1*vdd} v(xsp.xrow15.x15.xb)={0*vdd} v(xsp.xrow15.x15.y)={0*vdd} v(xsp.xrow15.x15.yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell0.x)={0*vdd} v(xsp.xrow15.xml8.xcell0.xb)={1*vdd} v(xsp.xrow15.xml8.xcell0.y)={1*vdd} v(xsp.xrow15.xml8.xcell0.yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell1.x)={1*vdd} v(xsp.xrow15.xml8.xcell1.xb)={0*vdd} v(xsp.xrow15.xml8.xcell1.y)={0*vdd} v(xsp.xrow15.xml8.xcell1.yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell2.x)={0*vdd} v(xsp.xrow15.xml8.xcell2.xb)={1*vdd} v(xsp.xrow15.xml8.xcell2.y)={1*vdd} v(xsp.xrow15.xml8.xcell2.yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell3.x)={1*vdd} v(xsp.xrow15.xml8.xcell3.xb)={0*vdd} v(xsp.xrow15.xml8.xcell3.y)={0*vdd} v(xsp.xrow15.xml8.xcell3.yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell4.x)={0*vdd} v(xsp.xrow15.xml8.xcell4.xb)={1*vdd} v(xsp.xrow15.xml8.xcell4.y)={1*vdd} v(xsp.xrow15.xml8.xcell4.yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell5.x)={1*vdd} v(xsp.xrow15.xml8.xcell5.xb)={0*vdd} v(xsp.xrow15.xml8.xcell5.y)={0*vdd} v(xsp.xrow15.xml8.xcell5.yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell6.x)={0*vdd} v(xsp.xrow15.xml8.xcell6.xb)={1*vdd} v(xsp.xrow15.xml8.xcell6.y)={1*vdd} v(xsp.xrow15.xml8.xcell6.yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell7.x)={1*vdd} v(xsp.xrow15.xml8.xcell7.xb)={0*vdd} v(xsp.xrow15.xml8.xcell7.y)={0*vdd} v(xsp.xrow15.xml8.xcell7.yb)={1*vdd}
 
 * every flag starts low, so search 1 must raise all of them
 .ic v(xsp.xms0.xsa.q)=0 v(xsp.xms0.xsa.qb)={vdd} v(xsp.xms1.xsa.q)=0 v(xsp.xms1.xsa.qb)={vdd}
@@ -101,7 +101,7 @@ xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 .ic v(xsp.xms8.xsa.q)=0 v(xsp.xms8.xsa.qb)={vdd} v(xsp.xms9.xsa.q)=0 v(xsp.xms9.xsa.qb)={vdd}
 .ic v(xsp.xms10.xsa.q)=0 v(xsp.xms10.xsa.qb)={vdd} v(xsp.xms11.xsa.q)=0 v(xsp.xms11.xsa.qb)={vdd}
 .ic v(xsp.xms12.xsa.q)=0 v(xsp.xms12.xsa.qb)={vdd} v(xsp.xms13.xsa.q)=0 v(xsp.xms13.xsa.qb)={vdd}
-.ic v(xsp.xms14.xsa.q)=0 v(xsp.xms14.xsa.qb)={vdd} v(xsp.xms15.xsa.q)=0 v(xsp.xms15.xsa.qb)={vdd}
+.ic v(xsp.xms14.xsa.q)=0 v(xsp.xms14.xsa.qb)={vdd} v(xsp.xrow15.xml8.xsense.xsa.q)=0 v(xsp.xrow15.xml8.xsense.xsa.qb)={vdd}
 
 .control
 set noaskquit

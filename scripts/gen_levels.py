@@ -8,6 +8,7 @@ ROWS = 16
 CELL_WIDTH_UM = 7.2    # along the word line and matchline
 CELL_HEIGHT_UM = 5.4   # along the bitlines and search lines
 WIRE_FF_PER_UM = 0.2
+ML8_CELLS = 8          # columns 8 to 15 of row 15 are drawn in ml8
 
 HERE = Path(__file__).resolve().parent.parent / "spice"
 
@@ -31,29 +32,35 @@ def wrap(words, indent="+ ", width=100):
     return "\n".join(lines + [line])
 
 
-def line_wires():
-    """This row's met1 word line and matchline, a resistor and a capacitor a cell."""
+def line_wires(drawn=COLUMNS):
+    """This row's met1 word line and matchline, a resistor and a capacitor a cell.
+
+    Columns from `drawn` on sit in a drawn block whose extracted wires replace these, so the
+    chain ends at that block's WL and ML pins.
+    """
     horizontal = CELL_WIDTH_UM * WIRE_FF_PER_UM
+    last = min(drawn, COLUMNS - 1)
     out = []
-    for c in range(1, COLUMNS):
+    for c in range(1, last + 1):
         previous = "WL" if c == 1 else f"wl{c - 1}"
         out.append(f"rwl{c} {previous} wl{c} sky130_fd_pr__res_generic_m1 w=0.14 l={CELL_WIDTH_UM}")
-    for c in range(COLUMNS):
+    for c in range(min(drawn, COLUMNS)):
         wl = "WL" if c == 0 else f"wl{c}"
         out.append(f"cwl{c} {wl} VSS {horizontal:.3g}f")
-    for c in range(COLUMNS - 1):
-        following = f"ml{c + 1}" if c + 1 < COLUMNS - 1 else "ML"
+    for c in range(last):
+        following = f"ml{c + 1}" if c + 1 < last else "ML"
         out.append(f"rml{c} ml{c} {following} sky130_fd_pr__res_generic_m1 w=0.14 l={CELL_WIDTH_UM}")
         out.append(f"cml{c} ml{c} VSS {horizontal:.3g}f")
-    out.append(f"cml{COLUMNS - 1} ML VSS {horizontal:.3g}f")
+    if drawn >= COLUMNS:
+        out.append(f"cml{COLUMNS - 1} ML VSS {horizontal:.3g}f")
     return out
 
 
-def column_wires():
+def column_wires(columns=COLUMNS):
     """This row's share of every bitline and search line."""
     vertical = CELL_HEIGHT_UM * WIRE_FF_PER_UM
     out = []
-    for c in range(COLUMNS):
+    for c in range(columns):
         for line in ("BLX", "BLXB", "BLY", "BLYB", "SL", "SLB"):
             out.append(f"c{line.lower()}{c} {line}[{c}] VSS {vertical:.3g}f")
     return out
@@ -74,7 +81,30 @@ def row():
     out += ["", f"* this row's {CELL_HEIGHT_UM} um of every bitline and search line"]
     out += column_wires()
     out += [".ends tcam_row", ""]
+    out += row_ml8()
     return "\n".join(out)
+
+
+def row_ml8():
+    """Row 15 of the search path: columns 0 to 7 as cells with estimated wires, 8 to 15 in ml8."""
+    first = COLUMNS - ML8_CELLS
+    ports = (f"WL ML {bus('SL')} {bus('SLB')} {bus('BLX')} {bus('BLXB')} {bus('BLY')} {bus('BLYB')} "
+             "PRE_B SAE_ML VREF MATCH VDD VSS")
+    out = ["* The same row with its sense amplifier, columns 8 to 15 and ml_sense drawn as ml8.",
+           "* The drawn nets carry their extracted capacitance, so only columns 0 to 7 get estimated wires.",
+           wrap(f".subckt tcam_row_ml8 {ports}"), ""]
+    for c in range(first):
+        wl = "WL" if c == 0 else f"wl{c}"
+        out.append(f"x{c} {wl} BLX[{c}] BLXB[{c}] BLY[{c}] BLYB[{c}] SL[{c}] SLB[{c}] ml{c} VDD VSS tcam_cell")
+    drawn = " ".join(f"{line}[{c}]" for line in ("BLX", "BLXB", "BLY", "BLYB", "SL", "SLB")
+                     for c in reversed(range(first, COLUMNS)))
+    out.append(wrap(f"xml8 wl{first} {drawn} ML PRE_B SAE_ML VREF MATCH VDD VSS ml8"))
+    out += ["", f"* met1 word line and matchline up to ml8, {CELL_WIDTH_UM} um a cell"]
+    out += line_wires(first)
+    out += ["", f"* this row's {CELL_HEIGHT_UM} um of the bitlines and search lines of columns 0 to {first - 1}"]
+    out += column_wires(first)
+    out += [".ends tcam_row_ml8", ""]
+    return out
 
 
 def array():
