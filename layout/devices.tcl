@@ -2,15 +2,21 @@
 
 namespace eval dev {
     variable ox 0.0
+    variable oy 0.0
     variable sx 1
 }
 
 # Every proc paints through this transform, so that a block drawn once can be
-# placed again mirrored about a vertical line (see dev::mirrored).
+# placed again shifted or mirrored about a vertical line (dev::shifted, dev::mirrored).
 proc dev::tx {x} {
     variable ox
     variable sx
     return [expr {$ox + $sx * $x}]
+}
+
+proc dev::ty {y} {
+    variable oy
+    return [expr {$oy + $y}]
 }
 
 proc dev::um {v} {
@@ -23,7 +29,7 @@ proc dev::rect {layer x1 y1 x2 y2} {
     if {$a > $b} {
         lassign [list $b $a] a b
     }
-    box values [um $a] [um $y1] [um $b] [um $y2]
+    box values [um $a] [um [ty $y1]] [um $b] [um [ty $y2]]
     paint $layer
 }
 
@@ -36,6 +42,19 @@ proc dev::mirrored {axis script} {
     set sx [expr {-$sx}]
     set code [catch {uplevel 1 $script} result]
     lassign $saved ox sx
+    return -code $code $result
+}
+
+# Runs script with everything moved by (dx, dy)
+proc dev::shifted {dx dy script} {
+    variable ox
+    variable oy
+    variable sx
+    set saved [list $ox $oy]
+    set ox [expr {$ox + $sx * $dx}]
+    set oy [expr {$oy + $dy}]
+    set code [catch {uplevel 1 $script} result]
+    lassign $saved ox oy
     return -code $code $result
 }
 
@@ -138,7 +157,7 @@ proc dev::pin {name index layer x1 y1 x2 y2 {use signal}} {
     if {$a > $b} {
         lassign [list $b $a] a b
     }
-    box values [um $a] [um $y1] [um $b] [um $y2]
+    box values [um $a] [um [ty $y1]] [um $b] [um [ty $y2]]
     label $name c $layer
     port make $index
     port use $use

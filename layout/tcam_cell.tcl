@@ -10,11 +10,13 @@ namespace eval tcam {
     variable width 7.2
     variable height 5.4
 
-    # rails on metal1, as {bottom top}
-    variable ml_rail {0.55 0.85}
-    variable vss_rail {1.10 1.50}
-    variable wl_rail {2.70 3.05}
-    variable vdd_rail {4.35 4.75}
+    # the devices are drawn 0.3 um up from the cell's lower edge, which leaves
+    # room for a mirrored row below; rails are in cell coordinates, as {bottom top}
+    variable base 0.3
+    variable ml_rail {0.85 1.15}
+    variable vss_rail {1.40 1.80}
+    variable wl_rail {3.00 3.35}
+    variable vdd_rail {4.65 5.05}
 }
 
 # One half, left of the centre line: the cross-coupled pair, its two access
@@ -96,14 +98,17 @@ proc tcam::half {bl blb search} {
     dev::rect li [expr {$c - 0.775}] 3.215 [expr {$c + 0.325}] 3.385
     dev::rect li [expr {$c + 0.155}] 3.04 [expr {$c + 0.325}] 3.215
 
-    # metal2 lines, full height
+    # metal2 lines, full height of the cell
     variable height
+    variable base
+    set y1 [expr {-$base}]
+    set y2 [expr {$height - $base}]
     foreach x [list [expr {$c - 1.12}] [expr {$c + 0.69}] [expr {$c + 1.12}]] {
-        dev::rect m2 [expr {$x - 0.10}] 0 [expr {$x + 0.10}] $height
+        dev::rect m2 [expr {$x - 0.10}] $y1 [expr {$x + 0.10}] $y2
     }
-    dev::pin $bl [dict get {BLX 2 BLY 4} $bl] m2 [expr {$c - 1.22}] 0 [expr {$c - 1.02}] $height
-    dev::pin $blb [dict get {BLXB 3 BLYB 5} $blb] m2 [expr {$c + 1.02}] 0 [expr {$c + 1.22}] $height
-    dev::pin $search [dict get {SLB 7 SL 6} $search] m2 [expr {$c + 0.59}] 0 [expr {$c + 0.79}] $height
+    dev::pin $bl [dict get {BLX 2 BLY 4} $bl] m2 [expr {$c - 1.22}] $y1 [expr {$c - 1.02}] $y2
+    dev::pin $blb [dict get {BLXB 3 BLYB 5} $blb] m2 [expr {$c + 1.02}] $y1 [expr {$c + 1.22}] $y2
+    dev::pin $search [dict get {SLB 7 SL 6} $search] m2 [expr {$c + 0.59}] $y1 [expr {$c + 0.79}] $y2
 }
 
 proc tcam::draw {} {
@@ -114,15 +119,20 @@ proc tcam::draw {} {
     variable wl_rail
     variable vdd_rail
 
-    half BLX BLXB SLB
-    dev::mirrored [expr {$width / 2}] {
-        half BLY BLYB SL
-    }
+    variable base
 
-    # well and taps, shared by both halves
-    dev::rect nwell 0 3.03 $width 4.83
-    dev::tap ntap 0.18 [expr {$width - 0.18}] 4.525 1
-    dev::tap ptap [expr {$width / 2 - 0.205}] [expr {$width / 2 + 0.205}] 1.30 1
+    dev::shifted 0 $base {
+        half BLX BLXB SLB
+        dev::mirrored [expr {$width / 2}] {
+            half BLY BLYB SL
+        }
+
+        # well up to the top edge, so that a row mirrored above shares it; taps
+        # shared by both halves
+        dev::rect nwell 0 3.03 $width [expr {$height - $base}]
+        dev::tap ntap 0.18 [expr {$width - 0.18}] 4.525 1
+        dev::tap ptap [expr {$width / 2 - 0.205}] [expr {$width / 2 + 0.205}] 1.30 1
+    }
 
     # rails, full width so that neighbours join by abutment
     foreach rail [list $wl_rail $ml_rail $vdd_rail $vss_rail] name {WL ML VDD VSS} index {1 8 9 10} use {signal signal power ground} {
