@@ -84,13 +84,10 @@ proc dev::poly_contact {x y {axis y}} {
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
-# li to metal1 contact with its metal1 pad
-proc dev::mcon {x y {axis x}} {
-    if {$axis eq "x"} {
-        set mx 0.145; set my 0.115
-    } else {
-        set mx 0.115; set my 0.145
-    }
+# li to metal1 contact on li already drawn, with a metal1 pad of minimum area
+proc dev::mcon {x y} {
+    set mx 0.145
+    set my 0.145
     rect m1 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
@@ -107,9 +104,9 @@ proc dev::via1 {x y {axis1 x} {axis2 y}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-# Stack from li up to metal2 on one spot
+# Stack from li (already drawn there) up to metal2 on one spot
 proc dev::via_stack {x y {axis1 x} {axis2 y}} {
-    mcon $x $y $axis1
+    mcon $x $y
     via1 $x $y $axis1 $axis2
 }
 
@@ -122,7 +119,7 @@ proc dev::tap {type x1 x2 y {metal 1}} {
     rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
     rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     if {$metal} {
-        rect m1 [expr {$x1 + 0.09}] [expr {$y - 0.115}] [expr {$x2 - 0.09}] [expr {$y + 0.115}]
+        rect m1 [expr {$x1 + 0.06}] [expr {$y - 0.115}] [expr {$x2 - 0.06}] [expr {$y + 0.115}]
         rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     }
 }

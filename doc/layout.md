@@ -69,10 +69,10 @@ net of a lone cell, with no neighbours:
 | ML | 1.55 |
 | SL, SLB | 1.23 each |
 | BLXB, BLYB | 1.16 each |
-| BLX, BLY | 0.83 each |
+| BLX, BLY | 0.84 each |
 | X, Y | 0.84 each |
 | XB, YB | 0.78 each |
 
 The schematic's wire estimate is 1.44 fF a cell for the word line and the matchline and
 1.08 fF for a bitline or search line. The drawn word line is 0.7 fF above its estimate,
-and the other lines are within 0.15 fF of theirs.
+and the other lines are within 0.25 fF of theirs.
