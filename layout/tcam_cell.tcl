@@ -1,8 +1,4 @@
 # tcam_cell: the 16T NOR-type cell, two SRAM halves drawn as mirror images
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tcam_cell.tcl
-# A script that sets layout_library before sourcing this file gets the procs only.
 
 source [file join [file dirname [info script]] devices.tcl]
 
@@ -144,9 +140,16 @@ proc tcam::draw {} {
 
 proc draw_tcam_cell {} {
     load tcam_cell -silent
+
+    # start from an empty cell even where a saved tcam_cell.mag was found
+    box values -10um -10um 20um 20um
+    erase
+    erase labels
+
     tcam::draw
 }
 
+# a script that sets layout_library before sourcing this file gets the procs only
 if {![info exists layout_library]} {
     drc style drc(full)
     draw_tcam_cell
