@@ -33,7 +33,7 @@ proc dev::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Runs script with x mapped to axis2 - x, so the result is a mirror image about axis
+# Runs script with x mapped to 2 axis - x, a mirror image about the line x = axis
 proc dev::mirrored {axis script} {
     variable ox
     variable sx
@@ -86,9 +86,7 @@ proc dev::poly_contact {x y {axis y}} {
 
 # li to metal1 contact on li already drawn, with a metal1 pad of minimum area
 proc dev::mcon {x y} {
-    set mx 0.145
-    set my 0.145
-    rect m1 [expr {$x - $mx}] [expr {$y - $my}] [expr {$x + $mx}] [expr {$y + $my}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.145}] [expr {$x + 0.145}] [expr {$y + 0.145}]
     rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
@@ -126,7 +124,8 @@ proc dev::tap {type x1 x2 y {metal 1}} {
 
 # A MOS strip: diffusion of width w from x (left edge) up from y, nf vertical
 # gates of length l, and a contact column on every source and drain.
-# Returns a dict with the gate and contact centres and the right edge.
+# Returns a dict with the gate and contact centres and the right edge, in the
+# caller's coordinates.
 proc dev::mos {type x y w l {nf 1} {gap 0.055}} {
     set diffusion [dict get {nfet ndiff pfet pdiff} $type]
     set contacts [list [expr {$x + 0.145}]]
