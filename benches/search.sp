@@ -106,8 +106,8 @@ xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 .control
 set noaskquit
 save sae pre_b supply i(vkml) i(vsml) xsp.slrd xsp.sld0 xsp.slf0 xsp.vref match0 match1 match2 match3 match4 match5 match6 match7 match8
-+ match9 match10 match11 match12 match13 match14 match15 xsp.ml0 xsp.ml1 xsp.ml2 xsp.ml3 xsp.ml4
-+ xsp.ml5 xsp.ml6 xsp.ml7 xsp.ml8 xsp.ml9 xsp.ml10 xsp.ml11 xsp.ml12 xsp.ml13 xsp.ml14 xsp.ml15
++ match9 match10 match11 match12 match13 match14 match15 xsp.ml_0 xsp.ml_1 xsp.ml_2 xsp.ml_3 xsp.ml_4
++ xsp.ml_5 xsp.ml_6 xsp.ml_7 xsp.ml_8 xsp.ml_9 xsp.ml_10 xsp.ml_11 xsp.ml_12 xsp.ml_13 xsp.ml_14 xsp.ml_15
 tran 25p 22n
 let level = v(supply)[0]
 let half = level / 2
@@ -152,7 +152,7 @@ let margin = level
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let low$row = -1
   let again$row = -1
-  let above$row = v(xsp.ml$row) - v(xsp.vref)
+  let above$row = v(xsp.ml_$row) - v(xsp.vref)
   meas tran low$row min above$row from=$&pre1 to=$&sae1
   meas tran again$row min above$row from=$&pre3 to=$&sae3
   if low$row < margin
@@ -173,7 +173,7 @@ meas tran vref_low min v(xsp.vref) from=$&settle to=$&after
 let slowest = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let cross$row = 1
-  meas tran cross$row when v(xsp.ml$row)=$&vref_low fall=1 from=$&pre2
+  meas tran cross$row when v(xsp.ml_$row)=$&vref_low fall=1 from=$&pre2
   if cross$row > slowest
     let slowest = cross$row
   end

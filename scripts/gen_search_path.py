@@ -123,10 +123,9 @@ def build():
 
     # row 15, real cells
     out.append("* row 15, farthest from the column periphery, with real cells and the drawn ml8")
-    words = (["xrow15", "WL15", "ml15"] + [f"slf{c}" for c in range(WIDTH - 1, -1, -1)]
-             + [f"slbf{c}" for c in range(WIDTH - 1, -1, -1)] + bus("BLX", WIDTH) + bus("BLXB", WIDTH)
-             + bus("BLY", WIDTH) + bus("BLYB", WIDTH)
-             + ["PRE_B", "SAE_ML", "vref", "MATCH[15]", "VDD", "VSS", "tcam_row_ml8"])
+    words = (["xrow15", "WL15", "ml_15", "PRE_B", "SAE_ML", "vref", "MATCH[15]", "VDD", "VSS"]
+             + [f"slf{c}" for c in range(WIDTH - 1, -1, -1)] + [f"slbf{c}" for c in range(WIDTH - 1, -1, -1)]
+             + bus("BLX", WIDTH) + bus("BLXB", WIDTH) + bus("BLY", WIDTH) + bus("BLYB", WIDTH) + ["tcam_row_ml8"])
     out.append(wrap(words))
     out.append("")
 
@@ -136,11 +135,11 @@ def build():
     for row in range(ROWS - 1):
         lump = next(index for index, (first, last) in enumerate(LUMPS) if first <= row < last)
         sl_miss = miss_line_nodes[lump + 1]
-        out.append(f"xml{row} ml{row} mlf{row} ROWMISS[{row}] {sl_miss} VDD VSS ml_load_row")
-        out.append(f"rml{row} mlf{row} ml{row} sky130_fd_pr__res_generic_m1 w=0.14 l={MATCHLINE_UM}")
+        out.append(f"xml{row} ml_{row} mlf{row} ROWMISS[{row}] {sl_miss} VDD VSS ml_load_row")
+        out.append(f"rml{row} mlf{row} ml_{row} sky130_fd_pr__res_generic_m1 w=0.14 l={MATCHLINE_UM}")
         out.append(f"cmlf{row} mlf{row} VSS {MATCHLINE_FF / 2:.4g}f")
-        out.append(f"cml{row} ml{row} VSS {MATCHLINE_FF / 2:.4g}f")
-        out.append(f"xms{row} ml{row} PRE_B SAE_ML vref MATCH[{row}] VDD VSS ml_sense")
+        out.append(f"cml{row} ml_{row} VSS {MATCHLINE_FF / 2:.4g}f")
+        out.append(f"xms{row} ml_{row} PRE_B SAE_ML vref MATCH[{row}] VDD VSS ml_sense")
     out.append("")
 
     # replica, reference and control wires
