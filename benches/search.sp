@@ -76,6 +76,8 @@ vkref kref 0 {0.6*vdd}
 xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 
 * row 15 storage
+* ml8 (columns 8 to 15 and row 15's sense amplifier) is simulated from its extracted netlist,
+* which is flat, so its inner nets are named as xcell0_x rather than xcell0.x.
 .ic v(xsp.xrow15.x0.x)={0*vdd} v(xsp.xrow15.x0.xb)={1*vdd} v(xsp.xrow15.x0.y)={1*vdd} v(xsp.xrow15.x0.yb)={0*vdd}
 .ic v(xsp.xrow15.x1.x)={1*vdd} v(xsp.xrow15.x1.xb)={0*vdd} v(xsp.xrow15.x1.y)={0*vdd} v(xsp.xrow15.x1.yb)={1*vdd}
 .ic v(xsp.xrow15.x2.x)={0*vdd} v(xsp.xrow15.x2.xb)={1*vdd} v(xsp.xrow15.x2.y)={1*vdd} v(xsp.xrow15.x2.yb)={0*vdd}
@@ -84,14 +86,14 @@ xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 .ic v(xsp.xrow15.x5.x)={1*vdd} v(xsp.xrow15.x5.xb)={0*vdd} v(xsp.xrow15.x5.y)={0*vdd} v(xsp.xrow15.x5.yb)={1*vdd}
 .ic v(xsp.xrow15.x6.x)={0*vdd} v(xsp.xrow15.x6.xb)={1*vdd} v(xsp.xrow15.x6.y)={1*vdd} v(xsp.xrow15.x6.yb)={0*vdd}
 .ic v(xsp.xrow15.x7.x)={1*vdd} v(xsp.xrow15.x7.xb)={0*vdd} v(xsp.xrow15.x7.y)={0*vdd} v(xsp.xrow15.x7.yb)={1*vdd}
-.ic v(xsp.xrow15.xml8.xcell0.x)={0*vdd} v(xsp.xrow15.xml8.xcell0.xb)={1*vdd} v(xsp.xrow15.xml8.xcell0.y)={1*vdd} v(xsp.xrow15.xml8.xcell0.yb)={0*vdd}
-.ic v(xsp.xrow15.xml8.xcell1.x)={1*vdd} v(xsp.xrow15.xml8.xcell1.xb)={0*vdd} v(xsp.xrow15.xml8.xcell1.y)={0*vdd} v(xsp.xrow15.xml8.xcell1.yb)={1*vdd}
-.ic v(xsp.xrow15.xml8.xcell2.x)={0*vdd} v(xsp.xrow15.xml8.xcell2.xb)={1*vdd} v(xsp.xrow15.xml8.xcell2.y)={1*vdd} v(xsp.xrow15.xml8.xcell2.yb)={0*vdd}
-.ic v(xsp.xrow15.xml8.xcell3.x)={1*vdd} v(xsp.xrow15.xml8.xcell3.xb)={0*vdd} v(xsp.xrow15.xml8.xcell3.y)={0*vdd} v(xsp.xrow15.xml8.xcell3.yb)={1*vdd}
-.ic v(xsp.xrow15.xml8.xcell4.x)={0*vdd} v(xsp.xrow15.xml8.xcell4.xb)={1*vdd} v(xsp.xrow15.xml8.xcell4.y)={1*vdd} v(xsp.xrow15.xml8.xcell4.yb)={0*vdd}
-.ic v(xsp.xrow15.xml8.xcell5.x)={1*vdd} v(xsp.xrow15.xml8.xcell5.xb)={0*vdd} v(xsp.xrow15.xml8.xcell5.y)={0*vdd} v(xsp.xrow15.xml8.xcell5.yb)={1*vdd}
-.ic v(xsp.xrow15.xml8.xcell6.x)={0*vdd} v(xsp.xrow15.xml8.xcell6.xb)={1*vdd} v(xsp.xrow15.xml8.xcell6.y)={1*vdd} v(xsp.xrow15.xml8.xcell6.yb)={0*vdd}
-.ic v(xsp.xrow15.xml8.xcell7.x)={1*vdd} v(xsp.xrow15.xml8.xcell7.xb)={0*vdd} v(xsp.xrow15.xml8.xcell7.y)={0*vdd} v(xsp.xrow15.xml8.xcell7.yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell0_x)={0*vdd} v(xsp.xrow15.xml8.xcell0_xb)={1*vdd} v(xsp.xrow15.xml8.xcell0_y)={1*vdd} v(xsp.xrow15.xml8.xcell0_yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell1_x)={1*vdd} v(xsp.xrow15.xml8.xcell1_xb)={0*vdd} v(xsp.xrow15.xml8.xcell1_y)={0*vdd} v(xsp.xrow15.xml8.xcell1_yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell2_x)={0*vdd} v(xsp.xrow15.xml8.xcell2_xb)={1*vdd} v(xsp.xrow15.xml8.xcell2_y)={1*vdd} v(xsp.xrow15.xml8.xcell2_yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell3_x)={1*vdd} v(xsp.xrow15.xml8.xcell3_xb)={0*vdd} v(xsp.xrow15.xml8.xcell3_y)={0*vdd} v(xsp.xrow15.xml8.xcell3_yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell4_x)={0*vdd} v(xsp.xrow15.xml8.xcell4_xb)={1*vdd} v(xsp.xrow15.xml8.xcell4_y)={1*vdd} v(xsp.xrow15.xml8.xcell4_yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell5_x)={1*vdd} v(xsp.xrow15.xml8.xcell5_xb)={0*vdd} v(xsp.xrow15.xml8.xcell5_y)={0*vdd} v(xsp.xrow15.xml8.xcell5_yb)={1*vdd}
+.ic v(xsp.xrow15.xml8.xcell6_x)={0*vdd} v(xsp.xrow15.xml8.xcell6_xb)={1*vdd} v(xsp.xrow15.xml8.xcell6_y)={1*vdd} v(xsp.xrow15.xml8.xcell6_yb)={0*vdd}
+.ic v(xsp.xrow15.xml8.xcell7_x)={1*vdd} v(xsp.xrow15.xml8.xcell7_xb)={0*vdd} v(xsp.xrow15.xml8.xcell7_y)={0*vdd} v(xsp.xrow15.xml8.xcell7_yb)={1*vdd}
 
 * every flag starts low, so search 1 must raise all of them
 .ic v(xsp.xms0.xsa.q)=0 v(xsp.xms0.xsa.qb)={vdd} v(xsp.xms1.xsa.q)=0 v(xsp.xms1.xsa.qb)={vdd}
@@ -101,7 +103,7 @@ xstack supply supply vss vss supply vss supply sml supply vss tcam_cell
 .ic v(xsp.xms8.xsa.q)=0 v(xsp.xms8.xsa.qb)={vdd} v(xsp.xms9.xsa.q)=0 v(xsp.xms9.xsa.qb)={vdd}
 .ic v(xsp.xms10.xsa.q)=0 v(xsp.xms10.xsa.qb)={vdd} v(xsp.xms11.xsa.q)=0 v(xsp.xms11.xsa.qb)={vdd}
 .ic v(xsp.xms12.xsa.q)=0 v(xsp.xms12.xsa.qb)={vdd} v(xsp.xms13.xsa.q)=0 v(xsp.xms13.xsa.qb)={vdd}
-.ic v(xsp.xms14.xsa.q)=0 v(xsp.xms14.xsa.qb)={vdd} v(xsp.xrow15.xml8.xsense.xsa.q)=0 v(xsp.xrow15.xml8.xsense.xsa.qb)={vdd}
+.ic v(xsp.xms14.xsa.q)=0 v(xsp.xms14.xsa.qb)={vdd} v(xsp.xrow15.xml8.xsense_xsa_q)=0 v(xsp.xrow15.xml8.xsense_xsa_qb)={vdd}
 
 .control
 set noaskquit

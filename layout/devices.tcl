@@ -1,6 +1,8 @@
 # Drawing procs for the YAMTAC layouts in Magic (sky130A, lengths in um)
 
 namespace eval dev {
+    # every port drawn, as pins(cell name) = {layer x1 y1 x2 y2}, for the level above
+    variable pins [dict create]
     variable ox 0.0
     variable oy 0.0
     variable sx 1
@@ -155,6 +157,8 @@ proc dev::pin {name index layer x1 y1 x2 y2 {use signal}} {
     }
     box values [um $a] [um [ty $y1]] [um $b] [um [ty $y2]]
     label $name c $layer
+    variable pins
+    dict set pins [cellname list self] $name [list $layer $a [ty $y1] $b [ty $y2]]
     port make $index
     port use $use
     port class inout
