@@ -5,11 +5,21 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean function crossings sensitivity pulse-1g
+.PHONY: all netlists layout test clean function crossings sensitivity pulse-1g
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+# ml8 with its cells, as .mag files for signoff (which writes the GDS)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ml8.mag
+
+build/layout/ml8.mag: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ml8.tcl < /dev/null > build/layout/ml8.log 2>&1 || { tail -20 build/layout/ml8.log; exit 1; }
+	test -s $@
 
 # xschem comments out the top cell's .subckt line (and its continuation lines) and joins
 # a bus port's bits with commas, so both are undone here for the levels that include them.
@@ -20,14 +30,14 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^\*\.[io]/{s/^\*+ /+ /;s/,/ /g}' -e 's/^\*\*\.ends/.ends/' build/xschem/tmp.$*/$*.spice > $@
 	rm -rf build/xschem/tmp.$*
 
-function: netlists
+function: netlists layout
 	signoff sim signoff/yamtac.toml function --corner tt
 
 # pulse bench with 1 Gohm beside the IREF source instead of the datasheet's 10 Mohm
-pulse-1g: netlists
+pulse-1g: netlists layout
 	signoff sim signoff/yamtac.toml pulse --corner tt --at riref=1G
 
-test: netlists
+test: netlists layout
 	python3 -m pip install -q --disable-pip-version-check pytest
 	python3 -m pytest -q tests
 
@@ -35,7 +45,7 @@ test: netlists
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ff_hot_rc_high,ss_cold_rc_low
 CROSSING_BENCHES := pulse powerup search sense_offset weak_code
 
-crossings: netlists
+crossings: netlists layout
 	signoff sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
 	  --out build/crossings; status=$$?; cat build/crossings/spec/table.md; exit $$status
 

@@ -76,14 +76,20 @@ proc ml8::pin_from {cell name x index} {
     dev::pin $name $index $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
 }
 
+# a failed step must end Magic with an error, not leave it waiting at its prompt
 if {![info exists ml8_library]} {
-    drc style drc(full)
-    file mkdir build/layout
-    ml8::draw
-    save build/layout/ml8.mag
-    foreach cell {tcam_cell ml_sense sense_amp} {
-        load $cell
-        save build/layout/$cell.mag
+    if {[catch {
+        drc style drc(full)
+        file mkdir build/layout
+        ml8::draw
+        save build/layout/ml8.mag
+        foreach cell {tcam_cell ml_sense sense_amp} {
+            load $cell
+            save build/layout/$cell.mag
+        }
+    } message]} {
+        puts stderr "layout/ml8.tcl: $message"
+        exit 1
     }
     quit -noprompt
 }
