@@ -83,6 +83,8 @@ if {![info exists ml8_library]} {
         file mkdir build/layout
         ml8::draw
         save build/layout/ml8.mag
+        # for the plot in doc/ only; signoff writes its own GDS from the .mag
+        gds write build/layout/ml8.gds
         foreach cell {tcam_cell ml_sense sense_amp} {
             load $cell
             save build/layout/$cell.mag
