@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout test clean function crossings sensitivity pulse-1g
+.PHONY: all netlists layout generated test clean function crossings sensitivity pulse-1g
 
-all: netlists layout
+all: netlists layout generated
 
 netlists: $(NETLISTS)
 
@@ -29,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o build/xschem/tmp.$* $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e '/^\.subckt /,/^\*\.[io]/{s/^\*+ /+ /;s/,/ /g}' -e 's/^\*\*\.ends/.ends/' build/xschem/tmp.$*/$*.spice > $@
 	rm -rf build/xschem/tmp.$*
+
+# every generated file typed out again under build/generated, for signoff's rebuilt check
+GENERATORS := gen_levels gen_search_path gen_benches gen_cal_loads gen_pulse_bench gen_ml_leaves gen_ml_replica \
+              gen_pulse_gen gen_wl_driver
+generated: netlists
+	rm -rf build/generated
+	for generator in $(GENERATORS); do OUTPUT_ROOT=build/generated python3 scripts/$$generator.py > /dev/null || exit 1; done
 
 function: netlists layout
 	signoff sim signoff/yamtac.toml function --corner tt

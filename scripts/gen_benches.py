@@ -13,6 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import gen_levels  # noqa: E402
+from output_root import target  # noqa: E402
 
 WIDTH = 16
 ROWS = 16
@@ -303,6 +304,6 @@ def energy_netlist():
 
 
 if __name__ == "__main__":
-    (ROOT / "benches" / "function.sp").write_text(function_deck())
-    (ROOT / "benches" / "energy.sp").write_text(energy_deck())
-    (ROOT / "spice" / "yamtac_energy.spice").write_text(energy_netlist())
+    target("benches/function.sp").write_text(function_deck())
+    target("benches/energy.sp").write_text(energy_deck())
+    target("spice/yamtac_energy.spice").write_text(energy_netlist())

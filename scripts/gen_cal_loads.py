@@ -2,6 +2,7 @@
 """Types out benches/cal_loads.sp, the calibration of the loads in spice/loads.spice."""
 
 from pathlib import Path
+from output_root import target  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -49,4 +50,4 @@ def deck():
 
 
 if __name__ == "__main__":
-    (ROOT / "benches" / "cal_loads.sp").write_text(deck())
+    target("benches/cal_loads.sp").write_text(deck())

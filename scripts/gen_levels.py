@@ -2,6 +2,7 @@
 """Types out the regular levels of the macro: spice/row.spice, spice/array.spice and spice/yamtac.spice."""
 
 from pathlib import Path
+from output_root import target  # noqa: E402
 
 COLUMNS = 16
 ROWS = 16
@@ -325,8 +326,8 @@ def energy(words):
 
 
 if __name__ == "__main__":
-    (HERE / "write15.spice").write_text(write15())
-    (HERE / "row15.spice").write_text(row15())
-    (HERE / "row.spice").write_text(row())
-    (HERE / "array.spice").write_text(array())
-    (HERE / "yamtac.spice").write_text(top())
+    target("spice/write15.spice").write_text(write15())
+    target("spice/row15.spice").write_text(row15())
+    target("spice/row.spice").write_text(row())
+    target("spice/array.spice").write_text(array())
+    target("spice/yamtac.spice").write_text(top())

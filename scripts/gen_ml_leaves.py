@@ -4,8 +4,9 @@
 from pathlib import Path
 
 from xschem_text import Sch
+from output_root import target  # noqa: E402
 
-X = str(Path(__file__).resolve().parent.parent / "xschem") + "/"
+X = f"{target('xschem/sl_driver.sch').parent}/"
 GENERATOR = "gen_ml_leaves.py"
 
 # sl_driver NAND and output stage

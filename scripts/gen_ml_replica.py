@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from xschem_text import device_size  # noqa: E402
+from output_root import target  # noqa: E402
 
 WIDTH = 16
 CELL_PITCH_UM = 7.2
@@ -125,4 +126,4 @@ def build():
 
 
 if __name__ == "__main__":
-    (ROOT / "xschem" / "ml_replica.sch").write_text(build())
+    target("xschem/ml_replica.sch").write_text(build())

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 
 from yamtac.pulse import (DATA_FILE, IDLE, NOOP, POWERUP, POWERUP_SCHEDULE, READ,  # noqa: E402
                           screen_schedule)
+from output_root import target  # noqa: E402
 
 RAMP_NS = 1000.0        # VDD from 0 to its final value
 WAIT_NS = 2000.0        # the datasheet's wait after VDD is up, before the first operation
@@ -141,7 +142,7 @@ def main():
                 "meas tran supply find v(VDDPG) at={t%d}n" % noop,
                 "let energy = -charge*supply*1e12",
                 "echo \"idle_energy_pj = $&energy\""]
-    (ROOT / "benches" / "pulse.sp").write_text(deck(
+    target("benches/pulse.sp").write_text(deck(
         "pulse: word-line pulse widths in the screen's order, after idle and after power-up, and pulse_gen's idle energy",
         schedule, [], measures,
         "python3 -m yamtac.pulse reads pulse_wl.txt and prints the widths and figures.", "v(VDDPG) i(VDDPG)"))
@@ -160,7 +161,7 @@ def main():
                 "echo \"iref_start_mv = $&iref_start_mv\"",
                 "echo \"iref_mv = $&iref_mv\"",
                 "echo \"vref_error_pct = $&vref_error_pct\""]
-    (ROOT / "benches" / "powerup.sp").write_text(deck(
+    target("benches/powerup.sp").write_text(deck(
         "powerup: VDD ramped from zero with IREF applied, then a write at code 10 after the datasheet's wait",
         powerup, extra, measures,
         "python3 -m yamtac.pulse powerup reads pulse_wl.txt and prints the width and its band use.", "v(IREF) v(VREF)"))

@@ -6,6 +6,7 @@ import os
 from pathlib import Path
 
 from xschem_grid import emit, fet
+from output_root import target  # noqa: E402
 
 P = dict(Wref=6, Lref=4, Nmir=4, Wu=0.94, Lu=0.15, Nextra=3.78, Wsw=0.42, Wst=1, Wsd=1, Wse=1, Wsf=0.5,
          Wnorp=4, Wnorn=1.68, Wpre=4, Wdp=3, Ldp=0.35, Wdn=0.84, Ldn=1.0, Lkeep=0.5, Wap=3.36, Wan=1.68,
@@ -116,5 +117,5 @@ notes = ["pulse_gen: current-starved one-shot with two ramps from one IREF mirro
          "(RAMP, with the code bank) start together; the replica's trip starts the pulse and the main ramp's ends it, so the",
          "width is the bank's charge over the ramp current, and both edges share the start, the detector and the logic.",
          "Each ramp's current returns to VDD at its trip, so the mirrors stay in saturation. Sizes: %s" % json.dumps(P)]
-emit(os.environ.get("PULSE_GEN_SCH", str(Path(__file__).resolve().parent.parent / "xschem" / "pulse_gen.sch")),
+emit(os.environ.get("PULSE_GEN_SCH", str(target("xschem/pulse_gen.sch"))),
      ports, d, notes, generator="gen_pulse_gen.py")

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from xschem_text import device_size  # noqa: E402
+from output_root import target  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 WIDTH = 16
@@ -161,4 +162,4 @@ def build():
 
 
 if __name__ == "__main__":
-    (ROOT / "spice" / "search_path.spice").write_text(build())
+    target("spice/search_path.spice").write_text(build())

@@ -4,6 +4,7 @@
 from pathlib import Path
 
 from xschem_grid import emit, fet
+from output_root import target  # noqa: E402
 
 ports = [("SEL", "in"), ("PULSE", "in"), ("WL", "out"), ("VDD", "inout"), ("VSS", "inout")]
 dev = [
@@ -17,4 +18,4 @@ dev = [
 notes = ["wl_driver: WL = SEL and PULSE (NAND2 then inverter).",
          "Load: 64 access gates and about 115 um of wire (about 100 fF), edges under 60 ps at the far cell.",
          "Rise and fall delays are matched so that the width gains no unshared delay here."]
-emit(str(Path(__file__).resolve().parent.parent / "xschem" / "wl_driver.sch"), ports, dev, notes, generator="gen_wl_driver.py")
+emit(str(target("xschem/wl_driver.sch")), ports, dev, notes, generator="gen_wl_driver.py")
