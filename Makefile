@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout generated test clean function crossings sensitivity pulse-1g
+.PHONY: all netlists layout generated test clean function crossings sensitivity pulse-1g pulse-mismatch
 
 all: netlists layout generated
 
@@ -66,6 +66,10 @@ sensitivity: netlists
 	    > build/sensitivity/$$corner.log 2>&1 || exit 1; \
 	done
 	python3 scripts/sensitivity_table.py build/sensitivity
+
+# code 10's width over 300 mismatch samples at tt (about 13 CPU minutes); doc/pulse_gen.md has the result
+pulse-mismatch: netlists layout
+	signoff sim scripts/sweeps.toml code10_width --corner tt --samples 300 -j 3 --out build/pulse_mismatch
 
 clean:
 	rm -rf build

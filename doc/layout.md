@@ -76,3 +76,44 @@ net of a lone cell, with no neighbours:
 The schematic's wire estimate is 1.44 fF a cell for the word line and the matchline and
 1.08 fF for a bitline or search line. The drawn word line is 0.7 fF above its estimate,
 and the other lines are within 0.25 fF of theirs.
+
+## ml8
+
+`layout/ml8.tcl` draws both leaf cells with their own procs, places eight tcam_cell side by
+side at the 7.2 um pitch and ml_sense 1.0 um to the right of the last cell, and writes
+`build/layout/ml8.mag` with its subcells (`make layout`). The cells join their word line,
+matchline, rails and n-well by abutment. In the 1.0 um gap the matchline and VDD run
+straight across on metal1, the n-well is filled, and VSS steps down from the cells' rail
+(y = 1.6 um) to ml_sense's bottom rail on a metal2 strap that crosses under the matchline.
+The block is 58.6 um plus ml_sense's width, 445.4 um2 in all.
+
+ml8's ports are labelled in its top cell: WL, ML, VDD and VSS on the cells' metal1 rails at
+the driver end, each bitline and search line on its own metal2 line over its cell, and
+PRE_B, SAE_ML, VREF and MATCH over ml_sense's own labels. `doc/ml8_layout.png` is drawn by
+`scripts/plot_layout.py` from `build/layout/ml8.gds` (n-well, diffusion, poly, local
+interconnect, metal1 and metal2).
+
+`signoff run signoff/ml8.toml --only drc,lvs` passes DRC (Magic's full rules and the kit's
+KLayout deck) and LVS: 213 devices, with the dummies, match `spice/ml8.spice` uniquely.
+Extraction is capacitance only. The planted fault `tests/faults/ml8_swapped_search_labels.patch`
+puts the SL and SLB labels on each other's lines, and LVS fails on it.
+
+### Extracted search time
+
+The ml8 bench is the search bench with row 15 built as ml8 plus columns 0 to 7 as
+schematic cells with estimated wires (`tcam_row_ml8` in `spice/row.spice`). The search
+misses by one bit in column 0, the far end of the matchline from the sense amplifier.
+The same netlist serves the search rows of `signoff/yamtac.toml`, so they also run on the
+extracted matchline. Figures from
+`signoff sim signoff/ml8.toml ml8 --corner CORNER --samples 0` on the extracted ml8:
+
+| Corner | Search time (ns) | Strobe ratio | Match margin (mV) | Flag errors |
+|---|---|---|---|---|
+| tt | 1.115 | 1.86 | 731 | 0 |
+| ss_cold | 1.768 | 1.87 | 373 | 0 |
+| ff_hot | 0.846 | 1.71 | 804 | 0 |
+| sf_cold | 1.315 | 2.21 | 447 | 0 |
+| fs_hot | 1.054 | 1.53 | 798 | 0 |
+
+The limit is 3.0 ns. The schematic row gave 1.021 ns at tt, so the drawn matchline with
+its sense amplifier costs about 0.1 ns there.
