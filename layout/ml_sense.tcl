@@ -1,0 +1,416 @@
+# Matchline sense block (ml_sense with its sense_amp) for SKY130, drawn with Magic.
+# Run from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_sense.tcl
+
+# Drawing helpers (um, on the 0.005 um grid)
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A diffusion strip along x. Items alternate regions {net width} and gates
+# {L}; a region with net "" is an uncontacted series node. Returns the
+# x extents of every item. Contacts run the full width less 0.06 um.
+proc strip {type x y w items} {
+    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
+    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
+    set places {}
+    set cx $x
+    foreach item $items {
+        if {[llength $item] == 2} {
+            lassign $item net width
+            set x2 [expr {$cx + $width}]
+            lappend places [list $cx $x2 $net]
+        } else {
+            set x2 [expr {$cx + [lindex $item 0]}]
+            lappend places [list $cx $x2 gate]
+        }
+        set cx $x2
+    }
+    rect $diff $x $y $cx [expr {$y + $w}]
+    set last [expr {[llength $places] - 1}]
+    foreach place $places index [lsearch -all $places *] {
+        lassign $place x1 x2 net
+        if {$net eq "gate"} {
+            rect poly $x1 [expr {$y - 0.13}] $x2 [expr {$y + $w + 0.13}]
+        } elseif {$net ne ""} {
+            # End regions are 0.27 um, so their contact moves 5 nm off the
+            # gate and the li widens to cover it
+            set c [expr {($x1 + $x2) / 2.0}]
+            set shift 0.0
+            if {$index == 0} { set shift -0.005 }
+            if {$index == $last} { set shift 0.005 }
+            rect li [expr {$c - 0.085 + min($shift, 0)}] [expr {$y - 0.02}] \
+                [expr {$c + 0.085 + max($shift, 0)}] [expr {$y + $w + 0.02}]
+            set c [expr {$c + $shift}]
+            rect $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
+        }
+    }
+    return $places
+}
+
+proc center {place} {
+    return [expr {([lindex $place 0] + [lindex $place 1]) / 2.0}]
+}
+
+# Poly contact centred at (x, y); the poly pad is drawn by the caller
+proc polycontact {x y} {
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Poly pad with its contact, 0.27 um wide, between x1 and x1 + 0.27
+proc gatepad {x1 y} {
+    rect poly $x1 [expr {$y - 0.165}] [expr {$x1 + 0.27}] [expr {$y + 0.165}]
+    polycontact [expr {$x1 + 0.135}] $y
+}
+
+proc mcon {x y} {
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# li to metal2 stack
+proc stack {x y} {
+    mcon $x $y
+    via1 $x $y
+}
+
+proc m1track {y x1 x2} {
+    rect m1 [expr {$x1 - 0.145}] [expr {$y - 0.13}] [expr {$x2 + 0.145}] [expr {$y + 0.13}]
+}
+
+proc m2wire {x1 y1 x2 y2} {
+    rect m2 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.13}] \
+        [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.13}]
+}
+
+# Substrate tap under the VSS rail and well tap under the VDD rail, in a
+# 0.41 um slot starting at x
+proc taps {x} {
+    global vdd_tap_y vss_tap_y
+    set c [expr {$x + 0.205}]
+    rect psd $x 0.18 [expr {$x + 0.41}] 0.47
+    rect li [expr {$c - 0.085}] 0.16 [expr {$c + 0.085}] 0.49
+    rect psc [expr {$c - 0.085}] 0.24 [expr {$c + 0.085}] 0.41
+    mcon $c 0.325
+    rect nsd [expr {$x + 0.05}] 4.86 [expr {$x + 0.36}] 5.27
+    rect li [expr {$c - 0.085}] 4.9 [expr {$c + 0.085}] 5.23
+    rect nsc [expr {$c - 0.085}] 4.98 [expr {$c + 0.085}] 5.15
+    mcon $c 5.065
+    return $c
+}
+
+proc pin {name layer x y index} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make $index
+}
+
+# Rows and tracks
+set height 5.4
+set nbottom 0.24
+set ptop 5.16
+set nwell_bottom 2.7
+set vss_y 0.32
+set vdd_y 5.08
+foreach {name y} {n1 0.84 n2 1.26 n3 1.68 n4 2.10 b1 2.52 b2 2.94 p4 3.36 p3 3.78 p2 4.20 p1 4.62} {
+    set $name $y
+}
+
+proc nstrip {x w items} {
+    global nbottom
+    return [strip n $x $nbottom $w $items]
+}
+proc pstrip {x w items} {
+    global ptop
+    return [strip p $x [expr {$ptop - $w}] $w $items]
+}
+
+proc to_vss {x} {
+    global vss_y
+    mcon $x $vss_y
+}
+proc to_vdd {x} {
+    global vdd_y
+    mcon $x $vdd_y
+}
+
+# Vertical poly from the nMOS row to the pMOS row
+proc gateline {place} {
+    global nbottom ptop
+    rect poly [lindex $place 0] [expr {$nbottom - 0.13}] [lindex $place 1] [expr {$ptop + 0.13}]
+}
+
+proc rails {width} {
+    global height
+    rect m1 0 0 $width 0.48
+    rect m1 0 [expr {$height - 0.48}] $width $height
+}
+
+proc draw_sense_amp {} {
+    global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3 p4
+    load build/layout/sense_amp
+    set width 17.63
+
+    # Taps at both ends and beside the input pair
+    set tap0 [taps 0.135]
+    set tap1 [taps 3.595]
+    set tap2 [taps 8.285]
+    set tap3 [taps 17.085]
+
+    # Tail and the four reset devices, all gated by SAE
+    set reset_n [pstrip 0.815 0.84 {{LN 0.27} {0.15} {VDD 0.28} {0.15} {DN 0.27}}]
+    set reset_p [pstrip 2.205 0.84 {{DP 0.27} {0.15} {VDD 0.28} {0.15} {LP 0.27}}]
+    set tail [nstrip 1.51 2.0 {{VSS 0.27} {0.15} {TAIL 0.28} {0.15} {VSS 0.27}}]
+    rect poly 1.085 2.775 3.055 3.105
+    foreach place [list [lindex $reset_n 1] [lindex $reset_n 3] [lindex $reset_p 1] [lindex $reset_p 3]] {
+        rect poly [lindex $place 0] 3.0 [lindex $place 1] 4.2
+    }
+    foreach place [list [lindex $tail 1] [lindex $tail 3]] {
+        rect poly [lindex $place 0] 2.2 [lindex $place 1] 2.8
+    }
+    polycontact 1.375 $b2
+    stack 1.375 $b2
+    m2wire 1.375 $b2 1.375 [expr {$height - 0.13}]
+    foreach x {1.375 2.765} { to_vdd $x }
+    foreach x {1.645 2.495} { to_vss $x }
+
+    # Input pair, interdigitated A B B A with a dummy at each end. The ends
+    # of the strip are DN, so each dummy has its source, drain and gate on DN
+    # and LVS drops it as a shorted device.
+    set pair [nstrip 4.275 2.0 {{DN 0.27} {0.3} {DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.28} {0.3} {TAIL 0.28} {0.3} {DN 0.28} {0.3} {DN 0.27}}]
+    rect li 4.325 0.22 5.07 0.39
+    rect li 7.22 0.22 7.965 0.39
+    foreach index {1 3 9 11} {
+        set place [lindex $pair $index]
+        rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
+        polycontact [center $place] $b1
+    }
+    rect poly [lindex [lindex $pair 5] 0] 2.35 [lindex [lindex $pair 7] 1] [expr {$b1 + 0.165}]
+    polycontact [center [lindex $pair 6]] $b1
+
+    # Dummy gates tied to their own DN regions
+    rect li 4.32 2.2 4.7 [expr {$b1 + 0.085}]
+    rect li 7.59 2.2 7.97 [expr {$b1 + 0.085}]
+
+    # INP on metal2, down to the bottom edge for the matchline
+    set inp1 [center [lindex $pair 3]]
+    set inp2 [center [lindex $pair 9]]
+    stack $inp1 $b1
+    stack $inp2 $b1
+    m2wire $inp1 $b1 $inp2 $b1
+    m2wire $inp1 0.13 $inp1 $b1
+
+    # INN up to the top edge
+    set inn [center [lindex $pair 6]]
+    mcon $inn $b1
+    rect m1 [expr {$inn - 0.145}] $b1 [expr {$inn + 0.145}] 3.0
+    via1 $inn 3.0
+    m2wire $inn 3.0 $inn [expr {$height - 0.13}]
+
+    # Tail, DN and DP nets of the nMOS row
+    mcon [center [lindex $tail 2]] $n1
+    mcon [center [lindex $pair 4]] $n1
+    mcon [center [lindex $pair 8]] $n1
+    m1track $n1 [center [lindex $tail 2]] [center [lindex $pair 8]]
+    set dn_reset [center [lindex $reset_n 4]]
+    set dp_reset [center [lindex $reset_p 0]]
+    stack $dn_reset $p1
+    stack $dp_reset $p1
+    m2wire $dn_reset $p1 $dn_reset $n2
+    m2wire $dp_reset $p1 $dp_reset $n3
+    via1 $dn_reset $n2
+    via1 $dp_reset $n3
+    mcon [center [lindex $pair 2]] $n2
+    mcon [center [lindex $pair 10]] $n2
+    mcon [center [lindex $pair 6]] $n3
+
+    # Cross-coupled latch with the S and R inverters on either side
+    set s_inv_n [nstrip 8.965 0.42 {{S 0.27} {0.15} {VSS 0.27}}]
+    set s_inv_p [pstrip 8.965 1.26 {{S 0.27} {0.15} {VDD 0.27}}]
+    set latch_a [nstrip 9.925 1.5 {{LN 0.27} {0.2} {DN 0.27}}]
+    set latch_b [nstrip 10.935 1.5 {{DP 0.27} {0.2} {LP 0.27}}]
+    set latch_p [pstrip 9.925 1.5 {{LN 0.27} {0.2} {VDD 0.81} {0.2} {LP 0.27}}]
+    set r_inv_n [nstrip 11.945 0.42 {{VSS 0.27} {0.15} {R 0.27}}]
+    set r_inv_p [pstrip 11.945 1.26 {{VDD 0.27} {0.15} {R 0.27}}]
+    foreach place [list [lindex $s_inv_n 1] [lindex $latch_a 1] [lindex $latch_b 1] [lindex $r_inv_n 1]] {
+        gateline $place
+    }
+    foreach strip_x {9.1 10.06 11.54 12.5} {
+        rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
+    }
+    gatepad 9.385 $b1
+    rect li 9.355 [expr {$b1 - 0.085}] 10.145 [expr {$b1 + 0.085}]
+    gatepad 10.395 $b1
+    rect li 10.365 [expr {$b1 - 0.085}] 12.245 [expr {$b1 + 0.085}]
+    gatepad 10.935 $b2
+    rect li 9.975 [expr {$b2 - 0.085}] 11.235 [expr {$b2 + 0.085}]
+    gatepad 11.945 $b1
+    foreach x {9.52 12.08} { to_vss $x; to_vdd $x }
+    to_vdd 10.8
+    rect li 10.985 1.7 11.155 1.8
+    mcon 10.53 $n2
+    mcon 11.07 $n3
+    m1track $n2 $dn_reset 10.53
+    m1track $n3 $dp_reset 11.07
+
+    # LN and LP from the reset devices
+    set ln_reset [center [lindex $reset_n 0]]
+    set lp_reset [center [lindex $reset_p 4]]
+    rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
+    rect li [expr {$lp_reset - 0.085}] 3.68 [expr {$lp_reset + 0.085}] 4.4
+    mcon $ln_reset $p2
+    mcon 10.06 $p2
+    m1track $p2 $ln_reset 10.06
+    mcon $lp_reset $p3
+    mcon 11.54 $p3
+    m1track $p3 $lp_reset 11.54
+
+    # NOR latch: one pMOS strip with the series pairs, two nMOS strips
+    set nor_p [pstrip 12.905 2.0 {{Q 0.27} {0.15} {"" 0.5} {0.15} {VDD 0.81} {0.15} {"" 0.5} {0.15} {QB 0.27}}]
+    set nor_n1 [nstrip 12.905 0.84 {{Q 0.27} {0.15} {VSS 0.5} {0.15} {Q 0.27}}]
+    set nor_n2 [nstrip 14.515 0.84 {{QB 0.27} {0.15} {VSS 0.5} {0.15} {QB 0.27}}]
+    foreach index {1 3 5 7} {
+        gateline [lindex $nor_p $index]
+    }
+    foreach strip_x {13.04 15.72} {
+        rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
+    }
+    gatepad 13.325 $b1
+    gatepad 13.975 $b1
+    gatepad 14.515 $b1
+    gatepad 15.165 $b1
+    foreach x {13.575 15.185} { to_vss $x }
+    to_vdd 14.38
+
+    # Q and QB cross connections
+    rect li 14.025 1.0 14.195 [expr {$n3 + 0.085}]
+    rect li 15.135 [expr {$n3 - 0.085}] 15.465 $b1
+    foreach x {13.04 14.11 15.3} { mcon $x $n3 }
+    m1track $n3 13.04 15.3
+    rect li 14.565 1.0 14.735 [expr {$n4 + 0.085}]
+    rect li 13.295 [expr {$n4 - 0.085}] 13.625 $b1
+    foreach x {13.46 14.65 15.72} { mcon $x $n4 }
+    m1track $n4 13.46 15.72
+
+    # S and R to the NOR gates on metal2
+    stack 9.1 $n1
+    m2wire 9.1 $n1 14.65 $n1
+    m2wire 14.65 $n1 14.65 $b1
+    stack 14.65 $b1
+    stack 12.5 $n4
+    m2wire 12.5 $n4 14.11 $n4
+    m2wire 14.11 $n4 14.11 $b1
+    stack 14.11 $b1
+
+    # Output inverter
+    set out_n [nstrip 16.125 0.64 {{VSS 0.27} {0.15} {OUT 0.27}}]
+    set out_p [pstrip 16.125 1.26 {{VDD 0.27} {0.15} {OUT 0.27}}]
+    gateline [lindex $out_n 1]
+    gatepad 16.125 $b1
+    rect li 15.635 [expr {$b1 - 0.085}] 16.425 [expr {$b1 + 0.085}]
+    rect li 16.595 0.22 16.765 5.18
+    to_vss 16.26
+    to_vdd 16.26
+    stack 16.68 $b2
+    m2wire 16.68 $b2 [expr {$width - 0.13}] $b2
+
+    # Wells and rails
+    rect nwell 0 $nwell_bottom $width 5.45
+    rails $width
+
+    pin INP m2 $inp1 0.2 1
+    pin INN m2 $inn [expr {$height - 0.2}] 2
+    pin SAE m2 1.375 [expr {$height - 0.2}] 3
+    pin OUT m2 [expr {$width - 0.2}] $b2 4
+    pin VDD m1 0.5 [expr {$height - 0.24}] 5
+    pin VSS m1 0.5 0.24 6
+    save build/layout/sense_amp
+}
+
+proc draw_ml_sense {} {
+    global height nwell_bottom b1 b2 p3 p2
+    draw_sense_amp
+    load build/layout/ml_sense
+    set offset 4.41
+    set width [expr {$offset + 17.63}]
+    box ${offset}um 0um ${offset}um 0um
+    getcell sense_amp
+
+    set tap [taps 0.135]
+
+    # Precharge and keeper
+    set pre [pstrip 0.815 1.5 {{VDD 0.27} {0.15} {ML 0.27}}]
+    set keep [pstrip 1.775 0.42 {{ML 0.27} {1.0} {VDD 0.27}}]
+    rect li 1.285 4.72 1.995 4.89
+    to_vdd 0.95
+    to_vdd 3.18
+
+    # Keeper control inverter, fed back from the matchline
+    set fb_n [nstrip 3.585 0.42 {{KEEP_B 0.27} {0.15} {VSS 0.27}}]
+    set fb_p [pstrip 3.585 0.84 {{KEEP_B 0.27} {0.15} {VDD 0.27}}]
+    gateline [lindex $fb_n 1]
+    rect li 3.63 0.22 3.805 5.18
+    to_vss 4.14
+    to_vdd 4.14
+
+    # Keeper gate from KEEP_B
+    rect poly 2.045 4.035 3.045 4.7
+    polycontact 2.885 $p2
+    rect li 2.72 [expr {$p2 - 0.085}] 3.805 [expr {$p2 + 0.085}]
+
+    # Matchline on metal1 from the left edge, and on metal2 along the bottom
+    # edge to the sense amplifier's INP
+    gatepad 4.005 $p3
+    rect li 1.285 3.68 1.455 4.0
+    mcon 1.37 $p3
+    mcon 4.14 $p3
+    rect m1 0 [expr {$p3 - 0.13}] 4.285 [expr {$p3 + 0.13}]
+    via1 0.4 $p3
+    m2wire 0.4 $p3 0.4 0.24
+    m2wire 0.4 0.24 [expr {$offset + 5.275}] 0.24
+
+    # PRE_B
+    rect poly 1.025 2.775 1.295 3.105
+    rect poly 1.085 3.0 1.235 3.6
+    polycontact 1.16 $b2
+    stack 1.16 $b2
+    m2wire 1.16 $b2 1.16 [expr {$height - 0.13}]
+
+    # Ports on the block's own metal above the sense amplifier's
+    m2wire [expr {$offset + 1.375}] 4.6 [expr {$offset + 1.375}] [expr {$height - 0.13}]
+    m2wire [expr {$offset + 6.145}] 4.6 [expr {$offset + 6.145}] [expr {$height - 0.13}]
+    m2wire [expr {$width - 0.6}] $b2 [expr {$width - 0.13}] $b2
+
+    rect nwell 0 $nwell_bottom $offset 5.45
+    rails $width
+
+    pin ML m1 0.1 $p3 1
+    pin PRE_B m2 1.16 [expr {$height - 0.2}] 2
+    pin SAE_ML m2 [expr {$offset + 1.375}] [expr {$height - 0.2}] 3
+    pin VREF m2 [expr {$offset + 6.145}] [expr {$height - 0.2}] 4
+    pin MATCH m2 [expr {$width - 0.2}] $b2 5
+    pin VDD m1 0.5 [expr {$height - 0.24}] 6
+    pin VSS m1 0.5 0.24 7
+    save build/layout/ml_sense
+}
+
+# The kit's SRAM library has a cell of its own named sense_amp, so its
+# folder is taken off the search path before our cell is created.
+proc drop_sram_path {} {
+    path search [concat build/layout [lsearch -all -inline -not -glob [path search] *sram*]]
+}
+
+if {[info exists argv0] && ![info exists ml_sense_no_draw]} {
+    file mkdir build/layout
+    drop_sram_path
+    draw_ml_sense
+    quit -noprompt
+}
