@@ -2,11 +2,7 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_sense.tcl
 
-# Drawing helpers (um, on the 0.005 um grid)
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source [file join [file dirname [info script]] devices.tcl]
 
 # A diffusion strip along x. Items alternate regions {net width} and gates
 # {L}; a region with net "" is an uncontacted series node. Returns the
@@ -27,12 +23,12 @@ proc strip {type x y w items} {
         }
         set cx $x2
     }
-    rect $diff $x $y $cx [expr {$y + $w}]
+    dev::rect $diff $x $y $cx [expr {$y + $w}]
     set last [expr {[llength $places] - 1}]
     foreach place $places index [lsearch -all $places *] {
         lassign $place x1 x2 net
         if {$net eq "gate"} {
-            rect poly $x1 [expr {$y - 0.13}] $x2 [expr {$y + $w + 0.13}]
+            dev::rect poly $x1 [expr {$y - 0.13}] $x2 [expr {$y + $w + 0.13}]
         } elseif {$net ne ""} {
             # End regions are 0.27 um, so their contact moves 5 nm off the
             # gate and the li widens to cover it
@@ -40,10 +36,10 @@ proc strip {type x y w items} {
             set shift 0.0
             if {$index == 0} { set shift -0.005 }
             if {$index == $last} { set shift 0.005 }
-            rect li [expr {$c - 0.085 + min($shift, 0)}] [expr {$y - 0.02}] \
+            dev::rect li [expr {$c - 0.085 + min($shift, 0)}] [expr {$y - 0.02}] \
                 [expr {$c + 0.085 + max($shift, 0)}] [expr {$y + $w + 0.02}]
             set c [expr {$c + $shift}]
-            rect $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
+            dev::rect $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
         }
     }
     return $places
@@ -55,39 +51,27 @@ proc center {place} {
 
 # Poly contact centred at (x, y); the poly pad is drawn by the caller
 proc polycontact {x y} {
-    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
-    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    dev::rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    dev::rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # Poly pad with its contact, 0.27 um wide, between x1 and x1 + 0.27
 proc gatepad {x1 y} {
-    rect poly $x1 [expr {$y - 0.165}] [expr {$x1 + 0.27}] [expr {$y + 0.165}]
+    dev::rect poly $x1 [expr {$y - 0.165}] [expr {$x1 + 0.27}] [expr {$y + 0.165}]
     polycontact [expr {$x1 + 0.135}] $y
 }
 
-proc mcon {x y} {
-    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc via1 {x y} {
-    rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-# li to metal2 stack
-proc stack {x y} {
-    mcon $x $y
-    via1 $x $y
+# mcon whose metal1 is the track already drawn over it
+proc track_contact {x y} {
+    dev::rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 proc m1track {y x1 x2} {
-    rect m1 [expr {$x1 - 0.145}] [expr {$y - 0.13}] [expr {$x2 + 0.145}] [expr {$y + 0.13}]
+    dev::rect m1 [expr {$x1 - 0.145}] [expr {$y - 0.13}] [expr {$x2 + 0.145}] [expr {$y + 0.13}]
 }
 
 proc m2wire {x1 y1 x2 y2} {
-    rect m2 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.13}] \
+    dev::rect m2 [expr {min($x1, $x2) - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.13}]
 }
 
@@ -96,21 +80,15 @@ proc m2wire {x1 y1 x2 y2} {
 proc taps {x} {
     global vdd_tap_y vss_tap_y
     set c [expr {$x + 0.205}]
-    rect psd $x 0.18 [expr {$x + 0.41}] 0.47
-    rect li [expr {$c - 0.085}] 0.16 [expr {$c + 0.085}] 0.49
-    rect psc [expr {$c - 0.085}] 0.24 [expr {$c + 0.085}] 0.41
-    mcon $c 0.325
-    rect nsd [expr {$x + 0.05}] 4.86 [expr {$x + 0.36}] 5.27
-    rect li [expr {$c - 0.085}] 4.9 [expr {$c + 0.085}] 5.23
-    rect nsc [expr {$c - 0.085}] 4.98 [expr {$c + 0.085}] 5.15
-    mcon $c 5.065
+    dev::rect psd $x 0.18 [expr {$x + 0.41}] 0.47
+    dev::rect li [expr {$c - 0.085}] 0.16 [expr {$c + 0.085}] 0.49
+    dev::rect psc [expr {$c - 0.085}] 0.24 [expr {$c + 0.085}] 0.41
+    dev::mcon $c 0.325
+    dev::rect nsd [expr {$x + 0.05}] 4.86 [expr {$x + 0.36}] 5.27
+    dev::rect li [expr {$c - 0.085}] 4.9 [expr {$c + 0.085}] 5.23
+    dev::rect nsc [expr {$c - 0.085}] 4.98 [expr {$c + 0.085}] 5.15
+    dev::mcon $c 5.065
     return $c
-}
-
-proc pin {name layer x y index} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-    port make $index
 }
 
 # Rows and tracks
@@ -135,28 +113,44 @@ proc pstrip {x w items} {
 
 proc to_vss {x} {
     global vss_y
-    mcon $x $vss_y
+    dev::mcon $x $vss_y
 }
 proc to_vdd {x} {
     global vdd_y
-    mcon $x $vdd_y
+    dev::mcon $x $vdd_y
 }
 
 # Vertical poly from the nMOS row to the pMOS row
 proc gateline {place} {
     global nbottom ptop
-    rect poly [lindex $place 0] [expr {$nbottom - 0.13}] [lindex $place 1] [expr {$ptop + 0.13}]
+    dev::rect poly [lindex $place 0] [expr {$nbottom - 0.13}] [lindex $place 1] [expr {$ptop + 0.13}]
 }
 
 proc rails {width} {
     global height
-    rect m1 0 0 $width 0.48
-    rect m1 0 [expr {$height - 0.48}] $width $height
+    dev::rect m1 0 0 $width 0.48
+    dev::rect m1 0 [expr {$height - 0.48}] $width $height
+}
+
+# The kit's SRAM library has a cell of its own named sense_amp, so its
+# folder is taken off the search path before ours is created or read
+proc drop_sram_path {} {
+    path search [concat build/layout [lsearch -all -inline -not -glob [path search] *sram*]]
+}
+
+# Loads a cell and empties it, even where a saved one was found
+proc fresh_cell {name} {
+    load build/layout/$name -silent
+    box values -10um -10um 40um 20um
+    select area
+    delete
+    erase labels
 }
 
 proc draw_sense_amp {} {
     global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3 p4
-    load build/layout/sense_amp
+    drop_sram_path
+    fresh_cell sense_amp
     set width 17.63
 
     # Taps at both ends and beside the input pair
@@ -169,15 +163,15 @@ proc draw_sense_amp {} {
     set reset_n [pstrip 0.815 0.84 {{LN 0.27} {0.15} {VDD 0.28} {0.15} {DN 0.27}}]
     set reset_p [pstrip 2.205 0.84 {{DP 0.27} {0.15} {VDD 0.28} {0.15} {LP 0.27}}]
     set tail [nstrip 1.51 2.0 {{VSS 0.27} {0.15} {TAIL 0.28} {0.15} {VSS 0.27}}]
-    rect poly 1.085 2.775 3.055 3.105
+    dev::rect poly 1.085 2.775 3.055 3.105
     foreach place [list [lindex $reset_n 1] [lindex $reset_n 3] [lindex $reset_p 1] [lindex $reset_p 3]] {
-        rect poly [lindex $place 0] 3.0 [lindex $place 1] 4.2
+        dev::rect poly [lindex $place 0] 3.0 [lindex $place 1] 4.2
     }
     foreach place [list [lindex $tail 1] [lindex $tail 3]] {
-        rect poly [lindex $place 0] 2.2 [lindex $place 1] 2.8
+        dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] 2.8
     }
     polycontact 1.375 $b2
-    stack 1.375 $b2
+    dev::via_stack 1.375 $b2
     m2wire 1.375 $b2 1.375 [expr {$height - 0.13}]
     foreach x {1.375 2.765} { to_vdd $x }
     foreach x {1.645 2.495} { to_vss $x }
@@ -186,51 +180,51 @@ proc draw_sense_amp {} {
     # of the strip are DN, so each dummy has its source, drain and gate on DN
     # and LVS drops it as a shorted device.
     set pair [nstrip 4.275 2.0 {{DN 0.27} {0.3} {DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.28} {0.3} {TAIL 0.28} {0.3} {DN 0.28} {0.3} {DN 0.27}}]
-    rect li 4.325 0.22 5.07 0.39
-    rect li 7.22 0.22 7.965 0.39
+    dev::rect li 4.325 0.22 5.07 0.39
+    dev::rect li 7.22 0.22 7.965 0.39
     foreach index {1 3 9 11} {
         set place [lindex $pair $index]
-        rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
+        dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
         polycontact [center $place] $b1
     }
-    rect poly [lindex [lindex $pair 5] 0] 2.35 [lindex [lindex $pair 7] 1] [expr {$b1 + 0.165}]
+    dev::rect poly [lindex [lindex $pair 5] 0] 2.35 [lindex [lindex $pair 7] 1] [expr {$b1 + 0.165}]
     polycontact [center [lindex $pair 6]] $b1
 
     # Dummy gates tied to their own DN regions
-    rect li 4.32 2.2 4.7 [expr {$b1 + 0.085}]
-    rect li 7.59 2.2 7.97 [expr {$b1 + 0.085}]
+    dev::rect li 4.32 2.2 4.7 [expr {$b1 + 0.085}]
+    dev::rect li 7.59 2.2 7.97 [expr {$b1 + 0.085}]
 
     # INP on metal2, down to the bottom edge for the matchline
     set inp1 [center [lindex $pair 3]]
     set inp2 [center [lindex $pair 9]]
-    stack $inp1 $b1
-    stack $inp2 $b1
+    dev::via_stack $inp1 $b1
+    dev::via_stack $inp2 $b1
     m2wire $inp1 $b1 $inp2 $b1
     m2wire $inp1 0.13 $inp1 $b1
 
     # INN up to the top edge
     set inn [center [lindex $pair 6]]
-    mcon $inn $b1
-    rect m1 [expr {$inn - 0.145}] $b1 [expr {$inn + 0.145}] 3.0
-    via1 $inn 3.0
+    dev::mcon $inn $b1
+    dev::rect m1 [expr {$inn - 0.145}] $b1 [expr {$inn + 0.145}] 3.0
+    dev::via1 $inn 3.0
     m2wire $inn 3.0 $inn [expr {$height - 0.13}]
 
     # Tail, DN and DP nets of the nMOS row
-    mcon [center [lindex $tail 2]] $n1
-    mcon [center [lindex $pair 4]] $n1
-    mcon [center [lindex $pair 8]] $n1
+    dev::mcon [center [lindex $tail 2]] $n1
+    dev::mcon [center [lindex $pair 4]] $n1
+    dev::mcon [center [lindex $pair 8]] $n1
     m1track $n1 [center [lindex $tail 2]] [center [lindex $pair 8]]
     set dn_reset [center [lindex $reset_n 4]]
     set dp_reset [center [lindex $reset_p 0]]
-    stack $dn_reset $p1
-    stack $dp_reset $p1
+    dev::via_stack $dn_reset $p1
+    dev::via_stack $dp_reset $p1
     m2wire $dn_reset $p1 $dn_reset $n2
     m2wire $dp_reset $p1 $dp_reset $n3
-    via1 $dn_reset $n2
-    via1 $dp_reset $n3
-    mcon [center [lindex $pair 2]] $n2
-    mcon [center [lindex $pair 10]] $n2
-    mcon [center [lindex $pair 6]] $n3
+    dev::via1 $dn_reset $n2
+    dev::via1 $dp_reset $n3
+    dev::mcon [center [lindex $pair 2]] $n2
+    dev::mcon [center [lindex $pair 10]] $n2
+    dev::mcon [center [lindex $pair 6]] $n3
 
     # Cross-coupled latch with the S and R inverters on either side
     set s_inv_n [nstrip 8.965 0.42 {{S 0.27} {0.15} {VSS 0.27}}]
@@ -244,33 +238,33 @@ proc draw_sense_amp {} {
         gateline $place
     }
     foreach strip_x {9.1 10.06 11.54 12.5} {
-        rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
+        dev::rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
     }
     gatepad 9.385 $b1
-    rect li 9.355 [expr {$b1 - 0.085}] 10.145 [expr {$b1 + 0.085}]
+    dev::rect li 9.355 [expr {$b1 - 0.085}] 10.145 [expr {$b1 + 0.085}]
     gatepad 10.395 $b1
-    rect li 10.365 [expr {$b1 - 0.085}] 12.245 [expr {$b1 + 0.085}]
+    dev::rect li 10.365 [expr {$b1 - 0.085}] 12.245 [expr {$b1 + 0.085}]
     gatepad 10.935 $b2
-    rect li 9.975 [expr {$b2 - 0.085}] 11.235 [expr {$b2 + 0.085}]
+    dev::rect li 9.975 [expr {$b2 - 0.085}] 11.235 [expr {$b2 + 0.085}]
     gatepad 11.945 $b1
     foreach x {9.52 12.08} { to_vss $x; to_vdd $x }
     to_vdd 10.8
-    rect li 10.985 1.7 11.155 1.8
-    mcon 10.53 $n2
-    mcon 11.07 $n3
+    dev::rect li 10.985 1.7 11.155 1.8
+    dev::mcon 10.53 $n2
+    dev::mcon 11.07 $n3
     m1track $n2 $dn_reset 10.53
     m1track $n3 $dp_reset 11.07
 
     # LN and LP from the reset devices
     set ln_reset [center [lindex $reset_n 0]]
     set lp_reset [center [lindex $reset_p 4]]
-    rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
-    rect li [expr {$lp_reset - 0.085}] 3.68 [expr {$lp_reset + 0.085}] 4.4
-    mcon $ln_reset $p2
-    mcon 10.06 $p2
+    dev::rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
+    dev::rect li [expr {$lp_reset - 0.085}] 3.68 [expr {$lp_reset + 0.085}] 4.4
+    dev::mcon $ln_reset $p2
+    dev::mcon 10.06 $p2
     m1track $p2 $ln_reset 10.06
-    mcon $lp_reset $p3
-    mcon 11.54 $p3
+    dev::mcon $lp_reset $p3
+    dev::mcon 11.54 $p3
     m1track $p3 $lp_reset 11.54
 
     # NOR latch: one pMOS strip with the series pairs, two nMOS strips
@@ -281,7 +275,7 @@ proc draw_sense_amp {} {
         gateline [lindex $nor_p $index]
     }
     foreach strip_x {13.04 15.72} {
-        rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
+        dev::rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
     }
     gatepad 13.325 $b1
     gatepad 13.975 $b1
@@ -291,54 +285,54 @@ proc draw_sense_amp {} {
     to_vdd 14.38
 
     # Q and QB cross connections
-    rect li 14.025 1.0 14.195 [expr {$n3 + 0.085}]
-    rect li 15.135 [expr {$n3 - 0.085}] 15.465 $b1
-    foreach x {13.04 14.11 15.3} { mcon $x $n3 }
+    dev::rect li 14.025 1.0 14.195 [expr {$n3 + 0.085}]
+    dev::rect li 15.135 [expr {$n3 - 0.085}] 15.465 $b1
+    foreach x {13.04 14.11 15.3} { dev::mcon $x $n3 }
     m1track $n3 13.04 15.3
-    rect li 14.565 1.0 14.735 [expr {$n4 + 0.085}]
-    rect li 13.295 [expr {$n4 - 0.085}] 13.625 $b1
-    foreach x {13.46 14.65 15.72} { mcon $x $n4 }
+    dev::rect li 14.565 1.0 14.735 [expr {$n4 + 0.085}]
+    dev::rect li 13.295 [expr {$n4 - 0.085}] 13.625 $b1
+    foreach x {13.46 15.72} { dev::mcon $x $n4 }
+    track_contact 14.65 $n4
     m1track $n4 13.46 15.72
 
     # S and R to the NOR gates on metal2
-    stack 9.1 $n1
+    dev::via_stack 9.1 $n1
     m2wire 9.1 $n1 14.65 $n1
     m2wire 14.65 $n1 14.65 $b1
-    stack 14.65 $b1
-    stack 12.5 $n4
+    dev::via_stack 14.65 $b1
+    dev::via_stack 12.5 $n4
     m2wire 12.5 $n4 14.11 $n4
     m2wire 14.11 $n4 14.11 $b1
-    stack 14.11 $b1
+    dev::via_stack 14.11 $b1
 
     # Output inverter
     set out_n [nstrip 16.125 0.64 {{VSS 0.27} {0.15} {OUT 0.27}}]
     set out_p [pstrip 16.125 1.26 {{VDD 0.27} {0.15} {OUT 0.27}}]
     gateline [lindex $out_n 1]
     gatepad 16.125 $b1
-    rect li 15.635 [expr {$b1 - 0.085}] 16.425 [expr {$b1 + 0.085}]
-    rect li 16.595 0.22 16.765 5.18
+    dev::rect li 15.635 [expr {$b1 - 0.085}] 16.425 [expr {$b1 + 0.085}]
+    dev::rect li 16.595 0.22 16.765 5.18
     to_vss 16.26
     to_vdd 16.26
-    stack 16.68 $b2
+    dev::via_stack 16.68 $b2
     m2wire 16.68 $b2 [expr {$width - 0.13}] $b2
 
     # Wells and rails
-    rect nwell 0 $nwell_bottom $width 5.45
+    dev::rect nwell 0 $nwell_bottom $width 5.45
     rails $width
 
-    pin INP m2 $inp1 0.2 1
-    pin INN m2 $inn [expr {$height - 0.2}] 2
-    pin SAE m2 1.375 [expr {$height - 0.2}] 3
-    pin OUT m2 [expr {$width - 0.2}] $b2 4
-    pin VDD m1 0.5 [expr {$height - 0.24}] 5
-    pin VSS m1 0.5 0.24 6
-    save build/layout/sense_amp
+    dev::pin INP 1 m2 [expr {$inp1 - 0.13}] 0 [expr {$inp1 + 0.13}] 0.4
+    dev::pin INN 2 m2 [expr {$inn - 0.13}] [expr {$height - 0.4}] [expr {$inn + 0.13}] $height
+    dev::pin SAE 3 m2 1.245 [expr {$height - 0.4}] 1.505 $height
+    dev::pin OUT 4 m2 [expr {$width - 0.4}] [expr {$b2 - 0.13}] $width [expr {$b2 + 0.13}]
+    dev::pin VDD 5 m1 0 [expr {$height - 0.48}] 0.4 $height power
+    dev::pin VSS 6 m1 0 0 0.4 0.48 ground
 }
 
 proc draw_ml_sense {} {
     global height nwell_bottom b1 b2 p3 p2
     draw_sense_amp
-    load build/layout/ml_sense
+    fresh_cell ml_sense
     set offset 4.41
     set width [expr {$offset + 17.63}]
     box ${offset}um 0um ${offset}um 0um
@@ -349,7 +343,7 @@ proc draw_ml_sense {} {
     # Precharge and keeper
     set pre [pstrip 0.815 1.5 {{VDD 0.27} {0.15} {ML 0.27}}]
     set keep [pstrip 1.775 0.42 {{ML 0.27} {1.0} {VDD 0.27}}]
-    rect li 1.285 4.72 1.995 4.89
+    dev::rect li 1.285 4.72 1.995 4.89
     to_vdd 0.95
     to_vdd 3.18
 
@@ -357,31 +351,35 @@ proc draw_ml_sense {} {
     set fb_n [nstrip 3.585 0.42 {{KEEP_B 0.27} {0.15} {VSS 0.27}}]
     set fb_p [pstrip 3.585 0.84 {{KEEP_B 0.27} {0.15} {VDD 0.27}}]
     gateline [lindex $fb_n 1]
-    rect li 3.63 0.22 3.805 5.18
+    dev::rect li 3.63 0.22 3.805 5.18
     to_vss 4.14
     to_vdd 4.14
 
     # Keeper gate from KEEP_B
-    rect poly 2.045 4.035 3.045 4.7
+    dev::rect poly 2.045 4.035 3.045 4.7
     polycontact 2.885 $p2
-    rect li 2.72 [expr {$p2 - 0.085}] 3.805 [expr {$p2 + 0.085}]
+    dev::rect li 2.72 [expr {$p2 - 0.085}] 3.805 [expr {$p2 + 0.085}]
 
     # Matchline on metal1 from the left edge, and on metal2 along the bottom
     # edge to the sense amplifier's INP
     gatepad 4.005 $p3
-    rect li 1.285 3.68 1.455 4.0
-    mcon 1.37 $p3
-    mcon 4.14 $p3
-    rect m1 0 [expr {$p3 - 0.13}] 4.285 [expr {$p3 + 0.13}]
-    via1 0.4 $p3
+    dev::rect li 1.285 3.68 1.455 4.0
+    dev::mcon 1.37 $p3
+    dev::mcon 4.14 $p3
+    dev::rect m1 0 [expr {$p3 - 0.13}] 4.285 [expr {$p3 + 0.13}]
+    dev::via1 0.4 $p3
     m2wire 0.4 $p3 0.4 0.24
+
+    # ML port on metal1 at the height of the cell row's matchline
+    dev::via1 0.4 1.0
+    dev::rect m1 0 0.85 0.56 1.15
     m2wire 0.4 0.24 [expr {$offset + 5.275}] 0.24
 
     # PRE_B
-    rect poly 1.025 2.775 1.295 3.105
-    rect poly 1.085 3.0 1.235 3.6
+    dev::rect poly 1.025 2.775 1.295 3.105
+    dev::rect poly 1.085 3.0 1.235 3.6
     polycontact 1.16 $b2
-    stack 1.16 $b2
+    dev::via_stack 1.16 $b2
     m2wire 1.16 $b2 1.16 [expr {$height - 0.13}]
 
     # Ports on the block's own metal above the sense amplifier's
@@ -389,28 +387,25 @@ proc draw_ml_sense {} {
     m2wire [expr {$offset + 6.145}] 4.6 [expr {$offset + 6.145}] [expr {$height - 0.13}]
     m2wire [expr {$width - 0.6}] $b2 [expr {$width - 0.13}] $b2
 
-    rect nwell 0 $nwell_bottom $offset 5.45
+    dev::rect nwell 0 $nwell_bottom $offset 5.45
     rails $width
 
-    pin ML m1 0.1 $p3 1
-    pin PRE_B m2 1.16 [expr {$height - 0.2}] 2
-    pin SAE_ML m2 [expr {$offset + 1.375}] [expr {$height - 0.2}] 3
-    pin VREF m2 [expr {$offset + 6.145}] [expr {$height - 0.2}] 4
-    pin MATCH m2 [expr {$width - 0.2}] $b2 5
-    pin VDD m1 0.5 [expr {$height - 0.24}] 6
-    pin VSS m1 0.5 0.24 7
-    save build/layout/ml_sense
+    dev::pin ML 1 m1 0 0.85 0.3 1.15
+    dev::pin PRE_B 2 m2 1.03 [expr {$height - 0.4}] 1.29 $height
+    dev::pin SAE_ML 3 m2 [expr {$offset + 1.245}] [expr {$height - 0.4}] [expr {$offset + 1.505}] $height
+    dev::pin VREF 4 m2 [expr {$offset + 6.015}] [expr {$height - 0.4}] [expr {$offset + 6.275}] $height
+    dev::pin MATCH 5 m2 [expr {$width - 0.4}] [expr {$b2 - 0.13}] $width [expr {$b2 + 0.13}]
+    dev::pin VDD 6 m1 0 [expr {$height - 0.48}] 0.4 $height power
+    dev::pin VSS 7 m1 0 0 0.4 0.48 ground
 }
 
-# The kit's SRAM library has a cell of its own named sense_amp, so its
-# folder is taken off the search path before our cell is created.
-proc drop_sram_path {} {
-    path search [concat build/layout [lsearch -all -inline -not -glob [path search] *sram*]]
-}
-
-if {[info exists argv0] && ![info exists ml_sense_no_draw]} {
+# A script that sets layout_library before sourcing this file gets the procs only
+if {![info exists layout_library]} {
+    drc style drc(full)
     file mkdir build/layout
-    drop_sram_path
     draw_ml_sense
+    save build/layout/ml_sense.mag
+    load sense_amp
+    save build/layout/sense_amp.mag
     quit -noprompt
 }
