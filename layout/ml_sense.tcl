@@ -75,20 +75,27 @@ proc m2wire {x1 y1 x2 y2} {
         [expr {max($x1, $x2) + 0.13}] [expr {max($y1, $y2) + 0.13}]
 }
 
-# Substrate tap under the VSS rail and well tap under the VDD rail, in a
-# 0.41 um slot starting at x
-proc taps {x} {
-    global vdd_tap_y vss_tap_y
+# Substrate tap under the VSS rail and well tap under the VDD rail, each in
+# a 0.41 um slot starting at x
+proc ptap {x} {
     set c [expr {$x + 0.205}]
     dev::rect psd $x 0.18 [expr {$x + 0.41}] 0.47
     dev::rect li [expr {$c - 0.085}] 0.16 [expr {$c + 0.085}] 0.49
     dev::rect psc [expr {$c - 0.085}] 0.24 [expr {$c + 0.085}] 0.41
     dev::mcon $c 0.325
+}
+
+proc ntap {x} {
+    set c [expr {$x + 0.205}]
     dev::rect nsd [expr {$x + 0.05}] 4.86 [expr {$x + 0.36}] 5.27
     dev::rect li [expr {$c - 0.085}] 4.9 [expr {$c + 0.085}] 5.23
     dev::rect nsc [expr {$c - 0.085}] 4.98 [expr {$c + 0.085}] 5.15
     dev::mcon $c 5.065
-    return $c
+}
+
+proc taps {x} {
+    ptap $x
+    ntap $x
 }
 
 # Rows and tracks
@@ -151,80 +158,105 @@ proc draw_sense_amp {} {
     global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3 p4
     drop_sram_path
     fresh_cell sense_amp
-    set width 17.63
+    set width 18.45
 
     # Taps at both ends and beside the input pair
-    set tap0 [taps 0.135]
-    set tap1 [taps 3.595]
-    set tap2 [taps 8.285]
-    set tap3 [taps 17.085]
+    taps 0.135
+    ptap 2.9
+    ntap 3.595
 
     # Tail and the four reset devices, all gated by SAE
     set reset_n [pstrip 0.815 0.84 {{LN 0.27} {0.15} {VDD 0.28} {0.15} {DN 0.27}}]
     set reset_p [pstrip 2.205 0.84 {{DP 0.27} {0.15} {VDD 0.28} {0.15} {LP 0.27}}]
     set tail [nstrip 1.51 2.0 {{VSS 0.27} {0.15} {TAIL 0.28} {0.15} {VSS 0.27}}]
-    dev::rect poly 1.085 2.775 3.055 3.105
+    dev::rect poly 0.815 2.775 3.055 3.105
     foreach place [list [lindex $reset_n 1] [lindex $reset_n 3] [lindex $reset_p 1] [lindex $reset_p 3]] {
         dev::rect poly [lindex $place 0] 3.0 [lindex $place 1] 4.2
     }
     foreach place [list [lindex $tail 1] [lindex $tail 3]] {
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] 2.8
     }
-    polycontact 1.375 $b2
-    dev::via_stack 1.375 $b2
-    m2wire 1.375 $b2 1.375 [expr {$height - 0.13}]
+    polycontact 0.95 $b2
+    dev::via_stack 0.95 $b2
+    m2wire 0.95 $b2 0.95 [expr {$height - 0.13}]
     foreach x {1.375 2.765} { to_vdd $x }
     foreach x {1.645 2.495} { to_vss $x }
 
-    # Input pair, interdigitated A B B A with a dummy at each end. The ends
-    # of the strip are DN, so each dummy has its source, drain and gate on DN
-    # and LVS drops it as a shorted device.
-    set pair [nstrip 4.275 2.0 {{DN 0.27} {0.3} {DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.28} {0.3} {TAIL 0.28} {0.3} {DN 0.28} {0.3} {DN 0.27}}]
-    dev::rect li 4.325 0.22 5.07 0.39
-    dev::rect li 7.22 0.22 7.965 0.39
-    foreach index {1 3 9 11} {
+    # Input pair, interdigitated A B B A with DN at both ends and the tail
+    # on the shared sources
+    # DP is the one middle region and DN the two end ones, so DP is drawn
+    # twice as long to give both the same diffusion area
+    set pair [nstrip 4.845 2.0 {{DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.56} {0.3} {TAIL 0.28} {0.3} {DN 0.28}}]
+    foreach index {1 7} {
         set place [lindex $pair $index]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
         polycontact [center $place] $b1
     }
-    dev::rect poly [lindex [lindex $pair 5] 0] 2.35 [lindex [lindex $pair 7] 1] [expr {$b1 + 0.165}]
-    polycontact [center [lindex $pair 6]] $b1
+    dev::rect poly [lindex [lindex $pair 3] 0] 2.35 [lindex [lindex $pair 5] 1] [expr {$b1 + 0.165}]
+    polycontact [center [lindex $pair 4]] $b1
 
-    # Dummy gates tied to their own DN regions
-    dev::rect li 4.32 2.2 4.7 [expr {$b1 + 0.085}]
-    dev::rect li 7.59 2.2 7.97 [expr {$b1 + 0.085}]
+    # Dummy gates at both ends, each on a diffusion of its own 0.27 um from
+    # the strip with source, drain and gate on VSS, so LVS drops them as
+    # shorted devices. A dummy sharing the strip's DN end would load DN alone.
+    foreach x {3.735 7.995} tie {{3.78 4.16} {8.39 8.79}} {
+        set dummy [nstrip $x 2.0 {{VSS 0.27} {0.3} {VSS 0.27}}]
+        set place [lindex $dummy 1]
+        dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
+        polycontact [center $place] $b1
+        dev::rect li [lindex $tie 0] 2.2 [lindex $tie 1] [expr {$b1 + 0.085}]
+        to_vss [center [lindex $dummy 0]]
+        to_vss [center [lindex $dummy 2]]
+    }
 
     # INP on metal2, down to the bottom edge for the matchline
-    set inp1 [center [lindex $pair 3]]
-    set inp2 [center [lindex $pair 9]]
+    set inp1 [center [lindex $pair 1]]
+    set inp2 [center [lindex $pair 7]]
     dev::via_stack $inp1 $b1
     dev::via_stack $inp2 $b1
     m2wire $inp1 $b1 $inp2 $b1
     m2wire $inp1 0.13 $inp1 $b1
 
     # INN up to the top edge
-    set inn [center [lindex $pair 6]]
+    set inn [center [lindex $pair 4]]
     dev::mcon $inn $b1
     dev::rect m1 [expr {$inn - 0.145}] $b1 [expr {$inn + 0.145}] 3.0
     dev::via1 $inn 3.0
     m2wire $inn 3.0 $inn [expr {$height - 0.13}]
 
     # Tail, DN and DP nets of the nMOS row
-    dev::mcon [center [lindex $tail 2]] $n1
-    dev::mcon [center [lindex $pair 4]] $n1
-    dev::mcon [center [lindex $pair 8]] $n1
-    m1track $n1 [center [lindex $tail 2]] [center [lindex $pair 8]]
+    dev::mcon [center [lindex $tail 2]] $n3
+    dev::mcon [center [lindex $pair 2]] $n3
+    dev::mcon [center [lindex $pair 6]] $n3
+    m1track $n3 [center [lindex $tail 2]] [center [lindex $pair 6]]
     set dn_reset [center [lindex $reset_n 4]]
     set dp_reset [center [lindex $reset_p 0]]
     dev::via_stack $dn_reset $p1
     dev::via_stack $dp_reset $p1
     m2wire $dn_reset $p1 $dn_reset $n2
-    m2wire $dp_reset $p1 $dp_reset $n3
+    m2wire $dp_reset $p1 $dp_reset $n4
     dev::via1 $dn_reset $n2
-    dev::via1 $dp_reset $n3
-    dev::mcon [center [lindex $pair 2]] $n2
-    dev::mcon [center [lindex $pair 10]] $n2
-    dev::mcon [center [lindex $pair 6]] $n3
+    dev::via1 $dp_reset $n4
+    dev::mcon [center [lindex $pair 0]] $n2
+    dev::mcon [center [lindex $pair 8]] $n2
+    track_contact [center [lindex $pair 4]] $n4
+
+    # Everything right of the input pair is drawn 0.82 um further right,
+    # which makes room for the second dummy and the substrate tap beside it
+    set dx 0.82
+    set ln_reset [center [lindex $reset_n 0]]
+    set lp_reset [center [lindex $reset_p 4]]
+    dev::rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
+    dev::rect li [expr {$lp_reset - 0.085}] 3.68 [expr {$lp_reset + 0.085}] 4.4
+    dev::mcon $ln_reset $p2
+    dev::mcon $lp_reset $p3
+    m1track $n2 $dn_reset [expr {10.53 + $dx}]
+    m1track $n4 $dp_reset [expr {11.07 + $dx}]
+    m1track $p2 $ln_reset [expr {10.06 + $dx}]
+    m1track $p3 $lp_reset [expr {11.54 + $dx}]
+    m2wire [expr {16.68 + $dx}] $b2 [expr {$width - 0.13}] $b2
+    dev::shifted $dx 0 {
+    taps 8.285
+    taps 17.085
 
     # Cross-coupled latch with the S and R inverters on either side
     set s_inv_n [nstrip 8.965 0.42 {{S 0.27} {0.15} {VSS 0.27}}]
@@ -249,23 +281,11 @@ proc draw_sense_amp {} {
     gatepad 11.945 $b1
     foreach x {9.52 12.08} { to_vss $x; to_vdd $x }
     to_vdd 10.8
-    dev::rect li 10.985 1.7 11.155 1.8
+    dev::rect li 10.985 1.7 11.155 2.19
     dev::mcon 10.53 $n2
-    dev::mcon 11.07 $n3
-    m1track $n2 $dn_reset 10.53
-    m1track $n3 $dp_reset 11.07
-
-    # LN and LP from the reset devices
-    set ln_reset [center [lindex $reset_n 0]]
-    set lp_reset [center [lindex $reset_p 4]]
-    dev::rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
-    dev::rect li [expr {$lp_reset - 0.085}] 3.68 [expr {$lp_reset + 0.085}] 4.4
-    dev::mcon $ln_reset $p2
+    dev::mcon 11.07 $n4
     dev::mcon 10.06 $p2
-    m1track $p2 $ln_reset 10.06
-    dev::mcon $lp_reset $p3
     dev::mcon 11.54 $p3
-    m1track $p3 $lp_reset 11.54
 
     # NOR latch: one pMOS strip with the series pairs, two nMOS strips
     set nor_p [pstrip 12.905 2.0 {{Q 0.27} {0.15} {"" 0.5} {0.15} {VDD 0.81} {0.15} {"" 0.5} {0.15} {QB 0.27}}]
@@ -315,15 +335,19 @@ proc draw_sense_amp {} {
     to_vss 16.26
     to_vdd 16.26
     dev::via_stack 16.68 $b2
-    m2wire 16.68 $b2 [expr {$width - 0.13}] $b2
+    }
 
     # Wells and rails
     dev::rect nwell 0 $nwell_bottom $width 5.45
     rails $width
 
+    global sense_inp sense_inn sense_width
+    set sense_inp $inp1
+    set sense_inn $inn
+    set sense_width $width
     dev::pin INP 1 m2 [expr {$inp1 - 0.13}] 0 [expr {$inp1 + 0.13}] 0.4
     dev::pin INN 2 m2 [expr {$inn - 0.13}] [expr {$height - 0.4}] [expr {$inn + 0.13}] $height
-    dev::pin SAE 3 m2 1.245 [expr {$height - 0.4}] 1.505 $height
+    dev::pin SAE 3 m2 0.82 [expr {$height - 0.4}] 1.08 $height
     dev::pin OUT 4 m2 [expr {$width - 0.4}] [expr {$b2 - 0.13}] $width [expr {$b2 + 0.13}]
     dev::pin VDD 5 m1 0 [expr {$height - 0.48}] 0.4 $height power
     dev::pin VSS 6 m1 0 0 0.4 0.48 ground
@@ -334,7 +358,8 @@ proc draw_ml_sense {} {
     draw_sense_amp
     fresh_cell ml_sense
     set offset 4.41
-    set width [expr {$offset + 17.63}]
+    global sense_inp sense_inn sense_width
+    set width [expr {$offset + $sense_width}]
     box ${offset}um 0um ${offset}um 0um
     getcell sense_amp
 
@@ -373,7 +398,7 @@ proc draw_ml_sense {} {
     # ML port on metal1 at the height of the cell row's matchline
     dev::via1 0.4 1.0
     dev::rect m1 0 0.85 0.56 1.15
-    m2wire 0.4 0.24 [expr {$offset + 5.275}] 0.24
+    m2wire 0.4 0.24 [expr {$offset + $sense_inp}] 0.24
 
     # PRE_B
     dev::rect poly 1.025 2.775 1.295 3.105
@@ -383,8 +408,8 @@ proc draw_ml_sense {} {
     m2wire 1.16 $b2 1.16 [expr {$height - 0.13}]
 
     # Ports on the block's own metal above the sense amplifier's
-    m2wire [expr {$offset + 1.375}] 4.6 [expr {$offset + 1.375}] [expr {$height - 0.13}]
-    m2wire [expr {$offset + 6.145}] 4.6 [expr {$offset + 6.145}] [expr {$height - 0.13}]
+    m2wire [expr {$offset + 0.95}] 4.6 [expr {$offset + 0.95}] [expr {$height - 0.13}]
+    m2wire [expr {$offset + $sense_inn}] 4.6 [expr {$offset + $sense_inn}] [expr {$height - 0.13}]
     m2wire [expr {$width - 0.6}] $b2 [expr {$width - 0.13}] $b2
 
     dev::rect nwell 0 $nwell_bottom $offset 5.45
@@ -392,8 +417,8 @@ proc draw_ml_sense {} {
 
     dev::pin ML 1 m1 0 0.85 0.3 1.15
     dev::pin PRE_B 2 m2 1.03 [expr {$height - 0.4}] 1.29 $height
-    dev::pin SAE_ML 3 m2 [expr {$offset + 1.245}] [expr {$height - 0.4}] [expr {$offset + 1.505}] $height
-    dev::pin VREF 4 m2 [expr {$offset + 6.015}] [expr {$height - 0.4}] [expr {$offset + 6.275}] $height
+    dev::pin SAE_ML 3 m2 [expr {$offset + 0.82}] [expr {$height - 0.4}] [expr {$offset + 1.08}] $height
+    dev::pin VREF 4 m2 [expr {$offset + $sense_inn - 0.13}] [expr {$height - 0.4}] [expr {$offset + $sense_inn + 0.13}] $height
     dev::pin MATCH 5 m2 [expr {$width - 0.4}] [expr {$b2 - 0.13}] $width [expr {$b2 + 0.13}]
     dev::pin VDD 6 m1 0 [expr {$height - 0.48}] 0.4 $height power
     dev::pin VSS 7 m1 0 0 0.4 0.48 ground
