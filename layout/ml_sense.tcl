@@ -87,10 +87,10 @@ proc ptap {x} {
 
 proc ntap {x} {
     set c [expr {$x + 0.205}]
-    dev::rect nsd [expr {$x + 0.05}] 4.86 [expr {$x + 0.36}] 5.27
-    dev::rect li [expr {$c - 0.085}] 4.9 [expr {$c + 0.085}] 5.23
-    dev::rect nsc [expr {$c - 0.085}] 4.98 [expr {$c + 0.085}] 5.15
-    dev::mcon $c 5.065
+    dev::rect nsd [expr {$x + 0.05}] 4.85 [expr {$x + 0.36}] 5.26
+    dev::rect li [expr {$c - 0.085}] 4.89 [expr {$c + 0.085}] 5.22
+    dev::rect nsc [expr {$c - 0.085}] 4.97 [expr {$c + 0.085}] 5.14
+    dev::mcon $c 5.055
 }
 
 proc taps {x} {
