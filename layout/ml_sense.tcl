@@ -158,7 +158,7 @@ proc draw_sense_amp {} {
     global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3 p4
     drop_sram_path
     fresh_cell sense_amp
-    set width 18.45
+    set width 18.72
 
     # Taps at both ends and beside the input pair
     taps 0.135
@@ -166,27 +166,30 @@ proc draw_sense_amp {} {
     ntap 3.595
 
     # Tail and the four reset devices, all gated by SAE
-    set reset_n [pstrip 0.815 0.84 {{LN 0.27} {0.15} {VDD 0.28} {0.15} {DN 0.27}}]
-    set reset_p [pstrip 2.205 0.84 {{DP 0.27} {0.15} {VDD 0.28} {0.15} {LP 0.27}}]
+    set reset_n [pstrip 0.815 0.84 {{DN 0.27} {0.15} {VDD 0.28} {0.15} {LN 0.27}}]
+    set reset_p [pstrip 2.205 0.84 {{LP 0.27} {0.15} {VDD 0.28} {0.15} {DP 0.27}}]
     set tail [nstrip 1.51 2.0 {{VSS 0.27} {0.15} {TAIL 0.28} {0.15} {VSS 0.27}}]
-    dev::rect poly 0.815 2.775 3.055 3.105
+    dev::rect poly 1.085 2.775 3.055 3.105
     foreach place [list [lindex $reset_n 1] [lindex $reset_n 3] [lindex $reset_p 1] [lindex $reset_p 3]] {
         dev::rect poly [lindex $place 0] 3.0 [lindex $place 1] 4.2
     }
     foreach place [list [lindex $tail 1] [lindex $tail 3]] {
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] 2.8
     }
-    polycontact 0.95 $b2
-    dev::via_stack 0.95 $b2
-    m2wire 0.95 $b2 0.95 [expr {$height - 0.13}]
+    polycontact 2.07 $b2
+    dev::via_stack 2.07 $b2
+    m2wire 2.07 $b2 2.07 [expr {$height - 0.13}]
     foreach x {1.375 2.765} { to_vdd $x }
     foreach x {1.645 2.495} { to_vss $x }
 
-    # Input pair, interdigitated A B B A with DN at both ends and the tail
-    # on the shared sources
-    # DP is the one middle region and DN the two end ones, so DP is drawn
-    # twice as long to give both the same diffusion area
-    set pair [nstrip 4.845 2.0 {{DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.56} {0.3} {TAIL 0.28} {0.3} {DN 0.28}}]
+    # Input pair, interdigitated A B B A with the tail on the shared sources.
+    # The strip is broken at its centre line so that DP, like DN, has two end
+    # regions: in one unbroken strip DN alone has diffusion edges facing the
+    # field. The two halves are mirror images; pair lists the places left to
+    # right with the centre gap standing for DP.
+    set left [nstrip 4.845 2.0 {{DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.28}}]
+    set right [nstrip 6.555 2.0 {{DP 0.28} {0.3} {TAIL 0.28} {0.3} {DN 0.28}}]
+    set pair [concat [lrange $left 0 3] [list {6.285 6.555 DP}] [lrange $right 1 4]]
     foreach index {1 7} {
         set place [lindex $pair $index]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
@@ -196,9 +199,9 @@ proc draw_sense_amp {} {
     polycontact [center [lindex $pair 4]] $b1
 
     # Dummy gates at both ends, each on a diffusion of its own 0.27 um from
-    # the strip with source, drain and gate on VSS, so LVS drops them as
-    # shorted devices. A dummy sharing the strip's DN end would load DN alone.
-    foreach x {3.735 7.995} tie {{3.78 4.16} {8.39 8.79}} {
+    # the pair with source, drain and gate on VSS, so LVS drops them as
+    # shorted devices. A dummy sharing the pair's DN end would load DN alone.
+    foreach x {3.735 8.265} tie {{3.78 4.16} {8.66 9.06}} {
         set dummy [nstrip $x 2.0 {{VSS 0.27} {0.3} {VSS 0.27}}]
         set place [lindex $dummy 1]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
@@ -223,36 +226,39 @@ proc draw_sense_amp {} {
     dev::via1 $inn 3.0
     m2wire $inn 3.0 $inn [expr {$height - 0.13}]
 
-    # Tail, DN and DP nets of the nMOS row
-    dev::mcon [center [lindex $tail 2]] $n3
-    dev::mcon [center [lindex $pair 2]] $n3
-    dev::mcon [center [lindex $pair 6]] $n3
-    m1track $n3 [center [lindex $tail 2]] [center [lindex $pair 6]]
-    set dn_reset [center [lindex $reset_n 4]]
-    set dp_reset [center [lindex $reset_p 0]]
+    # DN and DP run side by side from the reset devices to the latch, with
+    # a tail line on each outer side, so both see the same neighbours
+    set dn_reset [center [lindex $reset_n 0]]
+    set dp_reset [center [lindex $reset_p 4]]
+    foreach x [list [center [lindex $tail 2]] [center [lindex $pair 2]] [center [lindex $pair 6]]] {
+        track_contact $x $n1
+        track_contact $x $n4
+    }
     dev::via_stack $dn_reset $p1
     dev::via_stack $dp_reset $p1
     m2wire $dn_reset $p1 $dn_reset $n2
-    m2wire $dp_reset $p1 $dp_reset $n4
+    m2wire $dp_reset $p1 $dp_reset $n3
     dev::via1 $dn_reset $n2
-    dev::via1 $dp_reset $n4
-    dev::mcon [center [lindex $pair 0]] $n2
-    dev::mcon [center [lindex $pair 8]] $n2
-    track_contact [center [lindex $pair 4]] $n4
+    dev::via1 $dp_reset $n3
+    track_contact [center [lindex $pair 0]] $n2
+    track_contact [center [lindex $pair 8]] $n2
+    track_contact [center [lindex $left 4]] $n3
+    track_contact [center [lindex $right 0]] $n3
 
-    # Everything right of the input pair is drawn 0.82 um further right,
+    # Everything right of the input pair is drawn 1.09 um further right,
     # which makes room for the second dummy and the substrate tap beside it
-    set dx 0.82
-    set ln_reset [center [lindex $reset_n 0]]
-    set lp_reset [center [lindex $reset_p 4]]
+    set dx 1.09
+    set ln_reset [center [lindex $reset_n 4]]
+    set lp_reset [center [lindex $reset_p 0]]
     dev::rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
     dev::rect li [expr {$lp_reset - 0.085}] 3.68 [expr {$lp_reset + 0.085}] 4.4
     dev::mcon $ln_reset $p2
     dev::mcon $lp_reset $p3
-    m1track $n2 $dn_reset [expr {10.53 + $dx}]
-    m1track $n4 $dp_reset [expr {11.07 + $dx}]
-    m1track $p2 $ln_reset [expr {10.06 + $dx}]
-    m1track $p3 $lp_reset [expr {11.54 + $dx}]
+    foreach y [list $n1 $n2 $n3 $n4] {
+        m1track $y $dn_reset [expr {11.07 + $dx}]
+    }
+    m1track $p2 $dn_reset [expr {10.06 + $dx}]
+    m1track $p3 $dn_reset [expr {11.54 + $dx}]
     m2wire [expr {16.68 + $dx}] $b2 [expr {$width - 0.13}] $b2
     dev::shifted $dx 0 {
     taps 8.285
@@ -283,7 +289,7 @@ proc draw_sense_amp {} {
     to_vdd 10.8
     dev::rect li 10.985 1.7 11.155 2.19
     dev::mcon 10.53 $n2
-    dev::mcon 11.07 $n4
+    dev::mcon 11.07 $n3
     dev::mcon 10.06 $p2
     dev::mcon 11.54 $p3
 
@@ -316,9 +322,9 @@ proc draw_sense_amp {} {
     m1track $n4 13.46 15.72
 
     # S and R to the NOR gates on metal2
-    dev::via_stack 9.1 $n1
-    m2wire 9.1 $n1 14.65 $n1
-    m2wire 14.65 $n1 14.65 $b1
+    dev::via_stack 9.1 3.0
+    m2wire 9.1 3.0 14.65 3.0
+    m2wire 14.65 3.0 14.65 $b1
     dev::via_stack 14.65 $b1
     dev::via_stack 12.5 $n4
     m2wire 12.5 $n4 14.11 $n4
@@ -347,7 +353,7 @@ proc draw_sense_amp {} {
     set sense_width $width
     dev::pin INP 1 m2 [expr {$inp1 - 0.13}] 0 [expr {$inp1 + 0.13}] 0.4
     dev::pin INN 2 m2 [expr {$inn - 0.13}] [expr {$height - 0.4}] [expr {$inn + 0.13}] $height
-    dev::pin SAE 3 m2 0.82 [expr {$height - 0.4}] 1.08 $height
+    dev::pin SAE 3 m2 1.94 [expr {$height - 0.4}] 2.2 $height
     dev::pin OUT 4 m2 [expr {$width - 0.4}] [expr {$b2 - 0.13}] $width [expr {$b2 + 0.13}]
     dev::pin VDD 5 m1 0 [expr {$height - 0.48}] 0.4 $height power
     dev::pin VSS 6 m1 0 0 0.4 0.48 ground
@@ -408,7 +414,7 @@ proc draw_ml_sense {} {
     m2wire 1.16 $b2 1.16 [expr {$height - 0.13}]
 
     # Ports on the block's own metal above the sense amplifier's
-    m2wire [expr {$offset + 0.95}] 4.6 [expr {$offset + 0.95}] [expr {$height - 0.13}]
+    m2wire [expr {$offset + 2.07}] 4.6 [expr {$offset + 2.07}] [expr {$height - 0.13}]
     m2wire [expr {$offset + $sense_inn}] 4.6 [expr {$offset + $sense_inn}] [expr {$height - 0.13}]
     m2wire [expr {$width - 0.6}] $b2 [expr {$width - 0.13}] $b2
 
@@ -417,7 +423,7 @@ proc draw_ml_sense {} {
 
     dev::pin ML 1 m1 0 0.85 0.3 1.15
     dev::pin PRE_B 2 m2 1.03 [expr {$height - 0.4}] 1.29 $height
-    dev::pin SAE_ML 3 m2 [expr {$offset + 0.82}] [expr {$height - 0.4}] [expr {$offset + 1.08}] $height
+    dev::pin SAE_ML 3 m2 [expr {$offset + 1.94}] [expr {$height - 0.4}] [expr {$offset + 2.2}] $height
     dev::pin VREF 4 m2 [expr {$offset + $sense_inn - 0.13}] [expr {$height - 0.4}] [expr {$offset + $sense_inn + 0.13}] $height
     dev::pin MATCH 5 m2 [expr {$width - 0.4}] [expr {$b2 - 0.13}] $width [expr {$b2 + 0.13}]
     dev::pin VDD 6 m1 0 [expr {$height - 0.48}] 0.4 $height power
