@@ -158,7 +158,7 @@ proc draw_sense_amp {} {
     global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3 p4
     drop_sram_path
     fresh_cell sense_amp
-    set width 18.72
+    set width 18.45
 
     # Taps at both ends and beside the input pair
     taps 0.135
@@ -183,13 +183,9 @@ proc draw_sense_amp {} {
     foreach x {1.645 2.495} { to_vss $x }
 
     # Input pair, interdigitated A B B A with the tail on the shared sources.
-    # The strip is broken at its centre line so that DP, like DN, has two end
-    # regions: in one unbroken strip DN alone has diffusion edges facing the
-    # field. The two halves are mirror images; pair lists the places left to
-    # right with the centre gap standing for DP.
-    set left [nstrip 4.845 2.0 {{DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.28}}]
-    set right [nstrip 6.555 2.0 {{DP 0.28} {0.3} {TAIL 0.28} {0.3} {DN 0.28}}]
-    set pair [concat [lrange $left 0 3] [list {6.285 6.555 DP}] [lrange $right 1 4]]
+    # DP is the one middle region and DN the two end ones, so DP is drawn
+    # twice as long to give both the same diffusion area.
+    set pair [nstrip 4.845 2.0 {{DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.56} {0.3} {TAIL 0.28} {0.3} {DN 0.28}}]
     foreach index {1 7} {
         set place [lindex $pair $index]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
@@ -201,7 +197,7 @@ proc draw_sense_amp {} {
     # Dummy gates at both ends, each on a diffusion of its own 0.27 um from
     # the pair with source, drain and gate on VSS, so LVS drops them as
     # shorted devices. A dummy sharing the pair's DN end would load DN alone.
-    foreach x {3.735 8.265} tie {{3.78 4.16} {8.66 9.06}} {
+    foreach x {3.735 7.995} tie {{3.78 4.16} {8.39 8.79}} {
         set dummy [nstrip $x 2.0 {{VSS 0.27} {0.3} {VSS 0.27}}]
         set place [lindex $dummy 1]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
@@ -242,12 +238,11 @@ proc draw_sense_amp {} {
     dev::via1 $dp_reset $n3
     track_contact [center [lindex $pair 0]] $n2
     track_contact [center [lindex $pair 8]] $n2
-    track_contact [center [lindex $left 4]] $n3
-    track_contact [center [lindex $right 0]] $n3
+    track_contact [center [lindex $pair 4]] $n3
 
-    # Everything right of the input pair is drawn 1.09 um further right,
+    # Everything right of the input pair is drawn 0.82 um further right,
     # which makes room for the second dummy and the substrate tap beside it
-    set dx 1.09
+    set dx 0.82
     set ln_reset [center [lindex $reset_n 4]]
     set lp_reset [center [lindex $reset_p 0]]
     dev::rect li [expr {$ln_reset - 0.085}] 4.1 [expr {$ln_reset + 0.085}] 4.4
