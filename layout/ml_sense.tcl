@@ -6,17 +6,22 @@ source [file join [file dirname [info script]] devices.tcl]
 
 # A diffusion strip along x. Items alternate regions {net width} and gates
 # {L}; a region with net "" is an uncontacted series node. Returns the
-# x extents of every item. Contacts run the full width less 0.06 um.
+# x extents of every item. Contacts run the full width less 0.06 um, or
+# from y1 to y2 for a region given as {net width y1 y2}.
 proc strip {type x y w items} {
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
     set places {}
     set cx $x
     foreach item $items {
-        if {[llength $item] == 2} {
-            lassign $item net width
+        if {[llength $item] >= 2} {
+            lassign $item net width y1 y2
+            if {$y1 eq ""} {
+                set y1 [expr {$y + 0.06}]
+                set y2 [expr {$y + $w - 0.06}]
+            }
             set x2 [expr {$cx + $width}]
-            lappend places [list $cx $x2 $net]
+            lappend places [list $cx $x2 $net $y1 $y2]
         } else {
             set x2 [expr {$cx + [lindex $item 0]}]
             lappend places [list $cx $x2 gate]
@@ -26,7 +31,7 @@ proc strip {type x y w items} {
     dev::rect $diff $x $y $cx [expr {$y + $w}]
     set last [expr {[llength $places] - 1}]
     foreach place $places index [lsearch -all $places *] {
-        lassign $place x1 x2 net
+        lassign $place x1 x2 net y1 y2
         if {$net eq "gate"} {
             dev::rect poly $x1 [expr {$y - 0.13}] $x2 [expr {$y + $w + 0.13}]
         } elseif {$net ne ""} {
@@ -36,10 +41,10 @@ proc strip {type x y w items} {
             set shift 0.0
             if {$index == 0} { set shift -0.005 }
             if {$index == $last} { set shift 0.005 }
-            dev::rect li [expr {$c - 0.085 + min($shift, 0)}] [expr {$y - 0.02}] \
-                [expr {$c + 0.085 + max($shift, 0)}] [expr {$y + $w + 0.02}]
+            dev::rect li [expr {$c - 0.085 + min($shift, 0)}] [expr {$y1 - 0.08}] \
+                [expr {$c + 0.085 + max($shift, 0)}] [expr {$y2 + 0.08}]
             set c [expr {$c + $shift}]
-            dev::rect $cont [expr {$c - 0.085}] [expr {$y + 0.06}] [expr {$c + 0.085}] [expr {$y + $w - 0.06}]
+            dev::rect $cont [expr {$c - 0.085}] $y1 [expr {$c + 0.085}] $y2
         }
     }
     return $places
@@ -184,8 +189,9 @@ proc draw_sense_amp {} {
 
     # Input pair, interdigitated A B B A with the tail on the shared sources.
     # DP is the one middle region and DN the two end ones, so DP is drawn
-    # twice as long to give both the same diffusion area.
-    set pair [nstrip 4.845 2.0 {{DN 0.28} {0.3} {TAIL 0.28} {0.3} {DP 0.56} {0.3} {TAIL 0.28} {0.3} {DN 0.28}}]
+    # twice as long to give both the same diffusion area. The DN and DP
+    # contacts stop short of the VSS rail, since DN has more of them.
+    set pair [nstrip 4.845 2.0 {{DN 0.28 0.56 2.18} {0.3} {TAIL 0.28} {0.3} {DP 0.56 0.56 2.18} {0.3} {TAIL 0.28} {0.3} {DN 0.28 0.56 2.18}}]
     foreach index {1 7} {
         set place [lindex $pair $index]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
@@ -197,8 +203,12 @@ proc draw_sense_amp {} {
     # Dummy gates at both ends, each on a diffusion of its own 0.27 um from
     # the pair with source, drain and gate on VSS, so LVS drops them as
     # shorted devices. A dummy sharing the pair's DN end would load DN alone.
-    foreach x {3.735 7.995} tie {{3.78 4.16} {8.39 8.79}} {
-        set dummy [nstrip $x 2.0 {{VSS 0.27} {0.3} {VSS 0.27}}]
+    # The contact next to the pair is kept short to keep its li away from DN.
+    foreach x {3.735 7.995} tie {{3.78 4.16} {8.39 8.79}} items {
+        {{VSS 0.27} {0.3} {VSS 0.27 0.3 0.8}}
+        {{VSS 0.27 0.3 0.8} {0.3} {VSS 0.27}}
+    } {
+        set dummy [nstrip $x 2.0 $items]
         set place [lindex $dummy 1]
         dev::rect poly [lindex $place 0] 2.2 [lindex $place 1] [expr {$b1 + 0.165}]
         polycontact [center $place] $b1
@@ -262,8 +272,8 @@ proc draw_sense_amp {} {
     # Cross-coupled latch with the S and R inverters on either side
     set s_inv_n [nstrip 8.965 0.42 {{S 0.27} {0.15} {VSS 0.27}}]
     set s_inv_p [pstrip 8.965 1.26 {{S 0.27} {0.15} {VDD 0.27}}]
-    set latch_a [nstrip 9.925 1.5 {{LN 0.27} {0.2} {DN 0.27}}]
-    set latch_b [nstrip 10.935 1.5 {{DP 0.27} {0.2} {LP 0.27}}]
+    set latch_a [nstrip 9.925 1.5 {{LN 0.27} {0.2} {DN 0.27 0.56 1.68}}]
+    set latch_b [nstrip 10.935 1.5 {{DP 0.27 0.56 1.68} {0.2} {LP 0.27}}]
     set latch_p [pstrip 9.925 1.5 {{LN 0.27} {0.2} {VDD 0.81} {0.2} {LP 0.27}}]
     set r_inv_n [nstrip 11.945 0.42 {{VSS 0.27} {0.15} {R 0.27}}]
     set r_inv_p [pstrip 11.945 1.26 {{VDD 0.27} {0.15} {R 0.27}}]
