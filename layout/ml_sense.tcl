@@ -1,6 +1,4 @@
-# Matchline sense block (ml_sense with its sense_amp) for SKY130, drawn with Magic.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ml_sense.tcl
+# ml_sense: matchline precharge and keeper beside its sense_amp
 
 source [file join [file dirname [info script]] devices.tcl]
 
@@ -110,7 +108,7 @@ set ptop 5.16
 set nwell_bottom 2.7
 set vss_y 0.32
 set vdd_y 5.08
-foreach {name y} {n1 0.84 n2 1.26 n3 1.68 n4 2.10 b1 2.52 b2 2.94 p4 3.36 p3 3.78 p2 4.20 p1 4.62} {
+foreach {name y} {n1 0.84 n2 1.26 n3 1.68 n4 2.10 b1 2.52 b2 2.94 p3 3.78 p2 4.20 p1 4.62} {
     set $name $y
 }
 
@@ -160,7 +158,7 @@ proc fresh_cell {name} {
 }
 
 proc draw_sense_amp {} {
-    global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3 p4
+    global height nwell_bottom n1 n2 n3 n4 b1 b2 p1 p2 p3
     drop_sram_path
     fresh_cell sense_amp
     set width 18.45
@@ -266,86 +264,86 @@ proc draw_sense_amp {} {
     m1track $p3 $dn_reset [expr {11.54 + $dx}]
     m2wire [expr {16.68 + $dx}] $b2 [expr {$width - 0.13}] $b2
     dev::shifted $dx 0 {
-    taps 8.285
-    taps 17.085
+        taps 8.285
+        taps 17.085
 
-    # Cross-coupled latch with the S and R inverters on either side
-    set s_inv_n [nstrip 8.965 0.42 {{S 0.27} {0.15} {VSS 0.27}}]
-    set s_inv_p [pstrip 8.965 1.26 {{S 0.27} {0.15} {VDD 0.27}}]
-    set latch_a [nstrip 9.925 1.5 {{LN 0.27} {0.2} {DN 0.27 0.56 1.68}}]
-    set latch_b [nstrip 10.935 1.5 {{DP 0.27 0.56 1.68} {0.2} {LP 0.27}}]
-    set latch_p [pstrip 9.925 1.5 {{LN 0.27} {0.2} {VDD 0.81} {0.2} {LP 0.27}}]
-    set r_inv_n [nstrip 11.945 0.42 {{VSS 0.27} {0.15} {R 0.27}}]
-    set r_inv_p [pstrip 11.945 1.26 {{VDD 0.27} {0.15} {R 0.27}}]
-    foreach place [list [lindex $s_inv_n 1] [lindex $latch_a 1] [lindex $latch_b 1] [lindex $r_inv_n 1]] {
-        gateline $place
-    }
-    foreach strip_x {9.1 10.06 11.54 12.5} {
-        dev::rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
-    }
-    gatepad 9.385 $b1
-    dev::rect li 9.355 [expr {$b1 - 0.085}] 10.145 [expr {$b1 + 0.085}]
-    gatepad 10.395 $b1
-    dev::rect li 10.365 [expr {$b1 - 0.085}] 12.245 [expr {$b1 + 0.085}]
-    gatepad 10.935 $b2
-    dev::rect li 9.975 [expr {$b2 - 0.085}] 11.235 [expr {$b2 + 0.085}]
-    gatepad 11.945 $b1
-    foreach x {9.52 12.08} { to_vss $x; to_vdd $x }
-    to_vdd 10.8
-    dev::rect li 10.985 1.7 11.155 2.19
-    dev::mcon 10.53 $n2
-    dev::mcon 11.07 $n3
-    dev::mcon 10.06 $p2
-    dev::mcon 11.54 $p3
+        # Cross-coupled latch with the S and R inverters on either side
+        set s_inv_n [nstrip 8.965 0.42 {{S 0.27} {0.15} {VSS 0.27}}]
+        pstrip 8.965 1.26 {{S 0.27} {0.15} {VDD 0.27}}
+        set latch_a [nstrip 9.925 1.5 {{LN 0.27} {0.2} {DN 0.27 0.56 1.68}}]
+        set latch_b [nstrip 10.935 1.5 {{DP 0.27 0.56 1.68} {0.2} {LP 0.27}}]
+        pstrip 9.925 1.5 {{LN 0.27} {0.2} {VDD 0.81} {0.2} {LP 0.27}}
+        set r_inv_n [nstrip 11.945 0.42 {{VSS 0.27} {0.15} {R 0.27}}]
+        pstrip 11.945 1.26 {{VDD 0.27} {0.15} {R 0.27}}
+        foreach place [list [lindex $s_inv_n 1] [lindex $latch_a 1] [lindex $latch_b 1] [lindex $r_inv_n 1]] {
+            gateline $place
+        }
+        foreach strip_x {9.1 10.06 11.54 12.5} {
+            dev::rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
+        }
+        gatepad 9.385 $b1
+        dev::rect li 9.355 [expr {$b1 - 0.085}] 10.145 [expr {$b1 + 0.085}]
+        gatepad 10.395 $b1
+        dev::rect li 10.365 [expr {$b1 - 0.085}] 12.245 [expr {$b1 + 0.085}]
+        gatepad 10.935 $b2
+        dev::rect li 9.975 [expr {$b2 - 0.085}] 11.235 [expr {$b2 + 0.085}]
+        gatepad 11.945 $b1
+        foreach x {9.52 12.08} { to_vss $x; to_vdd $x }
+        to_vdd 10.8
+        dev::rect li 10.985 1.7 11.155 2.19
+        dev::mcon 10.53 $n2
+        dev::mcon 11.07 $n3
+        dev::mcon 10.06 $p2
+        dev::mcon 11.54 $p3
 
-    # NOR latch: one pMOS strip with the series pairs, two nMOS strips
-    set nor_p [pstrip 12.905 2.0 {{Q 0.27} {0.15} {"" 0.5} {0.15} {VDD 0.81} {0.15} {"" 0.5} {0.15} {QB 0.27}}]
-    set nor_n1 [nstrip 12.905 0.84 {{Q 0.27} {0.15} {VSS 0.5} {0.15} {Q 0.27}}]
-    set nor_n2 [nstrip 14.515 0.84 {{QB 0.27} {0.15} {VSS 0.5} {0.15} {QB 0.27}}]
-    foreach index {1 3 5 7} {
-        gateline [lindex $nor_p $index]
-    }
-    foreach strip_x {13.04 15.72} {
-        dev::rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
-    }
-    gatepad 13.325 $b1
-    gatepad 13.975 $b1
-    gatepad 14.515 $b1
-    gatepad 15.165 $b1
-    foreach x {13.575 15.185} { to_vss $x }
-    to_vdd 14.38
+        # NOR latch: one pMOS strip with the series pairs, two nMOS strips
+        set nor_p [pstrip 12.905 2.0 {{Q 0.27} {0.15} {"" 0.5} {0.15} {VDD 0.81} {0.15} {"" 0.5} {0.15} {QB 0.27}}]
+        nstrip 12.905 0.84 {{Q 0.27} {0.15} {VSS 0.5} {0.15} {Q 0.27}}
+        nstrip 14.515 0.84 {{QB 0.27} {0.15} {VSS 0.5} {0.15} {QB 0.27}}
+        foreach index {1 3 5 7} {
+            gateline [lindex $nor_p $index]
+        }
+        foreach strip_x {13.04 15.72} {
+            dev::rect li [expr {$strip_x - 0.085}] 0.22 [expr {$strip_x + 0.085}] 5.18
+        }
+        gatepad 13.325 $b1
+        gatepad 13.975 $b1
+        gatepad 14.515 $b1
+        gatepad 15.165 $b1
+        foreach x {13.575 15.185} { to_vss $x }
+        to_vdd 14.38
 
-    # Q and QB cross connections
-    dev::rect li 14.025 1.0 14.195 [expr {$n3 + 0.085}]
-    dev::rect li 15.135 [expr {$n3 - 0.085}] 15.465 $b1
-    foreach x {13.04 14.11 15.3} { dev::mcon $x $n3 }
-    m1track $n3 13.04 15.3
-    dev::rect li 14.565 1.0 14.735 [expr {$n4 + 0.085}]
-    dev::rect li 13.295 [expr {$n4 - 0.085}] 13.625 $b1
-    foreach x {13.46 15.72} { dev::mcon $x $n4 }
-    track_contact 14.65 $n4
-    m1track $n4 13.46 15.72
+        # Q and QB cross connections
+        dev::rect li 14.025 1.0 14.195 [expr {$n3 + 0.085}]
+        dev::rect li 15.135 [expr {$n3 - 0.085}] 15.465 $b1
+        foreach x {13.04 14.11 15.3} { dev::mcon $x $n3 }
+        m1track $n3 13.04 15.3
+        dev::rect li 14.565 1.0 14.735 [expr {$n4 + 0.085}]
+        dev::rect li 13.295 [expr {$n4 - 0.085}] 13.625 $b1
+        foreach x {13.46 15.72} { dev::mcon $x $n4 }
+        track_contact 14.65 $n4
+        m1track $n4 13.46 15.72
 
-    # S and R to the NOR gates on metal2
-    dev::via_stack 9.1 3.0
-    m2wire 9.1 3.0 14.65 3.0
-    m2wire 14.65 3.0 14.65 $b1
-    dev::via_stack 14.65 $b1
-    dev::via_stack 12.5 $n4
-    m2wire 12.5 $n4 14.11 $n4
-    m2wire 14.11 $n4 14.11 $b1
-    dev::via_stack 14.11 $b1
+        # S and R to the NOR gates on metal2
+        dev::via_stack 9.1 3.0
+        m2wire 9.1 3.0 14.65 3.0
+        m2wire 14.65 3.0 14.65 $b1
+        dev::via_stack 14.65 $b1
+        dev::via_stack 12.5 $n4
+        m2wire 12.5 $n4 14.11 $n4
+        m2wire 14.11 $n4 14.11 $b1
+        dev::via_stack 14.11 $b1
 
-    # Output inverter
-    set out_n [nstrip 16.125 0.64 {{VSS 0.27} {0.15} {OUT 0.27}}]
-    set out_p [pstrip 16.125 1.26 {{VDD 0.27} {0.15} {OUT 0.27}}]
-    gateline [lindex $out_n 1]
-    gatepad 16.125 $b1
-    dev::rect li 15.635 [expr {$b1 - 0.085}] 16.425 [expr {$b1 + 0.085}]
-    dev::rect li 16.595 0.22 16.765 5.18
-    to_vss 16.26
-    to_vdd 16.26
-    dev::via_stack 16.68 $b2
+        # Output inverter
+        set out_n [nstrip 16.125 0.64 {{VSS 0.27} {0.15} {OUT 0.27}}]
+        pstrip 16.125 1.26 {{VDD 0.27} {0.15} {OUT 0.27}}
+        gateline [lindex $out_n 1]
+        gatepad 16.125 $b1
+        dev::rect li 15.635 [expr {$b1 - 0.085}] 16.425 [expr {$b1 + 0.085}]
+        dev::rect li 16.595 0.22 16.765 5.18
+        to_vss 16.26
+        to_vdd 16.26
+        dev::via_stack 16.68 $b2
     }
 
     # Wells and rails
@@ -374,18 +372,18 @@ proc draw_ml_sense {} {
     box ${offset}um 0um ${offset}um 0um
     getcell sense_amp
 
-    set tap [taps 0.135]
+    taps 0.135
 
     # Precharge and keeper
-    set pre [pstrip 0.815 1.5 {{VDD 0.27} {0.15} {ML 0.27}}]
-    set keep [pstrip 1.775 0.42 {{ML 0.27} {1.0} {VDD 0.27}}]
+    pstrip 0.815 1.5 {{VDD 0.27} {0.15} {ML 0.27}}
+    pstrip 1.775 0.42 {{ML 0.27} {1.0} {VDD 0.27}}
     dev::rect li 1.285 4.72 1.995 4.89
     to_vdd 0.95
     to_vdd 3.18
 
     # Keeper control inverter, fed back from the matchline
     set fb_n [nstrip 3.585 0.42 {{KEEP_B 0.27} {0.15} {VSS 0.27}}]
-    set fb_p [pstrip 3.585 0.84 {{KEEP_B 0.27} {0.15} {VDD 0.27}}]
+    pstrip 3.585 0.84 {{KEEP_B 0.27} {0.15} {VDD 0.27}}
     gateline [lindex $fb_n 1]
     dev::rect li 3.63 0.22 3.805 5.18
     to_vss 4.14
@@ -399,7 +397,6 @@ proc draw_ml_sense {} {
     # Matchline on metal1 from the left edge, and on metal2 along the bottom
     # edge to the sense amplifier's INP
     gatepad 4.005 $p3
-    dev::rect li 1.285 3.68 1.455 4.0
     dev::mcon 1.37 $p3
     dev::mcon 4.14 $p3
     dev::rect m1 0 [expr {$p3 - 0.13}] 4.285 [expr {$p3 + 0.13}]
