@@ -1,0 +1,185 @@
+# Layout
+
+The drawn block is ml8, one matchline of eight cells with its sense amplifier. Every
+layout is a Magic Tcl script in `layout/` that paints its own rectangles through the
+procs in `layout/devices.tcl` (a MOS strip with its contacts, taps, contacts and vias,
+port labels, and a shift and mirror transform). The scripts write `.mag` files into
+`build/layout/`, which is not committed. Each one is run from the project root, for
+example:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/tcam_cell.tcl
+```
+
+A script that sets `layout_library` before it sources a block's file gets that block's
+procs (`draw_tcam_cell`) without the build.
+
+## tcam_cell
+
+The cell is 7.2 um along the word line by 5.4 um along the bitlines (38.88 um2), the
+pitch that the wire estimates of the schematic assume. The X half is drawn on the left
+and the Y half is the same drawing mirrored about the vertical centre line, so the two
+halves match device for device. Going up a half, the compare stack (match-line contact,
+gate X, gate SLB, VSS contact) sits under the ML rail, and its search-line gate is
+contacted below it, straight under its metal2 line. Above it, each pull-down shares one
+diffusion with its access device: the access devices use the top 0.42 um of the 1.2 um
+pull-down diffusion, which steps out 0.25 um from the pull-down gates. The
+cross-coupling is made in local interconnect in the gap between the n and p devices,
+where both storage gates are contacted on one row. XB reaches gate XB from below and X
+reaches gate X from above, and the word-line gates are contacted at the ends of the same
+row under the WL rail. The pull-ups sit above the gap, with the n-tap strip under the VDD
+rail. Gate X is one poly line from the compare stack up through both inverters. The
+substrate tap is at the cell's centre under the VSS rail, and the n-well runs across the
+full width from y = 3.33 um up to the top edge.
+
+Local wiring is in local interconnect. Metal1 carries the four rails and the via pads of
+the vertical lines, metal2 carries the bitlines and search lines, and nothing is drawn
+above metal2. The devices are drawn 0.3 um above the lower edge, so rows can be stacked
+either way up: Magic finds no error in two cells stacked directly or mirrored about
+their common edge.
+
+| Port | Layer | Position (um, centre) | Width (um) |
+|---|---|---|---|
+| ML | metal1, full width | y = 1.00 | 0.30 |
+| VSS | metal1, full width | y = 1.60 | 0.40 |
+| WL | metal1, full width | y = 3.175 | 0.35 |
+| VDD | metal1, full width | y = 4.85 | 0.40 |
+| BLX | metal2, full height | x = 0.68 | 0.20 |
+| SLB | metal2, full height | x = 2.49 | 0.20 |
+| BLXB | metal2, full height | x = 2.92 | 0.20 |
+| BLYB | metal2, full height | x = 4.28 | 0.20 |
+| SL | metal2, full height | x = 4.71 | 0.20 |
+| BLY | metal2, full height | x = 6.52 | 0.20 |
+
+Cells placed side by side at a pitch of 7.2 um in the same orientation join their rails
+and n-wells by abutment. The nearest shapes of two such cells are their n-tap
+diffusions, 0.36 um apart, and BLY of one cell lies 1.36 um from BLX of the next, centre
+to centre.
+
+`signoff run signoff/ml8.toml --only drc,lvs` passes DRC (Magic's full rules and the
+kit's KLayout deck) and LVS on tcam_cell: 16 devices with the schematic's sizes and all
+ten ports match `build/xschem/tcam_cell.spice`. Two abutted copies, flattened from
+Magic's GDS and checked with Magic's full rules and Euclidean spacing, have no error.
+`signoff extract signoff/ml8.toml tcam_cell` gives the total wiring capacitance of each
+net of a lone cell, with no neighbours:
+
+| Net | Capacitance (fF) |
+|---|---|
+| WL | 2.17 |
+| ML | 1.55 |
+| SL, SLB | 1.23 each |
+| BLXB, BLYB | 1.16 each |
+| BLX, BLY | 0.84 each |
+| X, Y | 0.84 each |
+| XB, YB | 0.78 each |
+
+The schematic's wire estimate is 1.44 fF a cell for the word line and the matchline and
+1.08 fF for a bitline or search line. The drawn word line is 0.7 fF above its estimate,
+and the other lines are within 0.25 fF of theirs.
+
+## ml_sense and sense_amp
+
+`layout/ml_sense.tcl` draws both cells and saves them as `build/layout/sense_amp.mag`
+and `build/layout/ml_sense.mag`, where ml_sense holds sense_amp as a subcell. A script
+that sources it with `layout_library` set gets `draw_ml_sense`, which draws both. The
+kit's SRAM library has a cell of its own called sense_amp on Magic's search path, so the
+script takes that folder off the path before it creates or reads ours.
+
+Both cells are 5.4 um tall, the row pitch, with VSS on a 0.48 um metal1 rail along the
+bottom edge and VDD on one along the top edge. The nMOS devices stand on the VSS rail
+and the pMOS devices hang from the VDD rail, with a 1 um band between them for the poly
+contacts. The n-well runs from y = 2.7 um to 0.05 um above the top edge. Substrate and
+well taps sit under the rails at both ends of each cell and beside the input pair. A
+column of these cells stacks mirrored about the rails, VDD against VDD and VSS against
+VSS: two copies mirrored about either rail have no error under Magic's full rules. The
+same way up they do not fit, because the n-well of one cell then lies 0.19 um from the
+nMOS devices of the next.
+
+ml_sense is 22.86 um wide. From the left edge it holds a tap, the precharge device
+XMPRE, the long keeper XMKEEP and the inverter XMFBP/XMFBN that drives the keeper's gate
+KEEP_B from the matchline, and then sense_amp at x = 4.41 um. sense_amp (18.45 um) holds,
+from the left, the tail XMTAIL with the four SAE reset devices above it, the input pair
+between its two dummies, the S inverter, the cross-coupled latch, the R inverter, the
+NOR set-reset latch and the output inverter.
+
+The input pair is one nMOS diffusion strip of four 2 um by 0.3 um fingers in the order
+XMINP, XMINN, XMINN, XMINP (A B B A), so the two devices share one centroid. The strip
+reads DN, INP, TAIL, INN, DP, INN, TAIL, INP, DN: the tail is on the two shared
+sources, DN on the two ends and DP in the middle. The DP region is drawn 0.56 um long,
+twice the DN end regions, so that DN and DP have the same diffusion area. Each end of
+the strip has a dummy gate of the same size on a diffusion of its own, 0.27 um away,
+with its source, drain and gate all on VSS. LVS drops the two dummies as shorted
+devices. We first drew the dummies in the strip itself, where their source and drain
+are the strip's DN ends, and that loaded DN alone (failure note "sense_amp: input pair
+dummies on DN"). The latch nMOS pair XMLN and XMLP are
+mirror images in two diffusions, sharing their gate lines with the latch pMOS pair
+XMPN and XMPP above them, and the two reset pairs and the S and R inverters are mirror
+images too.
+
+Local interconnect carries the device contacts, the cross-coupling of the latch and
+the short gate connections. Metal1 carries the rails and the horizontal tracks: DN and
+DP run side by side from the reset devices to the latch, between two lines of TAIL, so
+that both see the same neighbours, and LN, LP, Q and QB have tracks of their own.
+Metal2 carries the vertical connections, S and R to the NOR latch, and the ports.
+Nothing is drawn above metal2.
+
+| Cell | Port | Layer | Position (um) |
+|---|---|---|---|
+| ml_sense | ML | metal1, left edge | y = 0.85 to 1.15, level with the cell row's ML rail |
+| ml_sense | PRE_B | metal2, top edge | x = 1.16 |
+| ml_sense | SAE_ML | metal2, top edge | x = 6.48 |
+| ml_sense | VREF | metal2, top edge | x = 10.695 |
+| ml_sense | MATCH | metal2, right edge | y = 2.94 |
+| both | VDD | metal1 rail, full width | y = 4.92 to 5.40 |
+| both | VSS | metal1 rail, full width | y = 0 to 0.48 |
+| sense_amp | INP | metal2, bottom edge | x = 5.275 |
+| sense_amp | INN | metal2, top edge | x = 6.285 |
+| sense_amp | SAE | metal2, top edge | x = 2.07 |
+| sense_amp | OUT | metal2, right edge | y = 2.94 |
+
+In ml_sense the matchline reaches INP along the bottom edge on metal2, and PRE_B,
+SAE_ML and VREF are vertical metal2 lines that join those of the next ml_sense in a
+mirrored column. A tcam_cell as drawn at present, placed against the left edge, joins
+ML by abutment, and its VDD rail (y = 4.65 to 5.05) overlaps ours from y = 4.92. In
+that placement Magic reports one metal1 width error at the VDD rail joint, where the
+two rails' top edges differ, and the cell's VSS rail (y = 1.40 to 1.80) does not reach
+ours, so the row needs a VSS wire and a patch at the VDD joint.
+
+`signoff run signoff/ml8.toml --only drc,lvs` passes DRC (Magic's full rules and the
+kit's KLayout deck) and LVS on both cells: 25 devices in sense_amp and 29 in ml_sense
+match `build/xschem/sense_amp.spice` and `build/xschem/ml_sense.spice` in kind, size and
+wiring, with all ports, after the fingers are merged and the two dummies dropped. The
+run takes 4 s. `signoff extract signoff/ml8.toml sense_amp ml_sense` writes the
+extracted netlists (30 devices in sense_amp, the dummies included) and gives this
+total wiring capacitance for the main nets of ml_sense:
+
+| Net | Capacitance (fF) |
+|---|---|
+| TAIL | 6.23 |
+| ML | 4.69 |
+| LN, LP | 4.52, 4.48 |
+| DN, DP | 4.43, 4.27 |
+| QB, Q | 2.73, 2.08 |
+| S, R | 2.17, 1.76 |
+| SAE_ML | 1.77 |
+| KEEP_B | 1.16 |
+| VREF | 1.10 |
+| MATCH | 0.76 |
+| PRE_B | 0.68 |
+
+The extracted sense_amp has a systematic offset. The sense offset bench
+(`benches/sense_offset.sp`), run in plain ngspice at tt (1.8 V, 27 C) with no mismatch
+and with `build/extracted/sense_amp.spice` in place of the schematic, gives +8.4 mV
+against -0.01 mV for the schematic: INP must be 8.4 mV above INN before OUT goes high.
+For the matchline this means a missing row is flagged 8.4 mV before its matchline
+reaches VREF, which is the safe direction for the race against SAE_ML. Most of it comes
+from DN's larger wiring capacitance to VSS (0.61 fF against 0.29 fF for DP), which is
+spread over the strip's ends, the dummies and the VSS rail: with the two made equal in
+the extracted netlist the same run gives 1.7 mV. How the offset was brought down from
+over 100 mV is in the failure note "sense_amp: systematic offset of the drawn cell".
+
+With a 50 mV input the same deck gives 381 ps from SAE to a falling OUT for the
+extracted cell against 280 ps for the schematic. These figures come from plain ngspice
+runs, not from signoff, and no bench of the project simulates the extracted sense_amp
+on its own. The search time of the drawn matchline is left to the ml8 bench, which is
+not built yet.
