@@ -9,4 +9,4 @@ The script now takes the SRAM folder off the search path and puts `build/layout`
 before it creates or reads our sense_amp, and it loads cells by their path in
 `build/layout`. The saved ml_sense names sense_amp without a path, and signoff reads
 ours: LVS of ml_sense against its schematic passes with 29 devices. A script that
-places ml_sense must do the same (`draw_ml_sense` does it).
+loads sense_amp by name must do the same (`draw_ml_sense` does it).
