@@ -31,5 +31,6 @@ column under the rail.
 What is left comes mostly from DN's larger wiring capacitance to VSS (0.61 fF against
 0.29 fF), from the strip's ends, which face the dummies, and from the rail. Made equal
 in the netlist, it leaves 1.7 mV. The split pair, which gives DP two ends of its own,
-was about 5 mV better than the single strip, but we kept the single strip that the
-architecture's layout plan asks for.
+was about 5 mV better than the single strip. We kept the single strip, in which the
+four fingers share one diffusion and one centroid, and the split is the change to make
+if the offset comes to matter more.
