@@ -162,7 +162,9 @@ Second review
        bound at all five.
      - medium
      - The extracted row's search time and flags run at all five corners.
-     - not built yet: the drawn ml8 and its configuration are pending.
+     - ml8 bench (``ml8.search_time_ns`` and ``ml8.flag_errors``) at all five
+       corners in ``signoff/ml8.toml``, on the extracted ml8; the search rows of
+       ``signoff/yamtac.toml`` run on the same extracted row.
 
 Review of the first cut
 -----------------------

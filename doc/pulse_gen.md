@@ -166,9 +166,18 @@ with a sigma of 20 ps (2.1%), so the plan's 2% is still missed by a little
 schematic). Both rows are met: the worst default pulse is 8.47 times the worst critical
 width at tt, and no cell flips at ff_hot.
 
+The 300-sample run is `make pulse-mismatch`: the code10_width bench of
+`scripts/sweeps.toml` (`benches/code10_width.sp`, the write deck with one write at code 10
+and SEL high) at tt with 300 fixed-seed mismatch samples, about 2.6 s of CPU a sample.
+Code 10 at the far cell's word-line pin has a mean of 716.2 ps and a sigma of 18.2 ps,
+2.54% of the mean, with samples from 667 to 762 ps (schematic). That misses the plan's
+2%, so row pulse_code10_sigma of the sweep fails and pulse_mismatch stays in
+`signoff/pending`.
+
 ## What was not run
 
-- No mismatch run of the pulse bench itself has been made (see Mismatch for what was).
+- No mismatch run of the pulse bench itself has been made. The 300-sample run uses one
+  write at code 10 in the write deck (see Mismatch).
 - The part of the width not shared by both edges was read at tt from a plain design
   deck outside the configuration (pulse_gen with the same PULSE and word-line loads,
   TRIG and the code lines from kit buffers), not from a bench row. At code 0 the word
