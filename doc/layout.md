@@ -209,17 +209,22 @@ puts the SL and SLB labels on each other's lines, and LVS fails on it.
 The ml8 bench is the search bench with row 15 built as ml8 plus columns 0 to 7 as
 schematic cells with estimated wires (`tcam_row_ml8` in `spice/row.spice`). The search
 misses by one bit in column 0, the far end of the matchline from the sense amplifier.
-The same netlist serves the search rows of `signoff/yamtac.toml`, so they also run on the
-extracted matchline. Figures from
+Because ml8 is simulated from its flat extracted netlist, the bench sets the stored
+states of its cells by their flat names (`xcell0_x`). Figures from
 `signoff sim signoff/ml8.toml ml8 --corner CORNER --samples 0` on the extracted ml8:
 
 | Corner | Search time (ns) | Strobe ratio | Match margin (mV) | Flag errors |
 |---|---|---|---|---|
-| tt | 1.115 | 1.86 | 731 | 0 |
-| ss_cold | 1.768 | 1.87 | 373 | 0 |
-| ff_hot | 0.846 | 1.71 | 804 | 0 |
-| sf_cold | 1.315 | 2.21 | 447 | 0 |
-| fs_hot | 1.054 | 1.53 | 798 | 0 |
+| tt | 1.121 | 1.86 | 731 | 0 |
+| ss_cold | 1.777 | 1.87 | 377 | 0 |
+| ff_hot | 0.849 | 1.71 | 804 | 0 |
+| sf_cold | 1.321 | 2.21 | 450 | 0 |
+| fs_hot | 1.059 | 1.53 | 798 | 0 |
 
 The limit is 3.0 ns. The schematic row gave 1.021 ns at tt, so the drawn matchline with
-its sense amplifier costs about 0.1 ns there.
+its sense amplifier costs about 0.1 ns there. The search rows of `signoff/yamtac.toml`
+run the same deck on the same extracted row, but that configuration simulates the kit's
+standard cells from their schematics where ml8's simulates them from their extracted
+layouts. The control phases then differ a little, which shows at the cold corners: the
+match margin at ss_cold is 656 mV there against 377 mV here, while the search times
+agree within 0.4%.
