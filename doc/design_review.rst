@@ -162,9 +162,10 @@ Second review
        bound at all five.
      - medium
      - The extracted row's search time and flags run at all five corners.
-     - ml8 bench (``ml8.search_time_ns`` and ``ml8.flag_errors``) at all five
-       corners in ``signoff/ml8.toml``, on the extracted ml8; the search rows of
-       ``signoff/yamtac.toml`` run on the same extracted row.
+     - ml8 bench (``ml8.search_time_ns``, with ``flag_errors`` printed) at all
+       five corners in ``signoff/ml8.toml``, on the extracted ml8, and the search
+       rows of ``signoff/yamtac.toml`` (search_time, search_flags) on the same
+       extracted row at all five corners.
 
 Review of the first cut
 -----------------------

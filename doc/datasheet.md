@@ -5,9 +5,10 @@ key in one clock cycle and raises its own MATCH flag. Entries are written and re
 through bitlines like an SRAM, one entry per cycle. The macro runs from a single
 supply of 1.62 to 1.98 V at 0 to 85 C in SKY130.
 
-All figures here come from the schematic with estimated wire loads (no layout is
-drawn yet), and each names the bench that made it. The results table in the README
-gives the runs.
+The figures here come from the schematic with estimated wire loads, except the search
+figures, whose row 15 holds the drawn and extracted ml8 (its last eight cells with their
+sense amplifier). Each figure names the bench that made it, and the results table in the
+README gives the runs.
 
 ## Pins
 
@@ -71,6 +72,23 @@ signoff/yamtac.toml powerup --corner CORNER`, schematic):
 
 The function bench runs the macro at these times. A shorter high time may serve
 searches and default-code writes alone, but it is not characterised.
+
+A search takes from the search-line edge to a valid MATCH flag, with a one-bit miss at
+the far end of row 15's matchline (search bench, `signoff sim signoff/yamtac.toml search
+--corner CORNER`, row 15 with ml8 extracted):
+
+| Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Search time (ns) | 1.12 | 1.78 | 0.85 | 1.32 | 1.06 |
+
+## Layout
+
+ml8, one matchline of eight cells with its ml_sense, is drawn (`layout/ml8.tcl`,
+`doc/layout.md`). The cell is 7.2 by 5.4 um and ml_sense 22.86 by 5.4 um, so a row
+of 16 cells with its sense amplifier is about 139 um long. The drawn ml8 covers
+444 um2.
+
+![ml8 layout](ml8_layout.png)
 
 ## Test mode
 
