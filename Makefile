@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout generated test clean function crossings sensitivity pulse-1g pulse-mismatch
+.PHONY: all netlists layout generated test clean function crossings sensitivity pulse-1g pulse-mismatch device-sigma
 
 all: netlists layout generated
 
@@ -70,6 +70,10 @@ sensitivity: netlists
 # code 10's width over 300 mismatch samples at tt (about 13 CPU minutes); doc/pulse_gen.md has the result
 pulse-mismatch: netlists layout
 	signoff sim scripts/sweeps.toml code10_width --corner tt --samples 300 -j 3 --out build/pulse_mismatch
+
+# threshold sigma of each cell device size, 200 diode-connected devices at tt (doc/cell_sizing.md)
+device-sigma:
+	python3 scripts/device_sigma.py --count 200
 
 clean:
 	rm -rf build

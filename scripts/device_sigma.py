@@ -2,12 +2,13 @@
 """Threshold sigma of the cell's device sizes from the kit's mismatch model, by a short Monte Carlo run."""
 
 import argparse
+import os
 import re
 import statistics
 import subprocess
 from pathlib import Path
 
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
+KIT = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined"
 HEADER = f"""* device sigma at tt, 1.8 V, 27 C, with the kit's mismatch switched on
 .param MC_MM_SWITCH=1
 .param MC_PR_SWITCH=0
