@@ -43,7 +43,7 @@ silently. IREF comes from 10 uA with 10 Mohm and 2 pF beside it.
 with the kit's mismatch switched on (tt, seed 1) and takes the spread of VGS as the
 threshold sigma. It runs ngspice in the hs compatibility mode that signoff uses, because
 without it the same devices came out 12 to 14% tighter. The table comes from
-`python3 scripts/device_sigma.py --count 200`. The nfet figures are 2.2 to 4.3 times the
+`make device-sigma` (`python3 scripts/device_sigma.py --count 200`). The nfet figures are 2.2 to 4.3 times the
 Pelgrom term of 3.356 mV um, as the kit's small-device factors predict. The pfet figures
 come out slightly below the 5.856 mV um term, so we use the measured values.
 
