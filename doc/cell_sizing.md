@@ -14,7 +14,7 @@ pull-up of comparable strength.
 | MPX, MPXB, MPY, MPYB (pfet_01v8) | 0.84/0.15 | pull-up | Fights the access device during a write, so the cell sets its own critical width. Wider pull-ups pushed the critical width at fs_hot toward half of code 10 (see the trials below). |
 | MNX, MNXB, MNY, MNYB (nfet_01v8) | 1.2/0.15 | pull-down | Unchanged. Cell ratio 1.2/0.42 = 2.86 (at least 1.6 is needed for the code-15 read at ff_hot). |
 | MAX, MAXB, MAY, MAYB (nfet_01v8) | 0.42/0.15 | access | Minimum size. Weak against the pull-up, and its large threshold spread is what the screen is meant to see. |
-| MDX, MSX, MDY, MSY (nfet_01v8) | 0.84/0.15 | compare | Unchanged; part of the search path. |
+| MDX, MSX, MDY, MSY (nfet_01v8) | 0.5/0.15 | compare | Narrowed from 0.84 um into the search-time slack to cut search energy (`doc/search_energy.md`). |
 
 The calibrated loads that stand for access devices were resized with them: `wl_gates_15`
 in the write deck, and `wl_gates_16` and `bitline_drains_15` in `spice/loads.spice`. Their
