@@ -79,15 +79,20 @@ a run at four crossings of the supply, temperature and process ranges in
 
 ## Using it
 
-The tools come with the machine image: ngspice 45, xschem, Icarus Verilog, the
-SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+The tools come with the machine image: ngspice 45, xschem, Magic, netgen, KLayout,
+Icarus Verilog, the SKY130 PDK under `PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a
 `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make function` | Netlists the leaf cells and runs the main job, the function bench at the typical corner |
-| `make test` | Netlists the leaf cells, installs pytest and runs the project's tests |
+| `make function` | Netlists the leaf cells, draws ml8 and runs the main job, the function bench at the typical corner |
+| `make test` | Netlists the leaf cells, draws ml8, installs pytest and runs the project's tests |
+
+`make layout` draws ml8 into `build/layout/`, and `make generated` types every generated
+file out again under `build/generated/`, where signoff's rebuilt check compares it with
+the committed one.
 
 These targets run outside CI, and their results are recorded in `doc/`:
 
@@ -96,9 +101,12 @@ These targets run outside CI, and their results are recorded in `doc/`:
 | `make sensitivity` | Bisects the critical width with each device of a cell half shifted by two sigma, at every corner (about 13 CPU minutes) |
 | `make crossings` | Runs each block's shortest bench at four crossings of the ranges (`doc/crossings.md`) |
 | `make pulse-1g` | Runs the pulse bench at tt with 1 Gohm instead of 10 Mohm beside the IREF source |
+| `make pulse-mismatch` | Runs code 10's width over 300 mismatch samples at tt (`doc/pulse_gen.md`, about 13 CPU minutes) |
+| `make device-sigma` | Measures the threshold sigma of each cell device size, 200 devices at tt (`doc/cell_sizing.md`) |
 
-CI (`.ci/run`) builds everything from source, runs the tests, prints the pending
-list and runs `signoff run` whole on each configuration in `signoff/`, with as many
+CI (`.ci/run`) builds everything from source (netlists, the ml8 layout and the
+generated files), runs the tests, prints the pending list and runs `signoff run` whole
+on each configuration in `signoff/` (`yamtac.toml` and `ml8.toml`), with as many
 simulations at once as memory allows at 4.5 GB each. It prints its wall time and each
 bench's CPU time, read from /proc while signoff runs.
 
@@ -116,6 +124,12 @@ real word-line driver, column 15's write and read path and pulse_gen, and serves
 write_margin, read_disturb, weak_code, the screen's bisection and `make sensitivity`.
 Each calibrated load has a calibration bench (`benches/cal_*.sp`) whose error is a row
 of `signoff/yamtac.toml`.
+
+ml8, one matchline of eight cells with its ml_sense, is drawn by the Magic Tcl scripts
+in `layout/` (`doc/layout.md`, `doc/ml8_layout.png`). Its own configuration,
+`signoff/ml8.toml`, runs DRC, LVS, extraction and the ml8 bench. In the search path,
+row 15 is ml8 with columns 0 to 7 as schematic cells (`tcam_row_ml8`), so the search
+rows of `signoff/yamtac.toml` run on the extracted matchline as well.
 
 Wire loads come from a floorplan estimate: a cell pitch of 7.2 um along the word line
 and matchline and 5.4 um along the bitlines and search lines, and 0.2 fF per um of
