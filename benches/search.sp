@@ -11,16 +11,18 @@ vsupply supply 0 {vdd}
 vss vss 0 0
 
 * clock and the column 0 key bit through kit buffers
-* A long first precharge (5 ns) lets the cared row settle before search 1, which matches everywhere.
-* Key bit 0 and every ROWMISS flip in the low phase, so search 2 misses by one bit in every row.
-* They flip back in the next low phase, which is the datasheet's minimum of 1.5 ns, so search 3
-* matches everywhere right after the miss, while the matchlines and mid nodes recharge.
-vclk clk_src 0 pwl(0 0 5n 0 5.05n {vdd} 9n {vdd} 9.05n 0 11n 0 11.05n {vdd} 15n {vdd} 15.05n 0
-+ 16.55n 0 16.6n {vdd} 20.5n {vdd} 20.55n 0)
+* The first precharge (2 ns) lets the cared row settle before search 1, which matches everywhere.
+* Every high phase is the datasheet's minimum of 3.5 ns. Key bit 0 and every ROWMISS flip in the
+* next low phase, so search 2 misses by one bit in every row. That low phase stays at 2 ns, because
+* at 1.5 ns the replica starts search 2 from a lower matchline at ss_cold and sf_cold and strobes
+* earlier. The key flips back in the next low phase, which is the datasheet's minimum of 1.5 ns,
+* so search 3 matches everywhere right after the miss, while the matchlines and mid nodes recharge.
+vclk clk_src 0 pwl(0 0 2n 0 2.05n {vdd} 5.5n {vdd} 5.55n 0 7.5n 0 7.55n {vdd} 11n {vdd} 11.05n 0
++ 12.55n 0 12.6n {vdd} 16.05n {vdd} 16.1n 0)
 xbclk clk_src vss vss supply supply clk sky130_fd_sc_hd__buf_2
-vkey0 key0_src 0 pwl(0 0 10n 0 10.05n {vdd} 15.8n {vdd} 15.85n 0)
+vkey0 key0_src 0 pwl(0 0 6.5n 0 6.55n {vdd} 11.8n {vdd} 11.85n 0)
 xbkey0 key0_src vss vss supply supply key0 sky130_fd_sc_hd__buf_2
-vmiss miss_src 0 pwl(0 0 10n 0 10.05n {vdd} 15.8n {vdd} 15.85n 0)
+vmiss miss_src 0 pwl(0 0 6.5n 0 6.55n {vdd} 11.8n {vdd} 11.85n 0)
 xbmiss miss_src vss vss supply supply rowmiss sky130_fd_sc_hd__buf_2
 
 * control phases from the macro's own control cells
@@ -110,7 +112,7 @@ set noaskquit
 save sae pre_b supply i(vkml) i(vsml) xsp.slrd xsp.sld0 xsp.slf0 xsp.vref match0 match1 match2 match3 match4 match5 match6 match7 match8
 + match9 match10 match11 match12 match13 match14 match15 xsp.ml_0 xsp.ml_1 xsp.ml_2 xsp.ml_3 xsp.ml_4
 + xsp.ml_5 xsp.ml_6 xsp.ml_7 xsp.ml_8 xsp.ml_9 xsp.ml_10 xsp.ml_11 xsp.ml_12 xsp.ml_13 xsp.ml_14 xsp.ml_15
-tran 25p 22n
+tran 25p 17.55n
 let level = v(supply)[0]
 let half = level / 2
 set supply_value = "$&level"
@@ -192,12 +194,12 @@ meas tran sl_rise trig v(xsp.slf0) val=$&low_level rise=1 targ v(xsp.slf0) val=$
 * flags at the end of each search and again at the end of the next precharge
 let errors = 0
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran hit$row find v(match$row) at=8.95n
-  meas tran held$row find v(match$row) at=10.95n
-  meas tran miss$row find v(match$row) at=14.95n
-  meas tran kept$row find v(match$row) at=16.5n
-  meas tran rehit$row find v(match$row) at=20.45n
-  meas tran reheld$row find v(match$row) at=21.95n
+  meas tran hit$row find v(match$row) at=5.45n
+  meas tran held$row find v(match$row) at=7.45n
+  meas tran miss$row find v(match$row) at=10.95n
+  meas tran kept$row find v(match$row) at=12.5n
+  meas tran rehit$row find v(match$row) at=16n
+  meas tran reheld$row find v(match$row) at=17.5n
   if hit$row < half or held$row < half or rehit$row < half or reheld$row < half
     let errors = errors + 1
   end

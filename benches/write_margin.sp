@@ -59,8 +59,8 @@ let rise = 0
 let fall = 0
 let widest = 0
 let default_ps = 0
-* delay from the SEL fall at the bench to the word-line fall, a first guess
-let lag = 150p
+* delay from the SEL fall at the bench to the word-line fall
+let lag = 0
 let start = 0
 let t1 = 0
 let t2 = 0
@@ -131,13 +131,28 @@ destroy all
 
 * The search starts near the corner's nominal critical width and steps outward, doubling the
 * step, until one trial passes and one fails. Bisection then runs until the measured widths of
-* the closest passing and failing trials lie within 2 ps, or 14 trials. A trial is judged on the
+* the closest passing and failing trials lie within 2 ps, or 20 trials. A trial is judged on the
 * cell's settled state 600 ps after the word line falls. Write enable falls and the precharge
 * starts 150 ps after the word line, as in the read-back below, so that both see the same edges.
+* The first guess of the lag puts the first trial's SEL fall where the nominal cell's bracket
+* lies. At 1.98 V the word line's delay tells ff_hot (1.17 ns) from fs_hot (1.25 ns), whose cell
+* needs about 60 ps more. The write of zero starts from the passing trial of the write of one.
 if supply lt 1.7
-  let start = 130p
+  let start = 127p
+  let lag = 308p
 else
-  let start = 95p
+  if supply lt 1.9
+    let start = 108p
+    let lag = 226p
+  else
+    if rise lt 1.21n
+      let start = 90p
+      let lag = 178p
+    else
+      let start = 151p
+      let lag = 207p
+    end
+  end
 end
 foreach write 1 0
   if $write = 0
@@ -147,9 +162,12 @@ foreach write 1 0
     reset
     alter @vc2[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
     alter @vc0[pwl] = [ 0 $&vhigh 100n $&vhigh 100.03n $&vhigh ]
+    if high gt 0
+      let start = high
+    end
   end
   let width = start
-  let stride = 12p
+  let stride = 4p
   let low = -1
   let high = -1
   let pass_ps = -1
@@ -229,7 +247,7 @@ foreach write 1 0
     end
     destroy all
     let step = step + 1
-    if step ge 14
+    if step ge 20
       let open = 0
     end
     if (low ge 0) * (high ge 0) * (pass_ps - fail_ps le 2)
