@@ -303,9 +303,10 @@ foreach write 1 0
       end
 
       * The passing width must read the new value in both halves, and the failing width the old
-      * value in at least one. A read with no word-line pulse counts against the bracket as well.
+      * value in at least one. A read whose word-line pulse is not code 10's (none, or a stray
+      * pulse from a PULSE that has not run out) counts against the bracket as well.
       let readbacks = readbacks + 1
-      if read_width lt 100p
+      if abs(read_width * 1e12 - default_ps) gt 0.1 * default_ps
         let readback_errors = readback_errors + 1
       else
         if expect_new
