@@ -35,7 +35,17 @@ through column 15's sense amplifiers. The passing width must read the new value 
 halves and the failing width the old value in at least one half, which is the
 specification's definition of a failed write. A read-back that disagrees is counted in
 `write_margin.readback_errors`, whose row allows none, so the run fails instead of passing
-silently. IREF comes from 10 uA with 10 Mohm and 2 pF beside it.
+silently. A read whose word-line pulse is more than 10% away from code 10's applied width
+counts there too. IREF comes from 10 uA with 10 Mohm and 2 pF beside it.
+
+The bisection runs on the time of the SEL fall, and the first trial of the write of one is
+aimed at the nominal cell's bracket at that corner. The deck guesses the delay from the SEL
+fall to the word line's fall from the supply, and at 1.98 V it tells ff_hot from fs_hot by
+the word line's delay (1.17 against 1.25 ns), because the fs_hot cell needs about 60 ps
+more. From there the search steps outward by 4 ps, doubling the step until it has a
+passing and a failing trial, and the write of zero starts from the passing trial of the
+write of one. Every transient keeps a 10 ps step, since 20 ps moved the critical width by
+2.5 ps (failure note "write_margin: what broke while cutting the bench's cost").
 
 ## Threshold sigma
 
@@ -80,6 +90,41 @@ tt was 1.7 ps sigma, against 7.8 ps now. Note that ss_cold takes 13.1 s a sample
 schematic) gives no flipped cell and no misread, with the low node rising by at most
 178 mV (232 to 250 mV with the first cut's sizes) under code-15 read pulses of 1033 to
 1100 ps (row read_disturb_width, at least 816 ps). It takes 3.2 s a sample.
+
+## Cost of the write-margin bench
+
+Every transient of the bench starts at TRIG, and the word line rises only 1.2 to 1.6 ns
+later, once pulse_gen's replica ramp has tripped. A bisection trial therefore costs about
+0.45 s of CPU however short its pulse, a trial that has to be run again to settle about
+1 s, and each of the four read-backs about 1.3 s. The bisection used to start from a fixed
+guess of 150 ps for the delay from the SEL fall to the word line's fall and a 12 ps step,
+so the first trial of the write of one came out 40 to 185 ps wider than the critical width
+(except at fs_hot), and most trials walked back from there. It now starts at the corner's
+nominal bracket, as described above.
+
+Each row below is `signoff sim signoff/yamtac.toml write_margin --corner C --samples 0 -j 1`
+(schematic), first on commit 8b709ea and then on commit cfdf0e8. The critical widths of
+both writes stay within 1 ps, which is about the bisection's own resolution. Each cell gives
+the figure before and after. CPU time on this shared machine moves by 10 to 20% with the
+load, so the CPU column comes from running both inlined decks side by side in plain ngspice
+(the same decks, with the same figures).
+
+| Corner | Trials | Write 1 (ps) | Write 0 (ps) | Pulse ratio | CPU (s) |
+|---|---|---|---|---|---|
+| tt | 18 / 8 | 108.1 / 108.1 | 107.5 / 108.1 | 6.62 / 6.62 | 16.9 / 12.3 |
+| ss_cold | 20 / 8 | 148.7 / 147.9 | 148.8 / 147.9 | 4.46 / 4.49 | 20.7 / 13.6 |
+| ff_hot | 14 / 8 | 90.3 / 90.9 | 90.2 / 90.9 | 7.84 / 7.79 | 14.3 / 11.5 |
+| sf_cold | 18 / 10 | 104.5 / 104.9 | 105.6 / 104.9 | 6.81 / 6.85 | 16.3 / 12.5 |
+| fs_hot | 14 / 8 | 150.4 / 151.0 | 152.0 / 151.0 | 4.45 / 4.48 | 14.3 / 11.0 |
+
+The 30-sample run at ss_cold, the slowest corner
+(`signoff sim signoff/yamtac.toml write_margin --corner ss_cold --samples 30 -j 2`, commit
+cfdf0e8, schematic), took 8 to 16 trials a sample (10.8 on average) and 427 s of CPU, or
+14.2 s a sample with two runs at once, against the plan's 12 s. Its worst pulse ratio is
+3.82, as in the last CI run, every bracket was 1.63 ps or narrower and no read-back
+contradicted its bracket. What is left is mostly fixed: the four read-backs (about 5 s),
+the set-up and the two code measurements (about 2 s), and 1.4 settling reruns a sample on
+average at ss_cold.
 
 ## Sensitivity
 
