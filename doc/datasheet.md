@@ -57,6 +57,13 @@ falling edge of CLK.
 | CLK high | 3.5 | ns | covers a code 15 read (1020 ps pulse) and a search at ss_cold |
 | CLK low | 1.5 | ns | precharge of matchlines, bitlines and the pulse generator |
 | Input change | | | only while CLK is low |
+| MATCH, RX, RY valid | 0.5 | ns | after CLK falls, held through the precharge until the next operation |
+
+The outputs are sampled in the low phase, as the function bench does. At ss_cold with the
+minimum high time the search path's last flag settles 0.4 ns before CLK falls when the
+kit's cells in the control block are simulated from their schematics (search bench), but
+0.12 ns after it when they are simulated from their extracted layouts (ml8 bench), because
+the control phases then arrive about 0.5 ns later.
 
 After power-up, VDD must be at its final value for at least 2 us, with IREF applied,
 before the first operation. Within that time the IREF node (about 1.8 pF of mirror

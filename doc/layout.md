@@ -215,11 +215,19 @@ states of its cells by their flat names (`xcell0_x`). Figures from
 
 | Corner | Search time (ns) | Strobe ratio | Match margin (mV) | Flag errors |
 |---|---|---|---|---|
-| tt | 1.121 | 1.86 | 731 | 0 |
-| ss_cold | 1.777 | 1.87 | 377 | 0 |
-| ff_hot | 0.849 | 1.71 | 804 | 0 |
-| sf_cold | 1.321 | 2.21 | 450 | 0 |
-| fs_hot | 1.059 | 1.53 | 798 | 0 |
+| tt | 1.122 | 1.86 | 731 | 0 |
+| ss_cold | 1.778 | 1.86 | 377 | 16 |
+| ff_hot | 0.850 | 1.71 | 793 | 0 |
+| sf_cold | 1.321 | 2.21 | 448 | 0 |
+| fs_hot | 1.058 | 1.53 | 794 | 0 |
+
+At ss_cold every flag is still high 50 ps before CLK falls at the end of the missing
+search and low 1.45 ns into the precharge, so all 16 rows count one error. The search
+bench runs at the datasheet's minimum high time of 3.5 ns, and here the control block's
+kit cells are simulated from their extracted layouts, which delays the control phases by
+about 0.5 ns: the last flag falls 0.12 ns after CLK. The datasheet gives the outputs as
+valid 0.5 ns after CLK falls, which this meets. No row of ml8's configuration judges the
+flags.
 
 The limit is 3.0 ns. The schematic row gave 1.021 ns at tt, so the drawn matchline with
 its sense amplifier costs about 0.1 ns there. The search rows of `signoff/yamtac.toml`
