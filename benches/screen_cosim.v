@@ -26,12 +26,11 @@ module screen_cosim (
 );
 
   wire busy;
-  reg  done_seen;
 
-  // two falling edges after done, so the results have settled when the run is stopped
+  // one falling edge after done, so the results have settled when the run is stopped
   always @(negedge clk or negedge rst_n)
-    if (!rst_n) {finished, done_seen} <= 2'b00;
-    else {finished, done_seen} <= {done_seen, done};
+    if (!rst_n) finished <= 1'b0;
+    else finished <= done;
 
   screen_ctrl controller (
       .clk(clk), .rst_n(rst_n), .start(start),

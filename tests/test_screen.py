@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from yamtac.screen import MISSED_FAILURE_STEPS, NONE, code_error_steps, first_failing_code, steps_between
+from yamtac.screen import (MISSED_FAILURE_STEPS, NONE, code_error_steps, first_failing_applied, first_failing_code,
+                           steps_between)
 
 NOMINAL = [120.0 + 60.0 * k for k in range(16)]
 
@@ -79,3 +80,35 @@ def test_garbled_critical_width_fails(critical):
 def test_reported_code_out_of_range_fails():
     with pytest.raises(ValueError):
         code_error_steps(16, 430.0, NOMINAL, 15)
+
+
+# implied code from the codes a screen applied
+
+APPLIED = {code: 120.0 + 60.0 * code for code in range(10, 4, -1)}
+
+
+def test_applied_widths_place_the_code():
+    # 430 ps lies between code 5 (420) and code 6 (480)
+    assert first_failing_applied(430.0, APPLIED, 10) == 5
+    assert first_failing_applied(2 * 430.0, APPLIED, 10) == 10
+
+
+def test_applied_widths_that_stop_short_leave_it_open():
+    # code 5 (420 ps) still writes a 400 ps cell, and code 4 was never applied
+    assert first_failing_applied(400.0, APPLIED, 10) is None
+
+
+def test_every_code_applied_and_written_is_none():
+    widths = {code: 120.0 + 60.0 * code for code in range(11)}
+    assert first_failing_applied(100.0, widths, 10) == NONE
+    assert first_failing_applied(150.0, widths, 10) == 0
+
+
+def test_start_code_not_applied_is_open():
+    assert first_failing_applied(430.0, {9: 660.0}, 10) is None
+
+
+@pytest.mark.parametrize("widths", [{5: -1.0}, {5: math.nan}, {16: 300.0}])
+def test_garbled_applied_widths_fail(widths):
+    with pytest.raises(ValueError):
+        first_failing_applied(430.0, widths, 10)

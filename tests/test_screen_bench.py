@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from yamtac import decks, screen, screen_bench
+from yamtac import decks, pulse, screen, screen_bench
 from yamtac.decks import BenchError
 
 CASES = Path(__file__).parent / "cases"
@@ -102,3 +102,85 @@ def test_deck_body_drops_title_supply_and_end():
 def test_deck_body_substitution_that_matches_nothing_fails():
     with pytest.raises(BenchError, match="nothing matches"):
         decks.deck_body(CASES / "screen_deck.sp", [("no such line", "x")])
+
+
+# write pulses of the co-simulation
+
+STEP = 5e-12
+WINDOW = 5e-9
+
+
+def ramp_pulse(t, start, width, high=1.8, edge=40e-12):
+    """A pulse whose half-level crossings lie exactly width apart, its rise starting at start."""
+    fall = start + edge / 2 + width
+    if t <= start or t >= fall + edge / 2:
+        return 0.0
+    if t < start + edge:
+        return high * (t - start) / edge
+    if t <= fall - edge / 2:
+        return high
+    return high * (fall + edge / 2 - t) / edge
+
+
+def cosim_data(path, cycles, vdd=1.8, mid=None):
+    """The wrdata file of a co-simulation, one window a cycle of (write, test, code, width in ps or None)."""
+    n = int(round(len(cycles) * WINDOW / STEP)) + 1
+    with open(path, "w") as stream:
+        for i in range(n):
+            t = i * STEP
+            k = min(int(t / WINDOW), len(cycles) - 1)
+            write, test, code, width = cycles[k]
+            t0 = k * WINDOW
+            trig = ramp_pulse(t, t0 + 1.5e-9, 3e-9, vdd)
+            wl = ramp_pulse(t, t0 + 1.7e-9, width * 1e-12, vdd) if width else 0.0
+            pins = [write * vdd, test * vdd] + [((code >> bit) & 1) * vdd for bit in (3, 2, 1, 0)]
+            if mid is not None:
+                pins[mid] = 0.5 * vdd
+            stream.write(" ".join(f" {t:.10e} {v:.10e}" for v in [wl, trig] + pins) + "\n")
+
+
+SEQUENCE = [(1, 1, 10, 700.0), (0, 0, 0, 720.0), (1, 1, 10, 710.0), (0, 0, 0, 720.0),
+            (1, 1, 1, 180.0), (0, 0, 0, 720.0), (1, 1, 1, 184.0), (0, 0, 0, 720.0)]
+
+
+def test_write_widths_by_code(tmp_path):
+    cosim_data(tmp_path / "wl.txt", SEQUENCE)
+    widths = screen_bench.applied_widths(tmp_path / "wl.txt", 1.8)
+    # code 10 reads 5 and code 1 reads 8 with the bits swapped; reads are left out
+    assert sorted(widths) == [1, 10]
+    assert widths[10] == pytest.approx(705.0, abs=0.5)
+    assert widths[1] == pytest.approx(182.0, abs=0.5)
+
+
+def test_write_without_test_runs_at_the_default_code(tmp_path):
+    cosim_data(tmp_path / "wl.txt", [(1, 0, 3, 730.0), (1, 1, 3, 300.0)])
+    widths = screen_bench.applied_widths(tmp_path / "wl.txt", 1.8)
+    assert widths[10] == pytest.approx(730.0, abs=0.5)
+    assert widths[3] == pytest.approx(300.0, abs=0.5)
+
+
+def test_pin_between_rails_fails(tmp_path):
+    cosim_data(tmp_path / "wl.txt", SEQUENCE, mid=3)
+    with pytest.raises(BenchError, match="neither 0 nor 1"):
+        screen_bench.applied_widths(tmp_path / "wl.txt", 1.8)
+
+
+def test_only_reads_fails(tmp_path):
+    cosim_data(tmp_path / "wl.txt", [(0, 0, 0, 720.0), (0, 0, 0, 720.0)])
+    with pytest.raises(BenchError, match="no write"):
+        screen_bench.applied_widths(tmp_path / "wl.txt", 1.8)
+
+
+def test_window_without_a_pulse_fails(tmp_path):
+    cosim_data(tmp_path / "wl.txt", [(1, 1, 10, 700.0), (1, 1, 9, None)])
+    with pytest.raises(pulse.PulseDataError):
+        screen_bench.applied_widths(tmp_path / "wl.txt", 1.8)
+
+
+def test_missing_or_short_data_fails(tmp_path):
+    with pytest.raises(pulse.PulseDataError):
+        screen_bench.applied_widths(tmp_path / "none.txt", 1.8)
+    lines = [" ".join(f" {i * 1e-12:.4e} 0.0" for _ in range(3)) for i in range(10)]
+    (tmp_path / "short.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError, match="3 vectors"):
+        screen_bench.applied_widths(tmp_path / "short.txt", 1.8)

@@ -41,3 +41,26 @@ def steps_between(reported_code, implied_code):
 def code_error_steps(reported_code, critical_ps, widths_ps, start_code):
     """Steps between the reported code (NONE for a row that passed) and the implied one."""
     return steps_between(reported_code, first_failing_code(critical_ps, widths_ps, start_code))
+
+
+def first_failing_applied(critical_ps, widths_ps, start_code):
+    """The implied code from the widths of the codes that were applied, given as {code: ps}.
+
+    None means that the applied codes leave it open: the search reached a code that was
+    never applied before it found a width under the critical one.
+    """
+    if not math.isfinite(critical_ps) or critical_ps <= 0:
+        raise ValueError(f"critical width {critical_ps!r} is not a positive number")
+    if not 0 <= start_code <= 15:
+        raise ValueError(f"start code {start_code} is outside 0 to 15")
+    for code, width in widths_ps.items():
+        if not 0 <= code <= 15:
+            raise ValueError(f"code {code} is outside 0 to 15")
+        if not math.isfinite(width) or width <= 0:
+            raise ValueError(f"code width {width!r} is not a positive number")
+    for code in range(start_code, -1, -1):
+        if code not in widths_ps:
+            return None
+        if widths_ps[code] < critical_ps:
+            return code
+    return NONE

@@ -1,9 +1,11 @@
 """Screen bench: screen_ctrl in Icarus against row 15 with one weak cell, at one corner.
 
 The controller's reported code is compared with the code that the weak cell's own critical
-width implies, from that width and every code's width at the far cell's word-line pin.
+width implies, from that width and every code's width at the far cell's word-line pin as the
+co-simulation applied it.
 """
 
+import bisect
 import os
 import re
 import subprocess
@@ -23,10 +25,17 @@ DEFECT_OHMS = {"tt": 5100, "ss_cold": 5800, "ff_hot": 4300}
 START_CODE = 10
 PERIOD_NS = 5.0
 HIGH_NS = 3.5
-RESET_CYCLES = 2
+RESET_CYCLES = 1
 MAX_CYCLES = 1 + 4 * (START_CODE + 1) + 4
 # estimated clock-to-output delay of the routed controller, until its flow gives one
 OUTPUT_DELAY_NS = 0.6
+
+# controller outputs that only the bench reads, so they need no kit buffer
+OBSERVED = ["done", "result_fail", "result_code3", "result_code2", "result_code1", "result_code0", "finished"]
+
+# what the co-simulation writes out to time each write pulse at the far cell
+COSIM_DATA = "screen_wl.txt"
+PROBES = ["xdut.xrow15.wl15", "xdut.trig", "write", "test", "code3", "code2", "code1", "code0"]
 
 ROOT = Path.cwd()
 
@@ -80,18 +89,27 @@ def cosim_body(vdd):
              f".model controller d_cosim simulation=\"ivlng\" sim_args=[\"./screen.vvp\"] delay={OUTPUT_DELAY_NS}n",
              "ain [" + " ".join(inputs) + "] [" + " ".join(f"{n}_d" for n in inputs) + "] to_logic",
              "actl [" + " ".join(f"{n}_d" for n in inputs) + "] [" + " ".join(f"{n}_q" for n in outputs) + "] controller",
-             "aout [" + " ".join(f"{n}_q" for n in outputs) + "] [" + " ".join(f"{n}_a" for n in outputs) + "] to_analog", ""]
+             "aout [" + " ".join(f"{n}_q" for n in outputs) + "] ["
+             + " ".join(n if n in OBSERVED else f"{n}_a" for n in outputs) + "] to_analog", "",
+             # ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubled the
+             # time steps of this run; 7 is the default that the write and pulse decks run with
+             ".option xtrtol=7", ""]
     for name in outputs:
-        lines.append(f"xb{name} {name}_a 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+        if name not in OBSERVED:
+            lines.append(f"xb{name} {name}_a 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
     pins = (["clk", "search", "write", "read", "test"] + [f"code{b}" for b in (3, 2, 1, 0)]
             + [f"addr{b}" for b in (3, 2, 1, 0)]
             + [f"data{b}" for b in range(15, -1, -1)] + [f"care{b}" for b in range(15, -1, -1)] + ["iref"]
             + [f"rx{b}" for b in range(15, -1, -1)] + [f"ry{b}" for b in range(15, -1, -1)] + ["supply", "0"])
     lines.append("xdut " + " ".join(pins) + " yamtac_write15")
-    lines += ["", ".control", "save v(finished) v(done) v(result_fail) v(result_code3) v(result_code2) v(result_code1) v(result_code0)",
+    probes = " ".join(f"v({name})" for name in PROBES)
+    lines += ["", ".control", "set num_threads=1",
+              "save " + " ".join(f"v({name})" for name in OBSERVED) + " " + probes,
               # the run ends once the controller is done, or at the longest screen's end
               f"stop when v(finished) > {0.5 * vdd:.3f}",
-              f"tran 50p {stop}n",
+              # the truncation error sets the step at every edge; between edges it may reach 500 ps
+              f"tran 50p {stop}n 0 500p",
+              f"wrdata {COSIM_DATA} {probes}",
               "let last = length(time) - 1",
               "let t_end = time[last]",
               'echo "end_ns = $&t_end"']
@@ -141,21 +159,65 @@ def main(case):
 
     # 1. co-simulation
     body = re.sub(r"(?m)^(xdut .*) yamtac_write15$", r"\1 yamtac_write15_weak", cosim_body(vdd))
+    (folder / COSIM_DATA).unlink(missing_ok=True)
     reported = controller_report(run(folder, "cosim", body + "\n" + weak_macro()), vdd)
+    applied = applied_widths(folder / COSIM_DATA, vdd)
 
     # 2. critical width of the same weak cell, in a copy of the write deck that holds it
     critical = max(cell_bench.critical_widths(folder, "tcam_cell_weak", cell))
 
-    # 3. code widths at the far cell's word-line pin, written in the screen's own order
-    run(folder, "widths", deck_body(ROOT / "benches" / "pulse.sp"))
-    schedule = pulse.screen_schedule()
-    widths = pulse.code_widths(schedule, pulse.measure(folder / pulse.DATA_FILE, schedule))
+    # 3. implied code from the pulses that the co-simulation applied to the weak cell. Only a
+    # failure reported at a code whose pulse was no shorter than the critical width leaves the
+    # lower codes open, and then every code's width comes from the pulse bench instead.
+    implied = screen.first_failing_applied(critical, applied, START_CODE)
+    pulse_bench_runs = 0
+    if implied is None:
+        run(folder, "widths", deck_body(ROOT / "benches" / "pulse.sp"))
+        schedule = pulse.screen_schedule()
+        widths = pulse.code_widths(schedule, pulse.measure(folder / pulse.DATA_FILE, schedule))
+        implied = screen.first_failing_code(critical, widths, START_CODE)
+        pulse_bench_runs = 1
 
-    implied = screen.first_failing_code(critical, widths, START_CODE)
     print(f"code_error_steps = {screen.steps_between(reported, implied)}")
     print(f"reported_code = {reported}")
     print(f"implied_code = {implied}")
     print(f"tcrit_ps = {critical:.1f}")
+    for code in sorted(applied, reverse=True):
+        print(f"applied_{code:02d}_ps = {applied[code]:.1f}")
+    print(f"pulse_bench_runs = {pulse_bench_runs}")
+
+
+def pin_level(level, name, vdd):
+    if 0.3 * vdd < level < 0.7 * vdd:
+        raise BenchError(f"{name} is {level:.3f} V at a word-line pulse, neither 0 nor 1")
+    return int(level > 0.5 * vdd)
+
+
+def applied_widths(path, vdd):
+    """Mean width in ps of the co-simulation's write pulses at the far cell, by the code on the pins.
+
+    Each TRIG rise opens a window that must hold one word-line pulse. WRITE, TEST and CODE are
+    read at the TRIG rise, and a write with TEST low runs at the default code.
+    """
+    t, vectors = pulse.read_wrdata(path)
+    if len(vectors) != len(PROBES):
+        raise BenchError(f"{path.name} holds {len(vectors)} vectors, expected {len(PROBES)}")
+    wl, trig, write, test, *code = vectors
+    level = 0.5 * vdd
+    starts = pulse.crossings(t, trig, level, rising=True)
+    widths = pulse.pulse_widths(t, wl, trig, level)
+    by_code = {}
+    for start, width in zip(starts, widths):
+        index = min(bisect.bisect_left(t, start), len(t) - 1)
+        if not pin_level(write[index], "WRITE", vdd):
+            continue
+        value = pulse.DEFAULT_CODE
+        if pin_level(test[index], "TEST", vdd):
+            value = sum(pin_level(code[3 - bit][index], f"CODE[{bit}]", vdd) << bit for bit in range(4))
+        by_code.setdefault(value, []).append(width * 1e12)
+    if not by_code:
+        raise BenchError(f"{path.name} holds no write pulse")
+    return {value: sum(found) / len(found) for value, found in by_code.items()}
 
 
 def weak_macro():
