@@ -184,3 +184,28 @@ def test_missing_or_short_data_fails(tmp_path):
     (tmp_path / "short.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError, match="3 vectors"):
         screen_bench.applied_widths(tmp_path / "short.txt", 1.8)
+
+
+# co-simulation deck
+
+def test_every_macro_input_comes_from_a_kit_buffer():
+    lines = screen_bench.cosim_body(1.8).split("\n")
+    buffered = {line.split()[6] for line in lines if line.startswith("xb") and "sky130_fd_sc_hd__buf" in line}
+    pins = next(line for line in lines if line.startswith("xdut ")).split()[1:-1]
+    inputs = [pin for pin in pins if not pin.startswith(("rx", "ry")) and pin not in ("iref", "supply", "0")]
+    assert len(inputs) == 45
+    assert set(inputs) <= buffered
+
+
+def test_observed_outputs_drive_no_buffer():
+    body = screen_bench.cosim_body(1.8)
+    for name in screen_bench.OBSERVED:
+        assert f"xb{name} " not in body
+        assert f"v({name})" in body
+
+
+def test_step_stays_capped_at_50_ps():
+    body = screen_bench.cosim_body(1.8)
+    tran = next(line for line in body.split("\n") if line.startswith("tran "))
+    assert tran.split()[1] == "50p" and len(tran.split()) == 3
+    assert ".option xtrtol=7" in body

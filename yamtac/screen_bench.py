@@ -91,8 +91,10 @@ def cosim_body(vdd):
              "actl [" + " ".join(f"{n}_d" for n in inputs) + "] [" + " ".join(f"{n}_q" for n in outputs) + "] controller",
              "aout [" + " ".join(f"{n}_q" for n in outputs) + "] ["
              + " ".join(n if n in OBSERVED else f"{n}_a" for n in outputs) + "] to_analog", "",
-             # ngspice cuts trtol from 7 to 1 once XSPICE devices are present, which doubled the
-             # time steps of this run; 7 is the default that the write and pulse decks run with
+             # ngspice drops trtol from its default of 7 to 1 once XSPICE devices are present. At 7,
+             # as in the write deck, the word-line pulses at tt moved by at most 4.2 ps and the run
+             # took half the time steps. The step stays capped at 50 ps: at 500 ps a linear ramp
+             # stepped across pulse_gen's trip and short pulses moved by up to 20 ps.
              ".option xtrtol=7", ""]
     for name in outputs:
         if name not in OBSERVED:
@@ -107,8 +109,7 @@ def cosim_body(vdd):
               "save " + " ".join(f"v({name})" for name in OBSERVED) + " " + probes,
               # the run ends once the controller is done, or at the longest screen's end
               f"stop when v(finished) > {0.5 * vdd:.3f}",
-              # the truncation error sets the step at every edge; between edges it may reach 500 ps
-              f"tran 50p {stop}n 0 500p",
+              f"tran 50p {stop}n",
               f"wrdata {COSIM_DATA} {probes}",
               "let last = length(time) - 1",
               "let t_end = time[last]",

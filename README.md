@@ -128,11 +128,15 @@ in `screen`, the falling node's access device 4 sigma weak (0.229 V), and in
 `screen_defect`, a resistive contact between that device and its bitline, sized at each
 corner so that the cell's critical width lies between codes 5 and 6 (5.1, 5.8 and
 4.3 kohm at tt, ss_cold and ff_hot). Each bench bisects the faulty cell's critical
-width in the write deck, takes the code widths from the pulse bench, and prints the
-distance between the code they imply and the code the controller reports. A row
-reported as passing against a failing code, or the reverse, counts as 16 steps. The
-controller's outputs get an estimated output delay of 0.6 ns until the controller's
-flow gives routed delays. A co-simulation stops two cycles after the controller is done.
+width in the write deck, takes each code's width from the write pulses that the
+co-simulation applied to that cell, and prints the distance between the code they imply
+and the code the controller reports. A row reported as passing against a failing code,
+or the reverse, counts as 16 steps. Only when the controller reports a failure at a code
+whose pulse was no shorter than the critical width does the bench run the pulse bench
+for the lower codes' widths. The controller's outputs get an estimated output delay of
+0.6 ns until the controller's flow gives routed delays. A co-simulation stops one cycle
+after the controller is done. What the bench simulates, its time step and its cost are
+described in "Screen bench".
 
 CI cost is over the plan. The CI run of commit 1d5bfda on eight cores took 47 minutes
 of wall time and 214 CPU minutes against a budget of 150: the screen bench 69 CPU
