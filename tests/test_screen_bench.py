@@ -204,8 +204,8 @@ def test_observed_outputs_drive_no_buffer():
         assert f"v({name})" in body
 
 
-def test_step_stays_capped_at_50_ps():
+def test_step_and_tolerance_stay_at_their_defaults():
     body = screen_bench.cosim_body(1.8)
     tran = next(line for line in body.split("\n") if line.startswith("tran "))
     assert tran.split()[1] == "50p" and len(tran.split()) == 3
-    assert ".option xtrtol=7" in body
+    assert "xtrtol" not in body

@@ -90,12 +90,7 @@ def cosim_body(vdd):
              "ain [" + " ".join(inputs) + "] [" + " ".join(f"{n}_d" for n in inputs) + "] to_logic",
              "actl [" + " ".join(f"{n}_d" for n in inputs) + "] [" + " ".join(f"{n}_q" for n in outputs) + "] controller",
              "aout [" + " ".join(f"{n}_q" for n in outputs) + "] ["
-             + " ".join(n if n in OBSERVED else f"{n}_a" for n in outputs) + "] to_analog", "",
-             # ngspice drops trtol from its default of 7 to 1 once XSPICE devices are present. At 7,
-             # as in the write deck, the word-line pulses at tt moved by at most 4.2 ps and the run
-             # took half the time steps. The step stays capped at 50 ps: at 500 ps a linear ramp
-             # stepped across pulse_gen's trip and short pulses moved by up to 20 ps.
-             ".option xtrtol=7", ""]
+             + " ".join(n if n in OBSERVED else f"{n}_a" for n in outputs) + "] to_analog", ""]
     for name in outputs:
         if name not in OBSERVED:
             lines.append(f"xb{name} {name}_a 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
@@ -109,6 +104,8 @@ def cosim_body(vdd):
               "save " + " ".join(f"v({name})" for name in OBSERVED) + " " + probes,
               # the run ends once the controller is done, or at the longest screen's end
               f"stop when v(finished) > {0.5 * vdd:.3f}",
+              # Keep ngspice's trtol of 1 for XSPICE circuits and the 50 ps step. Either one relaxed
+              # changed a code (see the failure note on the co-simulation's time step).
               f"tran 50p {stop}n",
               f"wrdata {COSIM_DATA} {probes}",
               "let last = length(time) - 1",
