@@ -144,7 +144,10 @@ minutes over five corners and screen_defect 28 over three (budget 4 a corner),
 write_margin 39 (16 s a sample against 12), function 31 with its fault rerun (budget 2
 a corner), search 30 (about 30 s a mismatch sample against 10) and pulse 9. The
 function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
-`signoff/pending`.
+`signoff/pending`. Since that run the screen benches take their code widths from the
+co-simulation and run two cycles fewer: in single runs at each corner, screen took 525
+to 731 s of CPU a corner (55 minutes over five) and screen_defect 399 to 455 s (21
+minutes over three), still over the budget of 4 minutes a corner (see "Screen bench").
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in

@@ -25,12 +25,12 @@ read path is kept. A screen never searches, so the search path is left out.
 | holds | row 15's search lines held low and its matchline held high | 33 |
 | bench | kit buffers between the controller's outputs and the macro pins (44 buf_2), CLK's buf_4 | 274 |
 
-That is 3,046 MOS instances, which hold about 2.4 GB in ngspice. The controller's outputs that only
-the bench reads (done, result_fail, result_code, finished) need no buffer, which
-removed 42 instances. The 15 unselected and4 cells of the decoder and the search phase
-of the control cells (about 190 instances) could become calibrated loads, since ADDR
-stays at 15 and SEARCH low through a screen. That would save about 6% of the run and
-needs its own calibration row, so it is not done.
+That is 3,046 MOS instances, which hold about 2.4 GB in ngspice. The controller's
+outputs that only the bench reads (done, result_fail, result_code, finished) need no
+buffer, which removed 42 instances. The 15 unselected and4 cells of the decoder and the
+search phase of the control cells (about 190 instances) could become calibrated loads,
+since ADDR stays at 15 and SEARCH low through a screen. That would save about 6% of the
+run and needs its own calibration row, so it is not done.
 
 ## Sequence
 
@@ -39,17 +39,21 @@ cycle and start spans the second falling edge. The controller writes the opposit
 once at code 10, then for each code from 10 down it writes, reads at code 10, writes
 the opposite word and reads again, until a read fails or code 0 has passed. The
 wrapper raises `finished` one falling edge after `done`, and the run stops there. A row
-that passes every code therefore takes 48 cycles (240 ns), and the defect case near
-code 5 about 28.
+that passes every code therefore takes 48 cycles (240 ns), and the defect case 26 to 30
+cycles (reported at code 5 or 4).
 
 ## Time step
 
-ngspice lowers trtol from its default of 7 to 1 as soon as a circuit holds XSPICE
-devices, which doubles the time steps of this run. The bench sets `.option xtrtol=7`,
-the tolerance that the write deck and the other decks run with, and keeps the step
-capped at 50 ps by the `tran` line. Both settings were compared on the word-line pulses
-at the far cell at tt, in plain decks made from the bench's own with the wrapper's
-start code set to 2:
+The co-simulation keeps ngspice's own settings for a circuit with XSPICE devices:
+trtol 1 (ngspice lowers it from 7 when such devices are present) and the step capped at
+the `tran` line's 50 ps. Most of its CPU time goes to evaluating the devices at each
+time point (about 75% in a plain run of its first 60 ns), so the cost follows the
+instance count and the number of time points. A cap of 500 ps alone saved 9% of the
+time points. trtol 7 roughly halved them but changed a figure, and both together broke
+the co-simulation, so neither is kept (see the failure note "screen: a coarser time step
+changed the co-simulation's codes"). With trtol 7 and the 50 ps cap,
+the word-line pulses at the far cell moved by at most 4.2 ps (tt, plain decks made from
+the bench's own with the wrapper's start code set to 2):
 
 | Pulse | trtol 1 (ps) | trtol 7 (ps) |
 |---|---|---|
@@ -58,12 +62,9 @@ start code set to 2:
 | write at code 0 | 147.2 to 147.6 | 151.1 to 151.9 |
 | read at code 10 | 715.1 to 716.1 | 717.4 to 719.1 |
 
-The pulses moved by at most 4.2 ps, against a code step of about 50 ps, and the run
-took 120 s of CPU instead of 221 s. A cap of 500 ps was tried as well and is not kept.
-A linear ramp lets the step grow to the cap, so pulse_gen's trip fell inside one step:
-short pulses moved by up to 20 ps and, at ss_cold, the controller reported code 7 where
-the cell implies code 1 (see the failure note "screen: a coarse time step broke the
-co-simulation").
+That run took 120 s of CPU against 221 s, and through signoff the weak cell still gave
+code 1 at ss_cold and 3 at fs_hot. The defect cell at tt, however, was reported at code
+4 instead of 5.
 
 ## Code widths
 
@@ -81,7 +82,30 @@ before, and prints `pulse_bench_runs = 1`.
 
 ## Cost
 
-Each figure is CPU time on this machine for one run of `signoff sim signoff/yamtac.toml
-BENCH --corner CORNER -j 1`, from the schematic.
+Each figure below is the CPU time of one run of `signoff sim signoff/yamtac.toml BENCH
+--corner CORNER -j 1` on this machine (schematic, commit cd70df4), with other
+simulations sharing the machine. The co-simulation and bisection times are the wall
+times of their ngspice runs, each on one thread. Every run held at most 2.42 GB.
 
-RESULTS_TABLE
+| Bench | Corner | CPU (s) | Co-simulation (s) | Bisection (s) | Simulated (ns) | Reported / implied code | Steps |
+|---|---|---|---|---|---|---|---|
+| screen | tt | 718 | 700 | 17 | 241 | none / none | 0 |
+| screen | ss_cold | 579 | 558 | 20 | 211 | 1 / 1 | 0 |
+| screen | ff_hot | 728 | 712 | 13 | 241 | none / none | 0 |
+| screen | sf_cold | 731 | 712 | 17 | 241 | none / none | 0 |
+| screen | fs_hot | 525 | 506 | 17 | 171 | 3 / 3 | 0 |
+| screen_defect | tt | 399 | 373 | 25 | 131 | 5 / 5 | 0 |
+| screen_defect | ss_cold | 455 | 430 | 22 | 151 | 4 / 4 | 0 |
+| screen_defect | ff_hot | 421 | 402 | 17 | 131 | 5 / 5 | 0 |
+
+No run needed the pulse bench. Before these changes (commit f149dfd) the screen bench
+took 864 s at tt: 734 s in the co-simulation (251 ns), 16 s in the bisection and 113 s
+in the pulse bench. The co-simulation still costs 2.6 to 3.0 s of CPU for every
+simulated nanosecond (2.9 s before, at tt), so the saving is the pulse bench and the
+two cycles. The screen bench now takes 55 CPU minutes over its five corners and
+screen_defect 21 over its three, against 69 and 28 in the CI run of commit 1d5bfda.
+
+The plan's budget of 4 minutes a corner is not reached. Nearly all of what is left is
+the co-simulation of 3,046 instances over up to 48 cycles at ngspice's XSPICE step
+settings. The levers that remain are the instance count (the decoder and search-phase
+loads above, about 6%) and the time step, whose cheaper settings changed a figure.
