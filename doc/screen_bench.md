@@ -64,7 +64,8 @@ the bench's own with the wrapper's start code set to 2):
 
 That run took 120 s of CPU against 221 s, and through signoff the weak cell still gave
 code 1 at ss_cold and 3 at fs_hot. The defect cell at tt, however, was reported at code
-4 instead of 5.
+4 instead of 5, and so it was at trtol 3. That cell needs 432 ps and code 5 applies 422
+ps, a margin of about 2% that the solver's tolerance can move.
 
 ## Code widths
 

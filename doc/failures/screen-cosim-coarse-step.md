@@ -20,8 +20,11 @@ The weak cell still gave the old codes at ss_cold (1) and fs_hot (3). The defect
 tt, however, wrote at code 5 with a 420 ps pulse, against a critical width of 432 ps in
 the write deck, and the controller reported code 4 where the old runs reported 5. That
 is one step and still within the row's limit, but it is a changed figure, not the same
-check made cheaper. The write deck caps its own step at 10 ps, and at trtol 1 the
-co-simulation agreed with it at every corner of the last CI run.
+check made cheaper. A plain deck made from the bench's own at trtol 3 reported code 4
+as well. The defect cell at tt needs 432 ps and code 5 applies 422 ps, so its figure
+rests on a margin of about 2%, which the solver's tolerance can move. The write deck
+caps its own step at 10 ps, and at trtol 1 the co-simulation agreed with it at every
+corner of the last CI run and of the runs in "Screen bench".
 
 Fixed by keeping trtol at 1 and the step at 50 ps. The bench now says so beside its
 `tran` line.
