@@ -142,11 +142,15 @@ in `screen`, the falling node's access device 4 sigma weak (0.229 V), and in
 `screen_defect`, a resistive contact between that device and its bitline, sized at each
 corner so that the cell's critical width lies between codes 5 and 6 (5.1, 5.8 and
 4.3 kohm at tt, ss_cold and ff_hot). Each bench bisects the faulty cell's critical
-width in the write deck, takes the code widths from the pulse bench, and prints the
-distance between the code they imply and the code the controller reports. A row
-reported as passing against a failing code, or the reverse, counts as 16 steps. The
-controller's outputs get an estimated output delay of 0.6 ns until the controller's
-flow gives routed delays. A co-simulation stops two cycles after the controller is done.
+width in the write deck, takes each code's width from the write pulses that the
+co-simulation applied to that cell, and prints the distance between the code they imply
+and the code the controller reports. A row reported as passing against a failing code,
+or the reverse, counts as 16 steps. Only when the controller reports a failure at a code
+whose pulse was no shorter than the critical width does the bench run the pulse bench
+for the lower codes' widths. The controller's outputs get an estimated output delay of
+0.6 ns until the controller's flow gives routed delays. A co-simulation stops one cycle
+after the controller is done. What the bench simulates, its time step and its cost are
+described in "Screen bench".
 
 CI cost is over the plan. The CI run of commit 1d5bfda on eight cores took 47 minutes
 of wall time and 214 CPU minutes against a budget of 150: the screen bench 69 CPU
@@ -154,7 +158,10 @@ minutes over five corners and screen_defect 28 over three (budget 4 a corner),
 write_margin 39 (16 s a sample against 12), function 31 with its fault rerun (budget 2
 a corner), search 30 (about 30 s a mismatch sample against 10) and pulse 9. The
 function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
-`signoff/pending`.
+`signoff/pending`. Since that run the screen benches take their code widths from the
+co-simulation and run two cycles fewer: in single runs at each corner, screen took 525
+to 731 s of CPU a corner (55 minutes over five) and screen_defect 399 to 455 s (21
+minutes over three), still over the budget of 4 minutes a corner (see "Screen bench").
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in
