@@ -6,28 +6,14 @@ import sys
 
 import pytest
 
+from waveforms import VDD, trapezoid
 from yamtac import pulse
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-VDD = 1.8
 STEP = 2e-12          # 2 ps samples
-EDGE = 40e-12         # 0-100% edge of the synthetic pulses
 WINDOW = 1.6e-9
 
 NOMINAL = [120 + 60 * k for k in range(16)]
-
-
-def trapezoid(t, t_start, width, edge=EDGE, high=VDD):
-    """A pulse whose 50% crossings are exactly `width` apart, starting its rise at t_start."""
-    rise_mid = t_start + edge / 2
-    fall_mid = rise_mid + width
-    if t <= t_start or t >= fall_mid + edge / 2:
-        return 0.0
-    if t < t_start + edge:
-        return high * (t - t_start) / edge
-    if t <= fall_mid - edge / 2:
-        return high
-    return high * (fall_mid + edge / 2 - t) / edge
 
 
 def bench_waveform(widths_ps, window=WINDOW, lead=0.2e-9, supply=VDD):

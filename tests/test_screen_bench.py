@@ -2,6 +2,7 @@ from pathlib import Path
 
 import pytest
 
+from waveforms import trapezoid
 from yamtac import decks, pulse, screen, screen_bench
 from yamtac.decks import BenchError
 
@@ -110,18 +111,6 @@ STEP = 5e-12
 WINDOW = 5e-9
 
 
-def ramp_pulse(t, start, width, high=1.8, edge=40e-12):
-    """A pulse whose half-level crossings lie exactly width apart, its rise starting at start."""
-    fall = start + edge / 2 + width
-    if t <= start or t >= fall + edge / 2:
-        return 0.0
-    if t < start + edge:
-        return high * (t - start) / edge
-    if t <= fall - edge / 2:
-        return high
-    return high * (fall + edge / 2 - t) / edge
-
-
 def cosim_data(path, cycles, vdd=1.8, mid=None):
     """The wrdata file of a co-simulation, one window a cycle of (write, test, code, width in ps or None)."""
     n = int(round(len(cycles) * WINDOW / STEP)) + 1
@@ -131,8 +120,8 @@ def cosim_data(path, cycles, vdd=1.8, mid=None):
             k = min(int(t / WINDOW), len(cycles) - 1)
             write, test, code, width = cycles[k]
             t0 = k * WINDOW
-            trig = ramp_pulse(t, t0 + 1.5e-9, 3e-9, vdd)
-            wl = ramp_pulse(t, t0 + 1.7e-9, width * 1e-12, vdd) if width else 0.0
+            trig = trapezoid(t, t0 + 1.5e-9, 3e-9, high=vdd)
+            wl = trapezoid(t, t0 + 1.7e-9, width * 1e-12, high=vdd) if width else 0.0
             pins = [write * vdd, test * vdd] + [((code >> bit) & 1) * vdd for bit in (3, 2, 1, 0)]
             if mid is not None:
                 pins[mid] = 0.5 * vdd
