@@ -294,9 +294,11 @@ corners were closed. P1 to P4 concern the plan as it was fixed after them.
      - high
      - All of CI within 150 CPU minutes and each ngspice run under 2.5 GB.
        The screen runs on the write path alone (``yamtac_write15``, 2.4 GB
-       instead of 3.3) and stops two cycles after the controller is done.
-     - CI wall time and each bench's CPU time, printed by ``.ci/run``: 47
-       minutes and 214 CPU minutes in the CI run of commit 1d5bfda. Not met:
+       instead of 3.3), takes its code widths from the co-simulation and stops
+       one cycle after the controller is done. The write bisection starts at
+       each corner's bracket, and the search bench runs 17.55 ns instead of 22.
+     - CI wall time and each bench's CPU time, printed by ``.ci/run``: 42
+       minutes and 184 CPU minutes in the CI run of commit b7998af. Not met:
        the function and energy benches hold 3.5 and 4.2 GB, and the screen,
        function, write_margin and search benches are over their CPU budgets
        (listed in ``signoff/pending``).
@@ -341,5 +343,5 @@ corners were closed. P1 to P4 concern the plan as it was fixed after them.
      - high
      - The bisection searches on the settled cell and confirms only its
        final bracket by read-backs.
-     - write_margin CPU time per sample, about 16 s in the CI run of commit
-       1d5bfda (39 CPU minutes for 150 samples), over the 12 s budget.
+     - write_margin CPU time per sample, about 12 s in the CI run of commit
+       b7998af (31.5 CPU minutes for 155 runs), at the 12 s budget.

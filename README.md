@@ -31,40 +31,48 @@ margin.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads. No layout is
-drawn yet and the failure model is not built. Unless a row says otherwise, each figure
-was made by `signoff sim signoff/yamtac.toml BENCH`, one bench at its rows' corners, on
-commit de3c2cd of this tree, which has the present cell, search path and pulse
-generator. The limits are the specification's, and rows marked "own" are this
-project's. A row marked "not met" stands in `signoff/pending` with its figure.
+Every figure below comes from the CI run of commit b7998af of this tree (`.ci/run` on a
+clean clone, which runs `signoff run` whole on both configurations) unless its row says
+otherwise. The View column says what was simulated. "Schematic" is the schematic with
+estimated wire loads. "Extracted ml8" is the search path with row 15's columns 8 to 15
+and its sense amplifier taken from the drawn ml8 (capacitance only), the rest schematic.
+The failure model is not built. The limits are the specification's, and rows marked
+"own" are this project's. A row marked "not met" stands in `signoff/pending` with its
+figure.
 
-| Row | Limit | Result | Corners | Bench | Status |
-|---|---|---|---|---|---|
-| function_tt, function, function_checks (own) | 0 errors; 512 checks | 0 errors in 512 checks at each corner | all five | function | met |
-| search_time | at most 3.0 ns | 1.02 / 1.60 / 0.78 / 1.19 / 0.98 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | met on the schematic; no extracted row yet |
-| match_hold | at least 0 mV | 804 mV, the worse of a match after a long precharge and a match right after a miss at the 1.5 ns minimum low time | ff_hot | search | met |
-| search_mismatch_flags, search_mismatch_strobe (own) | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 2.06 / 1.65 | sf_cold / ss_cold | search, 30 samples, in the CI run of commit 1d5bfda | met |
-| write_margin | at least 2.0 | worst of 30 samples: 5.73 / 3.82 / 6.81 / 6.11 / 3.25 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | met |
-| write_margin_resolution, write_margin_readback (own) | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket (ss_cold from a rerun after the fix in `doc/failures/write_margin-metastable-bracket.md`) | all five | write_margin | met |
-| read_disturb, read_disturb_width (own) | 0 flips; at least 816 ps | 0 flips in 30 samples, the low node rising by at most 190 mV; code 15 applied at 912 to 1000 ps | ff_hot | read_disturb | met |
-| pulse_monotonic | at least 1 ps | 40.3 / 37.8 / 39.9 / 43.0 / 37.3 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_accuracy | at most 100% | 56.4 / 61.3 / 53.4 / 55.8 / 52.4% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_history (own) | at most 100% | 15.1 / 31.0 / 24.2 / 10.8 / 27.9% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| pulse_idle_energy (own) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | met |
-| powerup_width, powerup_vref (own) | at most 100%; within 1% | 0.8 / 37.0 / 5.6 / 0.7 / 28.9%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | met |
-| search_energy | at most 12 pJ | 11.57 pJ | tt | energy (whole macro, one clock period) | met |
-| screen_cosim | at most 1 step | 0 steps at each corner: reported and implied codes none / 1 / none / none / 3, the 4-sigma cell needing 146 / 221 / 116 / 126 / 316 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | met |
-| screen_defect (own) | at most 1 step | 0 steps at each corner: reported and implied codes 5 / 4 / 5, the defect cell needing 432 / 386 / 444 ps | tt / ss_cold / ff_hot | screen_defect | met |
-| sense_offset_sigma (own) | at most 15 mV | 5.1 mV over 30 samples | tt | sense_offset | met |
-| weak_cell_code, weak_cell_steps (own, stretch) | at least code 0; at least 1 code | implied codes none / 1 / none / none / 3, standing 0 / 1 / 0 / 0 / 3 codes above the unshifted cell (code 0 is 148 / 124 / 147 / 138 / 145 ps in the write deck) | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | missed at tt, ff_hot and sf_cold |
-| model_agreement, screen_model, write_fail_rate | | no figure | | | the model is not built |
-| controller_reset, controller slack and routing | | no figure | | | the reset test and the flow are not built |
-| ml8_search_time | at most 3.0 ns | no figure | | | ml8 is not drawn |
+| Row | Limit | Result | Corners | Bench | View | Status |
+|---|---|---|---|---|---|---|
+| function_tt, function, function_checks (own) | 0 errors; 512 checks | 0 errors in 512 checks at each corner | all five | function | schematic | met |
+| search_time | at most 3.0 ns | 1.12 / 1.78 / 0.85 / 1.32 / 1.06 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | extracted ml8 | met |
+| ml8_search_time | at most 3.0 ns | 1.12 / 1.78 / 0.85 / 1.32 / 1.06 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | ml8 (`signoff/ml8.toml`, the kit's logic cells extracted too) | extracted ml8 | measured; pending for a tool reason (the check refuses a bench with undrawn cells) |
+| ml8 DRC, LVS | no error; a match | no error in Magic's full rules and the kit's KLayout deck; 213 devices match | | `signoff/ml8.toml` | drawn ml8 | met |
+| match_hold | at least 0 mV | 806 mV, the worse of a match after a precharge and a match right after a miss at the 1.5 ns minimum low time | ff_hot | search | extracted ml8 | met |
+| search_flags, search_sequence (own) | 0 flags; 0 errors | 0 and 0 at each corner | all five | search | extracted ml8 | met |
+| search_mismatch_flags, search_mismatch_strobe (own) | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 1.86 / 1.52 | sf_cold / ss_cold | search, 30 samples | extracted ml8 | met |
+| write_margin | at least 2.0 | worst of 30 samples: 5.76 / 3.82 / 6.81 / 6.15 / 3.26 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | schematic | met |
+| write_margin_resolution, write_margin_readback (own) | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket | all five, 30 samples | write_margin | schematic | met |
+| read_disturb, read_disturb_width (own) | 0 flips; at least 816 ps | 0 flips in 30 samples; code 15 applied at 912 to 1000 ps | ff_hot | read_disturb | schematic | met |
+| pulse_monotonic | at least 1 ps | 40.3 / 37.8 / 39.9 / 43.0 / 37.3 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| pulse_accuracy | at most 100% | 56.4 / 61.3 / 53.4 / 55.8 / 52.4% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| pulse_history (own) | at most 100% | 15.1 / 31.0 / 24.2 / 10.8 / 27.9% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| pulse_idle_energy (own) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| powerup_width, powerup_vref (own) | at most 100%; within 1% | 0.8 / 37.0 / 5.6 / 0.7 / 28.9%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | schematic | met |
+| search_energy | at most 12 pJ | 11.57 pJ | tt | energy (whole macro, one clock period) | schematic | met |
+| screen_cosim | at most 1 step | 0 steps at each corner: reported and implied codes none / 1 / none / none / 3, the 4-sigma cell needing 145 / 221 / 115 / 126 / 315 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | schematic | met |
+| screen_defect (own) | at most 1 step | 0 steps at each corner: reported and implied codes 5 / 4 / 5, the defect cell needing 433 / 387 / 445 ps | tt / ss_cold / ff_hot | screen_defect | schematic | met |
+| sense_offset_sigma (own) | at most 15 mV | 5.1 mV over 30 samples | tt | sense_offset | schematic | met |
+| weak_cell_code, weak_cell_steps (own, stretch) | at least code 0; at least 1 code | implied codes none / 1 / none / none / 3, standing 0 / 1 / 0 / 0 / 3 codes above the unshifted cell (code 0 is 148 / 124 / 147 / 138 / 145 ps in the write deck) | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | schematic | missed at tt, ff_hot and sf_cold |
+| pulse_code10_sigma (own, outside CI) | at most 2% | 2.54% over 300 samples | tt | code10_width (`make pulse-mismatch`) | schematic | not met |
+| model_agreement, screen_model, write_fail_rate | | no figure | | | | the model is not built |
+| controller_reset, controller slack and routing | | no figure | | | | the reset test and the flow are not built |
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
-crossing of VREF, both from the search-line edge) of 1.76 to 2.67, a VREF dip of at most
-38.0 mV, a keeper ratio of at least 8.5, a far search-line edge of at most
-87 ps and no sequence error over the five corners. The energy bench prints each
+crossing of VREF, both from the search-line edge) of 1.53 to 2.31, a VREF dip of at most
+38.0 mV, a keeper ratio of at least 8.5 and a far search-line edge of at most 87 ps
+over the five corners (extracted ml8). In ml8's own configuration, where the kit's
+logic cells of the control block are simulated from their extracted layouts, the flags
+at ss_cold settle 0.12 ns after CLK falls at the 3.5 ns minimum high time, inside the
+datasheet's output valid time of 0.5 ns after CLK falls (`doc/layout.md`). The energy bench prints each
 group's energy beside the total: at tt the search lines take 3.30 pJ, the matchlines
 3.02, the sense amplifiers 1.83, the replica 0.99, pulse_gen 2.06, control 0.31 and
 VREF 0.05 pJ (`doc/search_energy.md`). pulse_gen's 2.06 pJ there is more than the
@@ -152,16 +160,15 @@ for the lower codes' widths. The controller's outputs get an estimated output de
 after the controller is done. What the bench simulates, its time step and its cost are
 described in "Screen bench".
 
-CI cost is over the plan. The CI run of commit 1d5bfda on eight cores took 47 minutes
-of wall time and 214 CPU minutes against a budget of 150: the screen bench 69 CPU
-minutes over five corners and screen_defect 28 over three (budget 4 a corner),
-write_margin 39 (16 s a sample against 12), function 31 with its fault rerun (budget 2
-a corner), search 30 (about 30 s a mismatch sample against 10) and pulse 9. The
-function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
-`signoff/pending`. Since that run the screen benches take their code widths from the
-co-simulation and run two cycles fewer: in single runs at each corner, screen took 525
-to 731 s of CPU a corner (55 minutes over five) and screen_defect 399 to 455 s (21
-minutes over three), still over the budget of 4 minutes a corner (see "Screen bench").
+CI cost is over the plan. The CI run of commit b7998af on eight cores took 2,498 s
+(42 minutes) of wall time and 184 CPU minutes in its simulators against a budget of 150:
+screen 55.6 CPU minutes over five corners and screen_defect 20.5 over three (budget 4 a
+corner), write_margin 31.5 (about 12 s a run against 12, 30 samples at each corner),
+function 29.7 with its fault rerun (budget 2 a corner), search 28.4 (about 26 s a run
+against 10 a sample), pulse 9.1, weak_code 3.0, ml8 2.4, read_disturb 1.5 and energy
+1.2. The function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
+`signoff/pending`. What each of the screen, write_margin and search benches simulates
+and costs is in `doc/screen_bench.md`, `doc/cell_sizing.md` and `doc/benches.md`.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in
