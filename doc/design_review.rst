@@ -343,5 +343,5 @@ corners were closed. P1 to P4 concern the plan as it was fixed after them.
      - high
      - The bisection searches on the settled cell and confirms only its
        final bracket by read-backs.
-     - write_margin CPU time per sample, about 12 s in the CI run of commit
-       b7998af (31.5 CPU minutes for 155 runs), at the 12 s budget.
+     - write_margin CPU time per sample, about 12.2 s in the CI run of commit
+       b7998af (31.5 CPU minutes for 155 runs), just over the 12 s budget.

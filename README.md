@@ -163,7 +163,7 @@ described in "Screen bench".
 CI cost is over the plan. The CI run of commit b7998af on eight cores took 2,498 s
 (42 minutes) of wall time and 184 CPU minutes in its simulators against a budget of 150:
 screen 55.6 CPU minutes over five corners and screen_defect 20.5 over three (budget 4 a
-corner), write_margin 31.5 (about 12 s a run against 12, 30 samples at each corner),
+corner), write_margin 31.5 (about 12.2 s a run against 12, 30 samples at each corner),
 function 29.7 with its fault rerun (budget 2 a corner), search 28.4 (about 26 s a run
 against 10 a sample), pulse 9.1, weak_code 3.0, ml8 2.4, read_disturb 1.5 and energy
 1.2. The function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
