@@ -134,10 +134,10 @@ steps.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| 4-sigma cell: critical width (ps) | 146 | 221 | 116 | 126 | 316 |
+| 4-sigma cell: critical width (ps) | 145 | 221 | 115 | 126 | 315 |
 | 4-sigma cell: reported and implied code | none | 1 | none | none | 3 |
 | Defect contact (kohm) | 5.1 | 5.8 | 4.3 | | |
-| Defect cell: critical width (ps) | 432 | 386 | 444 | | |
+| Defect cell: critical width (ps) | 433 | 387 | 445 | | |
 | Defect cell: reported and implied code | 5 | 4 | 5 | | |
 
 The cell without a fault needs 90 to 152 ps over the corners, so at tt, ff_hot and
