@@ -39,41 +39,46 @@ proc ml8::draw {} {
     place ml_sense $sense
 
     # matchline and VDD straight across the gap
-    dev::rect m1 $edge 0.85 $sense 1.15
-    dev::rect m1 $edge 4.65 $sense 5.40
-    dev::rect nwell $edge 3.33 $sense 5.40
+    lassign $tcam::ml_rail ml_bottom ml_top
+    lassign $tcam::vss_rail vss_bottom vss_top
+    set vdd_bottom [lindex $tcam::vdd_rail 0]
+    dev::rect m1 $edge $ml_bottom $sense $ml_top
+    dev::rect m1 $edge $vdd_bottom $sense $tcam::height
+    dev::rect nwell $edge 3.33 $sense $tcam::height
 
     # VSS steps down from the cells' rail to ml_sense's under the matchline, on metal2
     set strap [expr {$edge + 0.35}]
-    dev::rect m1 $edge 1.40 [expr {$edge + 0.55}] 1.80
+    dev::rect m1 $edge $vss_bottom [expr {$edge + 0.55}] $vss_top
     dev::rect m1 $edge 0.00 $sense 0.48
-    dev::via1 $strap 1.60
+    dev::via1 $strap [expr {($vss_bottom + $vss_top) / 2}]
     dev::via1 $strap 0.24
-    dev::rect m2 [expr {$strap - 0.13}] 0.11 [expr {$strap + 0.13}] 1.73
+    dev::rect m2 [expr {$strap - 0.13}] 0.11 [expr {$strap + 0.13}] [expr {$vss_top - 0.07}]
 
-    # ports: word line, matchline and rails at the driver end, bitlines at their own cells
-    dev::pin WL 1 m1 0 3.00 0.4 3.35
+    # ports: word line, matchline and rails over the first cell's, bitlines over their own cell's
+    ml8::pin_from tcam_cell WL 0 1
     set index 2
-    foreach line {BLX BLXB BLY BLYB SL SLB} x {0.68 2.92 6.52 4.28 4.71 2.49} {
+    foreach line {BLX BLXB BLY BLYB SL SLB} {
         for {set i [expr {$cells - 1}]} {$i >= 0} {incr i -1} {
-            set center [expr {$i * $pitch + $x}]
-            dev::pin "$line\[$i\]" $index m2 [expr {$center - 0.1}] 2.4 [expr {$center + 0.1}] 2.8
+            ml8::pin_from tcam_cell $line [expr {$i * $pitch}] $index signal "$line\[$i\]"
             incr index
         }
     }
-    dev::pin ML $index m1 0 0.85 0.4 1.15
+    ml8::pin_from tcam_cell ML 0 $index
     foreach name {PRE_B SAE_ML VREF MATCH} {
         incr index
         ml8::pin_from ml_sense $name $sense $index
     }
-    dev::pin VDD [incr index] m1 0 4.65 0.4 5.05 power
-    dev::pin VSS [incr index] m1 0 1.40 0.4 1.80 ground
+    ml8::pin_from tcam_cell VDD 0 [incr index] power
+    ml8::pin_from tcam_cell VSS 0 [incr index] ground
 }
 
-# a port of ml8 over the port of the same name in a placed cell
-proc ml8::pin_from {cell name x index} {
+# a port of ml8 over a port of a cell placed at x, named as that port unless label is given
+proc ml8::pin_from {cell name x index {use signal} {label ""}} {
     lassign [dict get $dev::pins $cell $name] layer x1 y1 x2 y2
-    dev::pin $name $index $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2
+    if {$label eq ""} {
+        set label $name
+    }
+    dev::pin $label $index $layer [expr {$x + $x1}] $y1 [expr {$x + $x2}] $y2 $use
 }
 
 # a failed step must end Magic with an error, not leave it waiting at its prompt

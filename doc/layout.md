@@ -191,18 +191,20 @@ side at the 7.2 um pitch and ml_sense 1.0 um to the right of the last cell, and 
 matchline, rails and n-well by abutment. In the 1.0 um gap the matchline and VDD run
 straight across on metal1, the n-well is filled, and VSS steps down from the cells' rail
 (y = 1.6 um) to ml_sense's bottom rail on a metal2 strap that crosses under the matchline.
-The block is 58.6 um plus ml_sense's width, 445.4 um2 in all.
+The block is 58.6 um plus ml_sense's 22.86 um, 444.0 um2 in all.
 
-ml8's ports are labelled in its top cell: WL, ML, VDD and VSS on the cells' metal1 rails at
-the driver end, each bitline and search line on its own metal2 line over its cell, and
-PRE_B, SAE_ML, VREF and MATCH over ml_sense's own labels. `doc/ml8_layout.png` is drawn by
+ml8's ports are labelled in its top cell, each over the port of the same name in a placed
+cell (the leaf scripts record every port they draw): WL, ML, VDD and VSS over the first
+cell's metal1 rails, each bitline and search line over its own cell's metal2 line, and
+PRE_B, SAE_ML, VREF and MATCH over ml_sense's. The gap's rails take their heights from
+tcam_cell's script. `doc/ml8_layout.png` is drawn by
 `scripts/plot_layout.py` from `build/layout/ml8.gds` (n-well, diffusion, poly, local
 interconnect, metal1 and metal2).
 
 `signoff run signoff/ml8.toml --only drc,lvs` passes DRC (Magic's full rules and the kit's
 KLayout deck) and LVS: 213 devices, with the dummies, match `spice/ml8.spice` uniquely.
-Extraction is capacitance only. The planted fault `tests/faults/ml8_swapped_search_labels.patch`
-puts the SL and SLB labels on each other's lines, and LVS fails on it.
+Extraction is capacitance only. The planted fault `tests/faults/tcam_cell_swapped_search_lines.patch`
+gives each half of tcam_cell the other half's search line, and LVS fails on it.
 
 ### Extracted search time
 
