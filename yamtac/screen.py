@@ -15,15 +15,7 @@ def first_failing_code(critical_ps, widths_ps, start_code):
         raise ValueError(f"critical width {critical_ps!r} is not a positive number")
     if len(widths_ps) != 16:
         raise ValueError(f"{len(widths_ps)} code widths, not 16")
-    for width in widths_ps:
-        if not math.isfinite(width) or width <= 0:
-            raise ValueError(f"code width {width!r} is not a positive number")
-    if not 0 <= start_code <= 15:
-        raise ValueError(f"start code {start_code} is outside 0 to 15")
-    for code in range(start_code, -1, -1):
-        if widths_ps[code] < critical_ps:
-            return code
-    return NONE
+    return first_failing_applied(critical_ps, dict(enumerate(widths_ps)), start_code)
 
 
 def steps_between(reported_code, implied_code):

@@ -118,10 +118,7 @@ def cosim_body(vdd):
 
 
 def logic(text, name, vdd):
-    level = value(text, name)
-    if 0.3 * vdd < level < 0.7 * vdd:
-        raise BenchError(f"{name} is {level:.3f} V, neither 0 nor 1")
-    return int(level > 0.5 * vdd)
+    return pin_level(value(text, name), name, vdd)
 
 
 def controller_report(text, vdd):
@@ -187,7 +184,7 @@ def main(case):
 
 def pin_level(level, name, vdd):
     if 0.3 * vdd < level < 0.7 * vdd:
-        raise BenchError(f"{name} is {level:.3f} V at a word-line pulse, neither 0 nor 1")
+        raise BenchError(f"{name} is {level:.3f} V, neither 0 nor 1")
     return int(level > 0.5 * vdd)
 
 
@@ -207,11 +204,12 @@ def applied_widths(path, vdd):
     by_code = {}
     for start, width in zip(starts, widths):
         index = min(bisect.bisect_left(t, start), len(t) - 1)
-        if not pin_level(write[index], "WRITE", vdd):
+        if not pin_level(write[index], "WRITE at a word-line pulse", vdd):
             continue
         value = pulse.DEFAULT_CODE
-        if pin_level(test[index], "TEST", vdd):
-            value = sum(pin_level(code[3 - bit][index], f"CODE[{bit}]", vdd) << bit for bit in range(4))
+        if pin_level(test[index], "TEST at a word-line pulse", vdd):
+            value = sum(pin_level(code[3 - bit][index], f"CODE[{bit}] at a word-line pulse", vdd) << bit
+                        for bit in range(4))
         by_code.setdefault(value, []).append(width * 1e12)
     if not by_code:
         raise BenchError(f"{path.name} holds no write pulse")
