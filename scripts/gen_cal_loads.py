@@ -2,7 +2,7 @@
 """Types out benches/cal_loads.sp, the calibration of the loads in spice/loads.spice."""
 
 from pathlib import Path
-from output_root import target  # noqa: E402
+from output_root import target
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -2,7 +2,7 @@
 """Types out the regular levels of the macro: spice/row.spice, spice/array.spice and spice/yamtac.spice."""
 
 from pathlib import Path
-from output_root import target  # noqa: E402
+from output_root import target
 
 COLUMNS = 16
 ROWS = 16

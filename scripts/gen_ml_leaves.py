@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from xschem_text import Sch
-from output_root import target  # noqa: E402
+from output_root import target
 
 X = f"{target('xschem/sl_driver.sch').parent}/"
 GENERATOR = "gen_ml_leaves.py"

@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 from xschem_grid import emit, fet
-from output_root import target  # noqa: E402
+from output_root import target
 
 P = dict(Wref=6, Lref=4, Nmir=4, Wu=0.94, Lu=0.15, Nextra=3.78, Wsw=0.42, Wst=1, Wsd=1, Wse=1, Wsf=0.5,
          Wnorp=4, Wnorn=1.68, Wpre=4, Wdp=3, Ldp=0.35, Wdn=0.84, Ldn=1.0, Lkeep=0.5, Wap=3.36, Wan=1.68,

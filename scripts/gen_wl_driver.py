@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from xschem_grid import emit, fet
-from output_root import target  # noqa: E402
+from output_root import target
 
 ports = [("SEL", "in"), ("PULSE", "in"), ("WL", "out"), ("VDD", "inout"), ("VSS", "inout")]
 dev = [
