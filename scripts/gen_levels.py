@@ -2,6 +2,7 @@
 """Types out the regular levels of the macro."""
 
 from pathlib import Path
+from cell_wiring import wiring_ff
 from output_root import target
 
 COLUMNS = 16
@@ -34,32 +35,16 @@ def wrap(words, indent="+ ", width=100):
 
 
 def line_wires(drawn=COLUMNS):
-    """This row's met1 word line and matchline, ending at the pins of a drawn block from column `drawn` on."""
-    horizontal = CELL_WIDTH_UM * WIRE_FF_PER_UM
+    """This row's met1 word line and matchline resistance, ending at the pins of a drawn block from column
+    `drawn` on. The drawn cells carry the lines' capacitance."""
     last = min(drawn, COLUMNS - 1)
     out = []
     for c in range(1, last + 1):
         previous = "WL" if c == 1 else f"wl{c - 1}"
         out.append(f"rwl{c} {previous} wl{c} sky130_fd_pr__res_generic_m1 w=0.14 l={CELL_WIDTH_UM}")
-    for c in range(min(drawn, COLUMNS)):
-        wl = "WL" if c == 0 else f"wl{c}"
-        out.append(f"cwl{c} {wl} VSS {horizontal:.3g}f")
     for c in range(last):
         following = f"ml_{c + 1}" if c + 1 < last else "ML"
         out.append(f"rml{c} ml_{c} {following} sky130_fd_pr__res_generic_m1 w=0.14 l={CELL_WIDTH_UM}")
-        out.append(f"cml{c} ml_{c} VSS {horizontal:.3g}f")
-    if drawn >= COLUMNS:
-        out.append(f"cml{COLUMNS - 1} ML VSS {horizontal:.3g}f")
-    return out
-
-
-def column_wires(columns=COLUMNS):
-    """This row's share of every bitline and search line."""
-    vertical = CELL_HEIGHT_UM * WIRE_FF_PER_UM
-    out = []
-    for c in range(columns):
-        for line in ("BLX", "BLXB", "BLY", "BLYB", "SL", "SLB"):
-            out.append(f"c{line.lower()}{c} {line}[{c}] VSS {vertical:.3g}f")
     return out
 
 
@@ -75,8 +60,6 @@ def row():
         out.append(f"x{c} {wl} BLX[{c}] BLXB[{c}] BLY[{c}] BLYB[{c}] SL[{c}] SLB[{c}] {ml} VDD VSS tcam_cell")
     out += ["", f"* met1 row wires, {CELL_WIDTH_UM} um a cell"]
     out += line_wires()
-    out += ["", f"* column wires, {CELL_HEIGHT_UM} um a row"]
-    out += column_wires()
     out += [".ends tcam_row", ""]
     out += row_ml8()
     return "\n".join(out)
@@ -99,8 +82,6 @@ def row_ml8():
     out.append(wrap(f"xml8 wl{first} {drawn} ML PRE_B SAE_ML VREF MATCH VDD VSS ml8"))
     out += ["", "* met1 row wires up to ml8"]
     out += line_wires(first)
-    out += ["", f"* column wires of columns 0 to {first - 1}"]
-    out += column_wires(first)
     out += [".ends tcam_row_ml8", ""]
     return out
 
@@ -182,17 +163,18 @@ def row15():
     loads = [wrap(f"xrow15 wl_15 ml_15 {columns} VDD VSS tcam_row"), "", "* rows 0 to 14 as loads",
              "* Their matchlines never discharge, so these rows match like don't-care rows."]
     loads += [f"xwl_load{r} wl_{r} VDD VSS wl_gates_16" for r in range(ROWS - 1)]
-    loads += [f"cwl_load{r} wl_{r} VSS {wire(COLUMNS * CELL_WIDTH_UM)}" for r in range(ROWS - 1)]
     loads += [f"xml_load{r} ml_{r} VSS VDD matchline_drains_16" for r in range(ROWS - 1)]
-    loads += [f"cml_load{r} ml_{r} VSS {wire(COLUMNS * CELL_WIDTH_UM)}" for r in range(ROWS - 1)]
     for c in range(COLUMNS):
-        for line in ("BLX", "BLXB", "BLY", "BLYB"):
-            loads.append(f"x{line.lower()}_load{c} {line.lower()}_{c} VSS bitline_drains_15")
+        loads += bitline_loads(c)
         for line in ("SL", "SLB"):
             loads.append(f"x{line.lower()}_load{c} {line.lower()}_{c} VSS search_gates_15")
-        for line in ("BLX", "BLXB", "BLY", "BLYB", "SL", "SLB"):
-            loads.append(f"c{line.lower()}_load{c} {line.lower()}_{c} VSS {wire((ROWS - 1) * CELL_HEIGHT_UM)}")
     return text.replace(array_line, "\n".join(loads))
+
+
+def bitline_loads(column):
+    """Rows 0 to 14 on each bitline of a column, whose true lines carry less wiring than their complements."""
+    return [f"x{line.lower()}_load{column} {line.lower()}_{column} VSS bitline_drains_15 wire={wiring_ff(line, ROWS - 1)}"
+            for line in ("BLX", "BLXB", "BLY", "BLYB")]
 
 
 def write15():
@@ -220,9 +202,7 @@ def write15():
                        "ad=0.29 as=0.29 pd=2.58 ps=2.58")
     out += ["", "* bitlines of rows 0 to 14"]
     for c in range(COLUMNS):
-        for line in ("blx", "blxb", "bly", "blyb"):
-            out.append(f"x{line}_load{c} {line}_{c} VSS bitline_drains_15")
-            out.append(f"c{line}_load{c} {line}_{c} VSS {wire((ROWS - 1) * CELL_HEIGHT_UM)}")
+        out += bitline_loads(c)
     out += ["", "* column periphery"]
     out += [f"xcol{c} DATA[{c}] CARE[{c}] WEN BLPRE_B SAE_BL blx_{c} blxb_{c} bly_{c} blyb_{c} "
             f"RX[{c}] RY[{c}] VDD VSS col_io" for c in range(COLUMNS)]
@@ -266,7 +246,9 @@ def search_row():
         out.append(f"x{c} {ml} X[{c}] Y[{c}] SL[{c}] SLB[{c}] VSS tcam_compare")
     out.append("xwl_gates WL VDD VSS wl_gates_16")
     out += line_wires()
-    out += column_wires()
+    out.append("* the drawn cells' matchline and search-line wiring")
+    out += [f"cml{c} {'ML' if c == COLUMNS - 1 else f'ml_{c}'} VSS {wiring_ff('ML')}" for c in range(COLUMNS)]
+    out += [f"c{line.lower()}{c} {line}[{c}] VSS {wiring_ff(line)}" for c in range(COLUMNS) for line in ("SL", "SLB")]
     out += [".ends tcam_row_search", ""]
     return out
 
@@ -301,8 +283,7 @@ def energy(words):
         ties += " " + " ".join("VDD_ARRAY" if (y_bits >> c) & 1 else "VSS" for c in reversed(range(COLUMNS)))
         rows.append(wrap(f"xrow{r} wl_{r} ml_{r} {columns} {ties} VDD_ARRAY VSS tcam_row_search"))
     for c in range(COLUMNS):
-        for line in ("BLX", "BLXB", "BLY", "BLYB"):
-            rows.append(f"x{line.lower()}_drains{c} {line.lower()}_{c} VSS bitline_drains_15")
+        rows += bitline_loads(c)
     assert array_line in text
     text = text.replace(array_line, "\n".join(rows))
     head = ["* YAMTAC macro for the energy bench",

@@ -6,6 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from xschem_text import device_size  # noqa: E402
+from cell_wiring import CELL_WIRING_FF, wiring_ff  # noqa: E402
 from output_root import target  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,8 +19,9 @@ ROW_PITCH_UM = 5.4
 ROW_WIRE_FF = 1.08
 MATCHLINE_UM = 115.2
 MATCHLINE_FF = 23.04
-# mid-node drains of the on stacks, trimmed so that cal_ml_row holds within 5% at every corner
-MID_TRIM = 0.86
+# Diffusion length of each side of a compare stack's mid node. The drawn cell shares one
+# short diffusion there, and this length holds cal_ml_row within 5% at every corner.
+MID_UM = 0.075
 COMPARE_W = device_size(ROOT / "xschem" / "tcam_cell.sch", "MDX")[0]
 
 # rows 0 to 14 of every search line in three lumps of five rows each
@@ -42,34 +44,39 @@ def wrap(words, indent="+ ", limit=100):
     return "\n".join(lines)
 
 
-def mos(name, drain, gate, source, body, model, width, fingers=1, length=0.15):
+def mos(name, drain, gate, source, body, model, width, fingers=1, length=0.15, drain_um=0.29, source_um=0.29):
     # Each finger stands for one separate cell device, so the fingers share no diffusion.
     finger = width / fingers
-    area = width * 0.29
-    perimeter = fingers * 2 * (finger + 0.29)
+    junctions = []
+    for um in (drain_um, source_um):
+        junctions += [f"{width * um:.4g}", f"{fingers * 2 * (finger + um):.4g}"]
     return (f"x{name} {drain} {gate} {source} {body} sky130_fd_pr__{model} l={length} w={width:.4g} nf={fingers} "
-            f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+            "ad={} pd={} as={} ps={}".format(*junctions))
 
 
 def load_subcircuits():
     out = ["* calibrated loads", ""]
 
-    # five compare gates of one search line
+    # five compare gates of one search line, with the drawn cells' wiring
     out.append(".subckt sl_load5 SL VSS")
     out.append(mos("m0", "VSS", "SL", "VSS", "VSS", "nfet_01v8", 5 * COMPARE_W, 5))
+    out.append(f"cwire SL VSS {wiring_ff('SL', 5)}")
     out.append(".ends sl_load5")
     out.append("")
 
     # matchline of a row that matches in 15 cared cells and may miss in the far one
     out.append(".subckt ml_load_row ML MLF MISS SL_MISS VDD VSS")
     out.append("* 15 matching stacks with the data gate on, 16 off")
-    out.append(mos("mdon", "ML", "VDD", "midon", "VSS", "nfet_01v8", 15 * COMPARE_W, 15))
-    out.append(mos("mson", "midon", "VSS", "VSS", "VSS", "nfet_01v8", 15 * COMPARE_W * MID_TRIM, 15))
+    out.append(mos("mdon", "ML", "VDD", "midon", "VSS", "nfet_01v8", 15 * COMPARE_W, 15, source_um=MID_UM))
+    out.append(mos("mson", "midon", "VSS", "VSS", "VSS", "nfet_01v8", 15 * COMPARE_W, 15, drain_um=MID_UM))
     out.append(mos("mdoff", "ML", "VSS", "midoff", "VSS", "nfet_01v8", 16 * COMPARE_W, 16))
     out.append(mos("msoff", "midoff", "VDD", "VSS", "VSS", "nfet_01v8", 16 * COMPARE_W, 16))
     out.append("* far stack, missing while MISS and SL_MISS are high")
     out.append(mos("mdmiss", "MLF", "MISS", "midmiss", "VSS", "nfet_01v8", COMPARE_W))
     out.append(mos("msmiss", "midmiss", "SL_MISS", "VSS", "VSS", "nfet_01v8", COMPARE_W))
+    out.append("* the drawn cells' matchline wiring, half at each end")
+    out.append(f"cwire ML VSS {wiring_ff('ML', 8)}")
+    out.append(f"cwiref MLF VSS {wiring_ff('ML', 8)}")
     out.append(".ends ml_load_row")
     out.append("")
     return out
@@ -83,9 +90,11 @@ def search_line(out, line, column, driver_node, far_node, gate_loads):
         out.append(f"r{line}{column}_{index} {nodes[index]} {nodes[index + 1]} sky130_fd_pr__res_generic_m2 "
                    f"w=0.14 l={length:.4g}")
     for index, (first, last) in enumerate(LUMPS):
-        out.append(f"c{line}{column}_{index} {nodes[index + 1]} VSS {ROW_WIRE_FF * (last - first):.4g}f")
         if gate_loads:
             out.append(f"xl{line}{column}_{index} {nodes[index + 1]} VSS sl_load5")
+        else:
+            # the rows' compare gates sit in their ml_load_row, so only the drawn cells' wiring is here
+            out.append(f"c{line}{column}_{index} {nodes[index + 1]} VSS {wiring_ff(line, last - first)}")
     # replica row's share of wire, row 15 carrying its own
     out.append(f"c{line}{column}_r {far_node} VSS {ROW_WIRE_FF:.4g}f")
     return nodes
@@ -115,11 +124,12 @@ def build():
             miss_line_nodes = sl_nodes
     out.append("")
 
-    out.append("* replica search line")
+    out.append("* replica search line, with a column line's wiring")
     out.append("xslr VDD VSS sen_drv slrd slrbd VDD VSS sl_driver")
     out.append(f"rslr slrd slrf sky130_fd_pr__res_generic_m2 w=0.14 l={17 * ROW_PITCH_UM:.4g}")
-    out.append(f"cslrd slrd VSS {ROW_WIRE_FF * 8.5:.4g}f")
-    out.append(f"cslrf slrf VSS {ROW_WIRE_FF * 8.5:.4g}f")
+    half_line = 0.5 * (ROWS * CELL_WIRING_FF["SL"] + ROW_WIRE_FF)
+    out.append(f"cslrd slrd VSS {half_line:.4g}f")
+    out.append(f"cslrf slrf VSS {half_line:.4g}f")
     out.append("")
 
     # row 15, real cells
@@ -138,8 +148,6 @@ def build():
         sl_miss = miss_line_nodes[lump + 1]
         out.append(f"xml{row} ml_{row} mlf{row} ROWMISS[{row}] {sl_miss} VDD VSS ml_load_row")
         out.append(f"rml{row} mlf{row} ml_{row} sky130_fd_pr__res_generic_m1 w=0.14 l={MATCHLINE_UM}")
-        out.append(f"cmlf{row} mlf{row} VSS {MATCHLINE_FF / 2:.4g}f")
-        out.append(f"cml{row} ml_{row} VSS {MATCHLINE_FF / 2:.4g}f")
         out.append(f"xms{row} ml_{row} PRE_B SAE_ML vref MATCH[{row}] VDD VSS ml_sense")
     out.append("")
 

@@ -10,34 +10,29 @@ cpulse pulse VSS 17f
 xpulse_load pulse VDD VSS wl_driver_inputs_15
 
 * row 15 word line, 115 um of met1
+* The cells carry the line's capacitance, the drawn far cell its own and the load the rest.
 xrow_driver SEL pulse wl0 VDD VSS wl_driver
-cwl0 wl0 VSS 5.75f
 rwl1 wl0 wl1 sky130_fd_pr__res_generic_m1 w=0.14 l=57.6
 xwl_load wl1 VDD VSS wl_gates_15
-cwl1 wl1 VSS 11.5f
 rwl2 wl1 WL sky130_fd_pr__res_generic_m1 w=0.14 l=57.6
-cwl2 WL VSS 5.75f
 
 * far cell
-* Its matchline is held precharged and its search lines low.
+* Its matchline is held precharged and its search lines low, each with the wiring of the
+* other 15 drawn cells on it.
 xcell WL BLX BLXB BLY BLYB sl slb ml VDD VSS tcam_cell
 xml_hold ml VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cml ml VSS 23f
+cml ml VSS 23.24f
 xsl_hold sl VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-csl sl VSS 18f
+csl sl VSS 18.48f
 xslb_hold slb VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cslb slb VSS 18f
+cslb slb VSS 18.48f
 
 * column 15 and its bitlines
 xcolumn DATA CARE WEN BLPRE_B SAE_BL BLX BLXB BLY BLYB RX RY VDD VSS col_io
 xblx_load BLX VSS bitline_drains_15
-xblxb_load BLXB VSS bitline_drains_15
+xblxb_load BLXB VSS bitline_drains_15 wire=17.42f
 xbly_load BLY VSS bitline_drains_15
-xblyb_load BLYB VSS bitline_drains_15
-cblx BLX VSS 17f
-cblxb BLXB VSS 17f
-cbly BLY VSS 17f
-cblyb BLYB VSS 17f
+xblyb_load BLYB VSS bitline_drains_15 wire=17.42f
 .ends write_deck
 
 * word-line load of 15 cells
@@ -46,4 +41,6 @@ cblyb BLYB VSS 17f
 .subckt wl_gates_15 WL VDD VSS
 xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
 xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
+* wiring of 15 drawn cells, 2.171 fF each
+cwire WL VSS 32.57f
 .ends wl_gates_15

@@ -58,3 +58,28 @@ def test_pfet_shift_raises_the_inner_gate():
 def test_unknown_device_fails():
     with pytest.raises(BenchError):
         shifted_cell((CASES / "tcam_cell_small.spice").read_text(), "weak", {"XMQ": 0.1})
+
+
+def test_extracted_devices_are_found_by_their_nets():
+    text = (CASES / "tcam_cell_extracted.spice").read_text()
+    cell = shifted_cell(text, "weak", {"XMAX": 0.2, "XMPXB": 0.05, "XMNX": 0.01})
+    assert "vxmax WL gate_xmax dc 0.20000" in cell
+    assert "X5 x gate_xmax BLX VSS" in cell
+    # MPXB drives XB from gate X; MPX (X3) has its gate on XB and stays as it was
+    assert "vxmpxb gate_xmpxb x dc 0.05000" in cell
+    assert "X4 xb gate_xmpxb VDD VDD" in cell
+    assert "X3 VDD xb x VDD" in cell
+    assert "X2 VSS gate_xmnx x VSS" in cell
+
+
+def test_device_missing_from_an_extracted_cell_fails():
+    text = (CASES / "tcam_cell_extracted.spice").read_text()
+    with pytest.raises(BenchError, match="no device XMAXB"):
+        shifted_cell(text.replace("X0 BLXB WL xb", "X0 BLXB WL x"), "weak", {"XMAXB": 0.2})
+
+
+def test_two_devices_on_the_same_nets_fail():
+    text = (CASES / "tcam_cell_extracted.spice").read_text()
+    twin = "X9 BLX WL x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"
+    with pytest.raises(BenchError, match="2 devices match XMAX"):
+        shifted_cell(text.replace(".ends", twin), "weak", {"XMAX": 0.2})

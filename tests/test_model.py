@@ -1,10 +1,13 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from yamtac.decks import BenchError
 from yamtac.model import (ROLES, Point, WriteModel, error_pct, failure_probability, fit, frame, from_figures,
-                          parse_points, point_table, read_figures, write_directions)
+                          parse_points, point_table, read_figures, trip_inverter, write_directions)
+
+CASES = Path(__file__).parent / "cases"
 
 
 def normal_tail(beta):
@@ -228,3 +231,14 @@ def test_printed_model_with_a_missing_figure_fails():
 def test_garbled_figure_fails():
     with pytest.raises(BenchError):
         read_figures("t0_ps = 1.2.3\n")
+
+
+def test_trip_inverter_ties_the_storage_terminal_of_an_extracted_cell():
+    text = (CASES / "tcam_cell_extracted.spice").read_text()
+    lines = trip_inverter(text).split("\n")
+    assert lines[0] == ".subckt trip_inverter TRIP VDD VSS"
+    # X3 is MPX with its source listed first and X2 is MNX, so TRIP replaces x in either place
+    assert "X3 VDD gate_xmpx TRIP VDD sky130_fd_pr__pfet_01v8" in lines[2]
+    assert "X2 VSS gate_xmnx TRIP VSS sky130_fd_pr__nfet_01v8" in lines[4]
+    assert lines[1] == "vxmpx gate_xmpx TRIP dc 0.00000"
+    assert lines[3] == "vxmnx TRIP gate_xmnx dc 0.00000"

@@ -90,10 +90,19 @@ def test_defect_sits_between_bitline_and_drain():
 
 
 def test_cell_without_the_device_fails():
-    text = read("screen_cell.spice").replace("XMAX ", "XMAY ")
+    text = read("screen_cell.spice").replace("XMAX BLX WL X VSS", "XMAX BLX WL XB VSS")
     for case in ("weak", "defect"):
         with pytest.raises(BenchError, match="no device"):
             screen_bench.weak_cell(text, case, 5100)
+
+
+def test_defect_on_an_extracted_cell_sits_on_the_bitline_side():
+    # the extracted access device has its bitline as source, not drain
+    cell = screen_bench.weak_cell(read("tcam_cell_extracted.spice"), "defect", 5100)
+    lines = cell.split("\n")
+    resistor = next(line for line in lines if line.startswith("rdefect"))
+    assert resistor.split()[1:3] == ["BLX", "drain_contact"]
+    assert "X5 x WL drain_contact VSS" in cell
 
 
 def test_deck_body_drops_title_supply_and_end():

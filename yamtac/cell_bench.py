@@ -14,7 +14,6 @@ START_CODE = 10
 # Threshold sigma of each cell device at its present size, in volts, from
 # scripts/device_sigma.py (200 diode-connected devices at 0.1 uA a square, tt).
 SIGMA_V = {"XMPX": 0.0144, "XMPXB": 0.0144, "XMNX": 0.0175, "XMNXB": 0.0175, "XMAX": 0.0573, "XMAXB": 0.0573}
-PFETS = {"XMPX", "XMPXB", "XMPY", "XMPYB"}
 
 # The device whose shift lengthens the write most in the sensitivity run, and the sign of
 # that shift (+1 raises the threshold's magnitude, -1 lowers it).
@@ -22,12 +21,68 @@ WEAK_DEVICE = "XMAX"
 WEAK_SIGN = 1
 
 
+def device_nets():
+    """Each cell device by its schematic name: (nfet or pfet, gate net, its other two nets)."""
+    nets = {}
+    for half, search in (("X", "SLB"), ("Y", "SL")):
+        node, node_b = half, f"{half}B"
+        nets[f"XMA{half}"] = ("nfet", "WL", {f"BL{half}", node})
+        nets[f"XMA{half}B"] = ("nfet", "WL", {f"BL{half}B", node_b})
+        nets[f"XMP{half}"] = ("pfet", node_b, {"VDD", node})
+        nets[f"XMP{half}B"] = ("pfet", node, {"VDD", node_b})
+        nets[f"XMN{half}"] = ("nfet", node_b, {"VSS", node})
+        nets[f"XMN{half}B"] = ("nfet", node, {"VSS", node_b})
+        nets[f"XMD{half}"] = ("nfet", node, {"ML", f"C{half}"})
+        nets[f"XMS{half}"] = ("nfet", search, {f"C{half}", "VSS"})
+    return nets
+
+
+DEVICE_NETS = device_nets()
+
+
+def find_device(lines, device):
+    """Index of the line that holds the cell's device, found by its nets.
+
+    An extracted cell renumbers its devices and may swap drain and source, so the schematic
+    name alone can't find them.
+    """
+    if device not in DEVICE_NETS:
+        raise BenchError(f"no device {device} in tcam_cell")
+    kind, gate, others = DEVICE_NETS[device]
+    found = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 6 or words[0][:1].upper() not in "XM" or kind not in words[5].lower():
+            continue
+        if words[2].upper() == gate and {words[1].upper(), words[3].upper()} == others:
+            found.append(index)
+    if len(found) != 1:
+        raise BenchError(f"no device {device} in tcam_cell" if not found else f"{len(found)} devices match {device}")
+    return found[0]
+
+
+def terminal(words, net):
+    """Position of a device line's drain or source on net."""
+    for position in (1, 3):
+        if words[position].upper() == net:
+            return position
+    raise BenchError(f"{words[0]} has no terminal on {net}")
+
+
 def gate_source(device, gate, inner, volts):
     """The DC source between a device's gate pin and its inner gate that raises |Vt| by volts."""
     # an nfet's inner gate sits below the pin, a pfet's above it
-    if device in PFETS:
+    if DEVICE_NETS[device][0] == "pfet":
         return f"v{device.lower()} {inner} {gate} dc {volts:.5f}"
     return f"v{device.lower()} {gate} {inner} dc {volts:.5f}"
+
+
+def cell_lines(netlist, name):
+    """tcam_cell copied as name, one line a device."""
+    cell = subcircuit(netlist, "tcam_cell")
+    cell = re.sub(r"(?im)^(\.subckt\s+)tcam_cell\b", rf"\g<1>{name}", cell)
+    cell = re.sub(r"(?im)^(\.ends)\b.*", rf"\1 {name}", cell)
+    return cell.replace("\n+", " ").split("\n")
 
 
 def shifted_cell(netlist, name, shifts):
@@ -35,22 +90,14 @@ def shifted_cell(netlist, name, shifts):
 
     shifts maps a device to the change in its threshold's magnitude, in volts.
     """
-    cell = subcircuit(netlist, "tcam_cell")
-    cell = re.sub(r"(?im)^(\.subckt\s+)tcam_cell\b", rf"\g<1>{name}", cell)
-    cell = re.sub(r"(?im)^(\.ends)\b.*", rf"\1 {name}", cell)
-    lines = cell.replace("\n+", " ").split("\n")
+    lines = cell_lines(netlist, name)
     for device, volts in shifts.items():
-        for index, line in enumerate(lines):
-            words = line.split()
-            if words and words[0].upper() == device:
-                gate = words[2]
-                inner = f"gate_{device.lower()}"
-                words[2] = inner
-                lines[index] = " ".join(words)
-                lines.insert(index, gate_source(device, gate, inner, volts))
-                break
-        else:
-            raise BenchError(f"no device {device} in tcam_cell")
+        index = find_device(lines, device)
+        words = lines[index].split()
+        inner = f"gate_{device.lower()}"
+        gate, words[2] = words[2], inner
+        lines[index] = " ".join(words)
+        lines.insert(index, gate_source(device, gate, inner, volts))
     return "\n".join(lines)
 
 

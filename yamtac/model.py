@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from yamtac import cell_bench
-from yamtac.decks import BenchError, deck_body, run, subcircuit
+from yamtac.decks import BenchError, deck_body, run
 
 ROOT = Path.cwd()
 
@@ -342,15 +342,12 @@ READ_DEVICES = ("XMAXB", "XMNXB", "XMPX", "XMNX")
 
 def trip_inverter(netlist):
     """trip_inverter: the cell's MPX and MNX with input and output tied, and a shift source on each gate."""
-    cell = subcircuit(netlist, "tcam_cell").replace("\n+", " ")
+    cell = cell_bench.cell_lines(netlist, "tcam_cell")
     lines = [".subckt trip_inverter TRIP VDD VSS"]
     for device in ("XMPX", "XMNX"):
-        line = next((l for l in cell.split("\n") if l.split() and l.split()[0].upper() == device), None)
-        if line is None:
-            raise BenchError(f"no device {device} in tcam_cell")
-        words = line.split()
+        words = cell[cell_bench.find_device(cell, device)].split()
         inner = f"gate_{device.lower()}"
-        words[1], words[2] = "TRIP", inner
+        words[cell_bench.terminal(words, "X")], words[2] = "TRIP", inner
         lines.append(cell_bench.gate_source(device, "TRIP", inner, 0.0))
         lines.append(" ".join(words))
     lines.append(".ends trip_inverter")

@@ -49,17 +49,14 @@ def weak_cell(netlist, case, defect_ohms=None):
     if case == "weak":
         shift = 4 * cell_bench.WEAK_SIGN * cell_bench.SIGMA_V[cell_bench.WEAK_DEVICE]
         return cell_bench.shifted_cell(netlist, "tcam_cell_weak", {cell_bench.WEAK_DEVICE: shift})
-    cell = cell_bench.shifted_cell(netlist, "tcam_cell_weak", {})
-    lines = cell.split("\n")
-    for index, line in enumerate(lines):
-        words = line.split()
-        if words and words[0].upper() == DEFECT_DEVICE:
-            drain = words[1]
-            words[1] = "drain_contact"
-            lines[index] = " ".join(words)
-            lines.insert(index, f"rdefect {drain} drain_contact {defect_ohms:.0f}")
-            return "\n".join(lines)
-    raise BenchError(f"no device {DEFECT_DEVICE} in tcam_cell")
+    lines = cell_bench.cell_lines(netlist, "tcam_cell_weak")
+    index = cell_bench.find_device(lines, DEFECT_DEVICE)
+    words = lines[index].split()
+    position = cell_bench.terminal(words, "BLX")
+    bitline, words[position] = words[position], "drain_contact"
+    lines[index] = " ".join(words)
+    lines.insert(index, f"rdefect {bitline} drain_contact {defect_ohms:.0f}")
+    return "\n".join(lines)
 
 
 def cosim_body(vdd, output_delay_ns):
