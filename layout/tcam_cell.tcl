@@ -3,6 +3,12 @@
 source [file join [file dirname [info script]] devices.tcl]
 
 namespace eval tcam {
+    # device widths (um), the same as in xschem/tcam_cell.sch
+    variable pullup_width 0.84
+    variable pulldown_width 1.2
+    variable access_width 0.42
+    variable compare_width 0.5
+
     variable width 7.2
     variable height 5.4
 
@@ -13,91 +19,137 @@ namespace eval tcam {
     variable vss_rail {1.40 1.80}
     variable wl_rail {3.00 3.35}
     variable vdd_rail {4.65 5.05}
+
+    # gap between the n and p devices under the word line, in the half's own
+    # coordinates (the rails less base)
+    # The n devices hang down from n_top and the pull-ups stand on p_bottom.
+    variable n_top 2.60
+    variable p_bottom 3.21
 }
 
 # X half, left of the centre line
 # The Y half is this one mirrored.
 proc tcam::half {bl blb search} {
+    variable pullup_width
+    variable pulldown_width
+    variable access_width
+    variable compare_width
+    variable n_top
+    variable p_bottom
+    variable base
+    variable ml_rail
+    variable vss_rail
     set c 1.8
 
-    # compare stack from the matchline contact to VSS
-    set cy1 0.52
-    set cy2 1.02
-    dev::rect ndiff [expr {$c - 0.12}] $cy1 [expr {$c + 1.05}] $cy2
-    dev::poly_line [expr {$c + 0.69}] 0.085 [expr {$cy2 + 0.13}]
-    dev::sd_contact nfet [expr {$c + 0.025}] 0.58 0.96
-    dev::sd_contact nfet [expr {$c + 0.905}] 0.58 0.96
-    dev::mcon [expr {$c + 0.025}] 0.70
-    dev::rect li [expr {$c + 0.82}] 0.96 [expr {$c + 0.99}] 1.42
-    dev::mcon [expr {$c + 0.905}] 1.335
+    # columns
+    # Gate XB and gate X stand either side of the shared sources, each storage node
+    # is contacted beside the gate of its own inverter, and the two gate contacts
+    # sit between the gates.
+    set gate_xb [expr {$c - 0.365}]
+    set gate_x [expr {$c + 0.365}]
+    set node_x [expr {$gate_xb - 0.215}]
+    set node_xb [expr {$gate_x + 0.215}]
+    set contact_xb [expr {$c - 0.24}]
+    set contact_x [expr {$c + 0.24}]
+
+    # rows
+    set pulldown_bottom [expr {$n_top - $pulldown_width}]
+    set access_bottom [expr {$n_top - $access_width}]
+    set pullup_top [expr {$p_bottom + $pullup_width}]
+    set ml_centre [expr {([lindex $ml_rail 0] + [lindex $ml_rail 1]) / 2 - $base}]
+    set vss_top [expr {[lindex $vss_rail 1] - $base}]
+
+    # gate contact row and the two crossing rows 0.17 um clear of it
+    # A poly contact keeps 0.19 um from n diffusion but 0.235 um from p diffusion,
+    # so the row sits low in the gap.
+    set gap_row [expr {$n_top + 0.275}]
+    set xb_row [expr {$gap_row - 0.425}]
+    set x_row [expr {$gap_row + 0.425}]
+
+    # compare stack: matchline contact, gate X, gate SLB, VSS contact
+    set compare_top [expr {$pulldown_bottom - 0.27}]
+    set compare_bottom [expr {$compare_top - $compare_width}]
+    set gate_search [expr {$gate_x + 0.36}]
+    set ml_contact [expr {$gate_x - 0.215}]
+    set vss_contact [expr {$gate_search + 0.215}]
+    dev::rect ndiff [expr {$ml_contact - 0.145}] $compare_bottom [expr {$vss_contact + 0.145}] $compare_top
+    dev::poly_line $gate_search 0.15 [expr {$compare_top + 0.13}]
+    foreach x [list $ml_contact $vss_contact] {
+        dev::sd_contact nfet $x [expr {$compare_bottom + 0.06}] [expr {$compare_top - 0.06}]
+    }
+    dev::rect li [expr {$ml_contact - 0.085}] [expr {$ml_centre - 0.085}] [expr {$ml_contact + 0.085}] $compare_bottom
+    dev::mcon $ml_contact $ml_centre
+    dev::rect li [expr {$vss_contact - 0.085}] $compare_top [expr {$vss_contact + 0.085}] 1.42
+    dev::mcon $vss_contact 1.335
 
     # search line gate to its metal2 line
-    dev::poly_contact [expr {$c + 0.69}] 0.22 x
-    dev::via_stack [expr {$c + 0.69}] 0.22 x y
+    dev::poly_contact [expr {$c + 0.69}] 0.15 x
+    dev::via_stack [expr {$c + 0.69}] 0.15 x y
 
-    # pull-downs and access devices in one diffusion
-    # The access band is the top 0.42 um, and the step to 1.2 um sits 0.25 um from each
-    # pull-down gate.
-    set ny1 1.40
-    set ny2 2.60
-    set ay1 [expr {$ny2 - 0.42}]
-    dev::rect ndiff [expr {$c - 1.265}] $ay1 [expr {$c + 1.265}] $ny2
-    dev::rect ndiff [expr {$c - 0.565}] $ny1 [expr {$c + 0.565}] $ny2
+    # pull-downs and access devices in one diffusion, the access band on top
+    dev::rect ndiff [expr {$c - 1.265}] $access_bottom [expr {$c + 1.265}] $n_top
+    dev::rect ndiff [expr {$node_x - 0.145}] $pulldown_bottom [expr {$node_xb + 0.145}] $n_top
 
     # pull-ups
-    set py1 3.21
-    set py2 4.05
-    dev::rect pdiff [expr {$c - 0.835}] $py1 [expr {$c + 0.835}] $py2
+    dev::rect pdiff [expr {$node_x - 0.145}] $p_bottom [expr {$node_xb + 0.145}] $pullup_top
 
-    # gates X and XB
-    # X also runs down to the compare stack.
-    dev::poly_line [expr {$c + 0.24}] [expr {$cy1 - 0.13}] [expr {$py2 + 0.13}]
-    dev::poly_line [expr {$c - 0.24}] [expr {$ny1 - 0.13}] [expr {$py2 + 0.13}]
+    # gates XB and X, X also down through the compare stack
+    dev::poly_line $gate_xb [expr {$pulldown_bottom - 0.13}] [expr {$pullup_top + 0.13}]
+    dev::poly_line $gate_x [expr {$compare_bottom - 0.13}] [expr {$pullup_top + 0.13}]
 
-    # word-line gates, contacted in the gap beside the storage straps
+    # word-line gates, contacted in the gap outside the storage straps
     foreach side {-1 1} {
-        dev::poly_line [expr {$c + $side * 0.905}] [expr {$ay1 - 0.13}] 3.045
-        dev::poly_contact [expr {$c + $side * 1.03}] 2.875 y
-        dev::mcon [expr {$c + $side * 1.03}] 2.875
+        dev::poly_line [expr {$c + $side * 0.905}] [expr {$access_bottom - 0.13}] [expr {$gap_row + 0.165}]
+        dev::poly_contact [expr {$c + $side * 1.03}] $gap_row y
+        dev::mcon [expr {$c + $side * 1.03}] $gap_row
     }
 
     # bitline contacts and their stacks to metal2
     foreach side {-1 1} {
         set x [expr {$c + $side * 1.12}]
-        dev::rect li [expr {$x - 0.165}] [expr {$ay1 + 0.06}] [expr {$x + 0.165}] [expr {$ny2 - 0.07}]
-        dev::rect ndc [expr {$x - 0.085}] [expr {$ay1 + 0.06}] [expr {$x + 0.085}] [expr {$ny2 - 0.07}]
-        dev::via_stack $x [expr {($ay1 + $ny2) / 2}] x x
+        dev::sd_contact nfet $x [expr {$access_bottom + 0.06}] [expr {$n_top - 0.145}]
+        dev::via_stack $x [expr {($access_bottom + $n_top) / 2}] x x
     }
 
-    # storage straps X (left) and XB (right), pull-down to pull-up
-    foreach side {-1 1} {
-        set x [expr {$c + $side * 0.69}]
-        dev::rect li [expr {$x - 0.085}] 2.16 [expr {$x + 0.085}] 4.07
-        dev::rect ndc [expr {$x - 0.085}] [expr {$ay1 + 0.06}] [expr {$x + 0.085}] [expr {$ny2 - 0.06}]
-        dev::rect pdc [expr {$x - 0.085}] [expr {$py1 + 0.06}] [expr {$x + 0.085}] [expr {$py2 - 0.06}]
+    # storage straps, one contact at each edge of the gap
+    # The pull-up drain is contacted right beside its gate, so it is no longer than
+    # the schematic's 0.29 um. The n contact and the strap stand 0.09 um further
+    # out, away from the other node's gate contact.
+    foreach x [list $node_x $node_xb] side {-1 1} {
+        set strap [expr {$x + $side * 0.09}]
+        dev::rect ndc [expr {$strap - 0.085}] [expr {$n_top - 0.23}] [expr {$strap + 0.085}] [expr {$n_top - 0.06}]
+        dev::rect pdc [expr {$x - 0.085}] [expr {$p_bottom + 0.06}] [expr {$x + 0.085}] [expr {$p_bottom + 0.23}]
+        dev::rect li [expr {$strap - 0.085}] [expr {$n_top - 0.31}] [expr {$strap + 0.085}] [expr {$p_bottom + 0.31}]
+        dev::rect li [expr {$x - 0.085}] [expr {$p_bottom - 0.02}] [expr {$x + 0.085}] [expr {$p_bottom + 0.31}]
     }
 
-    # pull-down source to VSS, kept low so the XB branch can pass above it
-    dev::sd_contact nfet $c 1.46 2.11
-    dev::rect li [expr {$c - 0.085}] 1.25 [expr {$c + 0.085}] 1.46
-    dev::mcon $c 1.335
+    # sources, one contact each at the far edge from the gap
+    set vss_mcon [expr {min($pulldown_bottom + 0.065, $vss_top - 0.035)}]
+    dev::sd_contact nfet $c [expr {$pulldown_bottom + 0.06}] [expr {$pulldown_bottom + 0.23}]
+    dev::rect li [expr {$c - 0.085}] [expr {$vss_mcon - 0.085}] [expr {$c + 0.085}] $pulldown_bottom
+    dev::mcon $c $vss_mcon
+    set vdd_cut [expr {$pullup_top - 0.23}]
+    dev::rect pdc [expr {$c - 0.085}] $vdd_cut [expr {$c + 0.085}] [expr {$vdd_cut + 0.17}]
+    dev::rect li [expr {$c - 0.085}] [expr {max($vdd_cut - 0.08, $x_row + 0.255)}] [expr {$c + 0.085}] 4.50
 
-    # pull-up source to the well tap, kept high so the X branch can pass below it
-    dev::sd_contact pfet $c 3.64 3.99
-    dev::rect li [expr {$c - 0.085}] 3.99 [expr {$c + 0.085}] 4.50
+    # A short pull-up leaves no room below its source contact for the li overhang,
+    # which then goes sideways.
+    if {$vdd_cut - 0.08 < $x_row + 0.255} {
+        dev::rect li [expr {$c - 0.17}] $vdd_cut [expr {$c + 0.17}] [expr {$vdd_cut + 0.17}]
+    }
 
     # cross-coupling
-    # Both gate contacts share one row, so XB reaches its gate from below and X from above.
-    dev::poly_contact [expr {$c - 0.24}] 2.875 y
-    dev::poly_contact [expr {$c + 0.24}] 2.875 y
-    dev::rect li [expr {$c - 0.325}] 2.365 [expr {$c + 0.775}] 2.535
-    dev::rect li [expr {$c - 0.325}] 2.535 [expr {$c - 0.155}] 2.71
-    dev::rect li [expr {$c - 0.775}] 3.215 [expr {$c + 0.325}] 3.385
-    dev::rect li [expr {$c + 0.155}] 3.04 [expr {$c + 0.325}] 3.215
+    # Both gate contacts share the one row that fits in the gap, so XB reaches its
+    # gate over the pull-downs and X reaches its gate over the pull-ups.
+    dev::poly_contact $contact_xb $gap_row y
+    dev::poly_contact $contact_x $gap_row y
+    dev::rect li [expr {$contact_xb - 0.085}] [expr {$xb_row - 0.085}] [expr {$node_xb + 0.085}] [expr {$xb_row + 0.085}]
+    dev::rect li [expr {$contact_xb - 0.085}] $xb_row [expr {$contact_xb + 0.085}] $gap_row
+    dev::rect li [expr {$node_x - 0.085}] [expr {$x_row - 0.085}] [expr {$contact_x + 0.085}] [expr {$x_row + 0.085}]
+    dev::rect li [expr {$contact_x - 0.085}] $gap_row [expr {$contact_x + 0.085}] $x_row
 
     # metal2 lines, full height of the cell
     variable height
-    variable base
     set y1 [expr {-$base}]
     set y2 [expr {$height - $base}]
     foreach x [list [expr {$c - 1.12}] [expr {$c + 0.69}] [expr {$c + 1.12}]] {
@@ -115,7 +167,7 @@ proc tcam::draw {} {
     variable vss_rail
     variable wl_rail
     variable vdd_rail
-
+    variable p_bottom
     variable base
 
     dev::shifted 0 $base {
@@ -126,7 +178,7 @@ proc tcam::draw {} {
 
         # well and taps
         # The well runs up to the top edge so that a row mirrored above shares it.
-        dev::rect nwell 0 3.03 $width [expr {$height - $base}]
+        dev::rect nwell 0 [expr {$p_bottom - 0.18}] $width [expr {$height - $base}]
         dev::tap ntap 0.18 [expr {$width - 0.18}] 4.525 1
         dev::tap ptap [expr {$width / 2 - 0.205}] [expr {$width / 2 + 0.205}] 1.30 1
     }

@@ -19,24 +19,40 @@ procs (`draw_tcam_cell`) without the build.
 The cell is 7.2 um along the word line by 5.4 um along the bitlines (38.88 um2), the
 pitch that the wire estimates of the schematic assume. The X half is drawn on the left
 and the Y half is the same drawing mirrored about the vertical centre line, so the two
-halves match device for device. Going up a half, the compare stack (match-line contact,
-gate X, gate SLB, VSS contact) sits under the ML rail, and its search-line gate is
+halves match device for device. The device widths are the variables `pullup_width`,
+`pulldown_width`, `access_width` and `compare_width` at the top of the `tcam` namespace,
+and they must be changed together with the W of `xschem/tcam_cell.sch`. The drawing
+passes DRC and LVS with pull-ups of 0.6, 0.7 and 0.84 um and access devices of 0.42 and
+0.5 um.
+
+Going up a half, the compare stack (match-line contact, gate X, gate SLB, VSS contact)
+sits under the ML rail, 0.27 um below the pull-downs, and its search-line gate is
 contacted below it, straight under its metal2 line. Above it, each pull-down shares one
 diffusion with its access device: the access devices use the top 0.42 um of the 1.2 um
-pull-down diffusion, which steps out 0.25 um from the pull-down gates. The
-cross-coupling is made in local interconnect in the gap between the n and p devices,
-where both storage gates are contacted on one row. XB reaches gate XB from below and X
-reaches gate X from above, and the word-line gates are contacted at the ends of the same
-row under the WL rail. The pull-ups sit above the gap, with the n-tap strip under the VDD
-rail. Gate X is one poly line from the compare stack up through both inverters. The
-substrate tap is at the cell's centre under the VSS rail, and the n-well runs across the
-full width from y = 3.33 um up to the top edge.
+pull-down diffusion, which reaches out to the bitline contacts under BLX and BLXB. The
+pull-ups stand 0.61 um higher, across a gap under the WL rail, with the n-tap strip under
+the VDD rail. Gate XB and gate X are 0.73 um apart, either side of the shared VSS and VDD
+sources, and gate X runs on down through the compare stack. The substrate tap is at the
+cell's centre under the VSS rail, and the n-well runs across the full width from
+y = 3.33 um up to the top edge.
+
+Each storage node has one contact at each edge of the gap and a local-interconnect strap
+straight across it. The pull-up drain is contacted right beside its gate, so it is
+0.285 um long (0.239 um2 at W = 0.84 um), within the schematic's W x 0.29 um. The n-side
+contact and the strap stand 0.09 um further out, away from the other node's gate contact.
+Each source has a single contact at the far edge from the gap.
+
+Both gate contacts sit on one row in the gap, because only one row fits: a poly contact
+needs 0.19 um to n diffusion but 0.235 um to p diffusion, so the row is 0.275 um above
+the pull-downs (failure note "tcam_cell: gate contacts too close to the pull-ups"). XB
+reaches its gate along a row over the top of the pull-downs and X reaches its gate along
+a row over the foot of the pull-ups, each crossing the other inverter's gate. The
+word-line gates are contacted at the ends of the same row, outside the straps.
 
 Local wiring is in local interconnect. Metal1 carries the four rails and the via pads of
 the vertical lines, metal2 carries the bitlines and search lines, and nothing is drawn
 above metal2. The devices are drawn 0.3 um above the lower edge, so rows can be stacked
-either way up: Magic finds no error in two cells stacked directly or mirrored about
-their common edge.
+either way up.
 
 | Port | Layer | Position (um, centre) | Width (um) |
 |---|---|---|---|
@@ -56,27 +72,54 @@ and n-wells by abutment. The nearest shapes of two such cells are their n-tap
 diffusions, 0.36 um apart, and BLY of one cell lies 1.36 um from BLX of the next, centre
 to centre.
 
-With tcam_cell listed in ml8's configuration during its design, `signoff run
-signoff/ml8.toml --only drc,lvs` passed DRC (Magic's full rules and the kit's KLayout
-deck) and LVS on tcam_cell: 16 devices with the schematic's sizes and all
-ten ports match `build/xschem/tcam_cell.spice`. Two abutted copies, flattened from
-Magic's GDS and checked with Magic's full rules and Euclidean spacing, have no error.
-`signoff extract signoff/ml8.toml tcam_cell` gives the total wiring capacitance of each
-net of a lone cell, with no neighbours:
+tcam_cell is listed in both configurations, and `signoff run signoff/ml8.toml --only
+drc,lvs` passes DRC (Magic's full rules and the kit's KLayout deck) and LVS on it: 16
+devices with the schematic's sizes and all ten ports match `build/xschem/tcam_cell.spice`.
+Magic's full rules with Euclidean spacing also find no error in two flattened copies side
+by side, stacked directly, or mirrored about their common edge.
 
-| Net | Capacitance (fF) |
+### Wiring capacitance
+
+`signoff extract signoff/yamtac.toml tcam_cell` extracts a lone cell with no neighbours,
+capacitance only, into `build/extracted/tcam_cell.spice`. The wiring capacitance of a net
+is the sum of its Cw entries there:
+
+| Net | Wiring capacitance (fF) |
 |---|---|
-| WL | 2.17 |
+| WL | 2.15 |
 | ML | 1.55 |
-| SL, SLB | 1.23 each |
-| BLXB, BLYB | 1.16 each |
-| BLX, BLY | 0.84 each |
-| X, Y | 0.84 each |
-| XB, YB | 0.78 each |
+| SL, SLB | 1.26 each |
+| BLXB, BLYB | 1.14 each |
+| BLX, BLY | 0.82 each |
+| X, Y | 0.755 each |
+| XB, YB | 0.706 each |
 
 The schematic's wire estimate is 1.44 fF a cell for the word line and the matchline and
 1.08 fF for a bitline or search line. The drawn word line is 0.7 fF above its estimate,
-and the other lines are within 0.25 fF of theirs.
+and the other lines lie between 0.26 fF below and 0.18 fF above theirs. The storage nodes
+split as follows:
+
+| Node | Other node | VSS | VDD | WL | Own bitline | Search line | Rest |
+|---|---|---|---|---|---|---|---|
+| X | 0.247 | 0.157 | 0.136 | 0.129 | 0.038 | 0.034 | 0.015 |
+| XB | 0.247 | 0.153 | 0.094 | 0.131 | 0.027 | 0.029 | 0.025 |
+
+The first drawing had 0.844 fF on X and 0.779 fF on XB, and its pull-up drains were
+0.52 um long (0.437 um2), with the storage contacts at the outer ends of long straps. The
+present drawing takes X down by 11% and the drains to the schematic's length. The critical
+width from `signoff sim signoff/yamtac.toml write_margin --corner fs_hot --samples 0` is
+174.0 ps against 179.4 ps for the first drawing, and at tt it is 115.8 against 118.4 ps.
+
+We could not get the storage nodes much below 0.75 fF in this floor plan. Each node
+crosses the gap under the WL rail twice, once in its strap and once in the gate line that
+it drives. The gate contacts are 0.27 by 0.33 um poly pads under the same rail, 0.21 um
+apart, and each costs about 0.13 fF: in a drawing cut into pieces, the gate X line
+extracted at 0.40 fF with its pad and 0.27 fF without it. The rows that cross the other
+inverter's gate add about 0.1 fF a node. Moving the straps and contacts within this plan
+traded one coupling for another. The n-side offset above took 0.023 fF off X to XB and
+put it back on WL, the bitline and the rails. A larger cut would need the gap clear of
+the word line, which means raising the n devices above the WL rail and moving the compare
+stack up with them, at the cost of longer matchline and search-line wiring.
 
 ## ml_sense and sense_amp
 
