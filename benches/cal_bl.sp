@@ -50,7 +50,7 @@ xb11 VSS VSS blc VSS VSS VSS VSS VDD VDD VSS tcam_cell
 xb12 VSS VSS blc VSS VSS VSS VSS VDD VDD VSS tcam_cell
 xb13 VSS VSS blc VSS VSS VSS VSS VDD VDD VSS tcam_cell
 xb14 VSS VSS blc VSS VSS VSS VSS VDD VDD VSS tcam_cell
-xloadb bld VSS bitline_drains_15 wire=17.42f
+xloadb bld VSS bitline_drains_15 wire=17.16f
 
 .ic v(xa0.x)={vdd} v(xa0.xb)=0 v(xa0.y)=0 v(xa0.yb)={vdd}
 .ic v(xa1.x)=0 v(xa1.xb)={vdd} v(xa1.y)={vdd} v(xa1.yb)=0

@@ -130,18 +130,18 @@ destroy all
 * At 1.98 V the word line's delay tells ff_hot (1.17 ns) from fs_hot (1.25 ns), whose
 * cell needs about 60 ps more.
 if supply lt 1.7
-  let start = 127p
+  let start = 136p
   let lag = 308p
 else
   if supply lt 1.9
-    let start = 108p
+    let start = 116p
     let lag = 226p
   else
     if rise lt 1.21n
-      let start = 90p
+      let start = 97p
       let lag = 178p
     else
-      let start = 151p
+      let start = 158p
       let lag = 207p
     end
   end

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] devices.tcl]
 
 namespace eval tcam {
     # device widths (um), the same as in xschem/tcam_cell.sch
-    variable pullup_width 0.84
+    variable pullup_width 0.75
     variable pulldown_width 1.2
     variable access_width 0.42
     variable compare_width 0.5

@@ -7,14 +7,14 @@ and the calibration rows hold those loads against drawn cells.
 """
 
 CELL_WIRING_FF = {
-    "WL": 2.171,
-    "ML": 1.549,
-    "SL": 1.232,
-    "SLB": 1.232,
-    "BLX": 0.835,
-    "BLXB": 1.161,
-    "BLY": 0.835,
-    "BLYB": 1.161,
+    "WL": 2.148,
+    "ML": 1.545,
+    "SL": 1.255,
+    "SLB": 1.255,
+    "BLX": 0.817,
+    "BLXB": 1.144,
+    "BLY": 0.817,
+    "BLYB": 1.144,
 }
 
 

@@ -29,7 +29,8 @@ HEADER = f"""* device sigma at tt, 1.8 V, 27 C, with the kit's mismatch switched
 # pull-up, pull-down and access sizes, present and trial
 SIZES = [("nfet", 1.2, 0.15), ("nfet", 0.7, 0.15), ("nfet", 0.42, 0.15), ("nfet", 0.42, 0.2), ("nfet", 0.42, 0.25),
          ("nfet", 0.55, 0.15), ("nfet", 0.84, 0.15), ("nfet", 1.0, 0.15),
-         ("pfet", 0.42, 0.3), ("pfet", 0.42, 0.15), ("pfet", 0.55, 0.15), ("pfet", 0.7, 0.15), ("pfet", 0.84, 0.15),
+         ("pfet", 0.42, 0.3), ("pfet", 0.42, 0.15), ("pfet", 0.55, 0.15), ("pfet", 0.7, 0.15), ("pfet", 0.75, 0.15),
+         ("pfet", 0.84, 0.15),
          ("pfet", 1.0, 0.15)]
 
 

@@ -7,8 +7,8 @@
 .subckt wl_gates_16 WL VDD VSS
 xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=11.6 l=0.15 nf=25 ad=3.36 as=3.36 pd=37.7 ps=37.7
 xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=3.90 as=3.90 pd=45.4 ps=45.4
-* wiring of 16 drawn cells, 2.171 fF each
-cwire WL VSS 34.74f
+* wiring of 16 drawn cells, 2.148 fF each
+cwire WL VSS 34.37f
 .ends wl_gates_16
 
 * matchline load of 16 cared cells
@@ -18,21 +18,21 @@ cwire WL VSS 34.74f
 xon ML VDD mid VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=0.6 pd=25.3 ps=18.4
 xsearch mid VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=0.6 as=2.32 pd=18.4 ps=25.3
 xoff ML VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=16 ad=2.32 as=2.32 pd=25.3 ps=25.3
-* wiring of 16 drawn cells, 1.549 fF each
-cwire ML VSS 24.78f
+* wiring of 16 drawn cells, 1.545 fF each
+cwire ML VSS 24.72f
 .ends matchline_drains_16
 
 * search-line load of 15 rows
 .subckt search_gates_15 SL VSS
 xgates VSS SL VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.15 nf=15 ad=2.18 as=2.18 pd=23.7 ps=23.7
-* wiring of 15 drawn cells, 1.232 fF each
-cwire SL VSS 18.48f
+* wiring of 15 drawn cells, 1.255 fF each
+cwire SL VSS 18.82f
 .ends search_gates_15
 
 * bitline load of 15 cells
-* The drawn cell carries 0.835 fF of wiring on BLX and BLY, and 1.161 fF on BLXB and BLYB,
-* which run beside the search lines. Give wire=17.42f on those.
-.subckt bitline_drains_15 BL VSS wire=12.53f
+* The drawn cell carries 0.817 fF of wiring on BLX and BLY, and 1.144 fF on BLXB and BLYB,
+* which run beside the search lines. Give wire=17.16f on those.
+.subckt bitline_drains_15 BL VSS wire=12.25f
 xother_drains BL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 nf=15 ad=1.827 as=1.827 pd=21.3 ps=21.3
 cwire BL VSS {wire}
 .ends bitline_drains_15

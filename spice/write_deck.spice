@@ -21,18 +21,18 @@ rwl2 wl1 WL sky130_fd_pr__res_generic_m1 w=0.14 l=57.6
 * other 15 drawn cells on it.
 xcell WL BLX BLXB BLY BLYB sl slb ml VDD VSS tcam_cell
 xml_hold ml VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cml ml VSS 23.24f
+cml ml VSS 23.17f
 xsl_hold sl VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-csl sl VSS 18.48f
+csl sl VSS 18.82f
 xslb_hold slb VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cslb slb VSS 18.48f
+cslb slb VSS 18.82f
 
 * column 15 and its bitlines
 xcolumn DATA CARE WEN BLPRE_B SAE_BL BLX BLXB BLY BLYB RX RY VDD VSS col_io
 xblx_load BLX VSS bitline_drains_15
-xblxb_load BLXB VSS bitline_drains_15 wire=17.42f
+xblxb_load BLXB VSS bitline_drains_15 wire=17.16f
 xbly_load BLY VSS bitline_drains_15
-xblyb_load BLYB VSS bitline_drains_15 wire=17.42f
+xblyb_load BLYB VSS bitline_drains_15 wire=17.16f
 .ends write_deck
 
 * word-line load of 15 cells
@@ -41,6 +41,6 @@ xblyb_load BLYB VSS bitline_drains_15 wire=17.42f
 .subckt wl_gates_15 WL VDD VSS
 xlow VSS WL VSS VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
 xhigh VDD WL VDD VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 nf=30 ad=3.654 as=3.654 pd=42.6 ps=42.6
-* wiring of 15 drawn cells, 2.171 fF each
-cwire WL VSS 32.57f
+* wiring of 15 drawn cells, 2.148 fF each
+cwire WL VSS 32.22f
 .ends wl_gates_15

@@ -16,7 +16,7 @@ C {devices/iopin.sym} -400 -560 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -400 -530 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -500 0 0 {name=MPX
 L=0.15
-W=0.84
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 20 -320 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -500 0 0 {name=MPXB
 L=0.15
-W=0.84
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 420 -320 0 0 {name=l23 sig_type=std_logic lab=XB}
 C {devices/lab_pin.sym} 420 -350 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 0 {name=MPY
 L=0.15
-W=0.84
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 720 -320 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -350 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -500 0 0 {name=MPYB
 L=0.15
-W=0.84
+W=0.75
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -302,7 +302,7 @@ C {devices/lab_pin.sym} 720 -80 0 0 {name=l61 sig_type=std_logic lab=CY}
 C {devices/lab_pin.sym} 680 -50 0 0 {name=l62 sig_type=std_logic lab=SL}
 C {devices/lab_pin.sym} 720 -20 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -50 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {Pull-up pfets 0.84/0.15: they fight the access device in a write, so the cell and not the word-line edge sets the critical width.} -400 -1000 0 0 0.25 0.25 {}
+T {Pull-up pfets 0.75/0.15: they fight the access device in a write, so the cell and not the word-line edge sets the critical width. Sized on the drawn cell, whose storage wiring slows the write.} -400 -1000 0 0 0.25 0.25 {}
 T {Pull-down nfets 1.2/0.15 over access 0.42/0.15: cell ratio 2.86 for the 1020 ps read stress at ff_hot.} -400 -970 0 0 0.25 0.25 {}
 T {Access 0.42/0.15: weak against the pull-up, so its threshold moves the critical width (fs_hot is the slowest corner). Wider pull-ups pushed fs_hot toward half of code 10.} -400 -940 0 0 0.25 0.25 {}
 T {Compare devices 0.5/0.15 (narrowed for search energy), data gate next to ML so a rising SL under a stored 0 shares no charge with ML.} -400 -910 0 0 0.25 0.25 {}

@@ -13,7 +13,7 @@ START_CODE = 10
 
 # Threshold sigma of each cell device at its present size, in volts, from
 # scripts/device_sigma.py (200 diode-connected devices at 0.1 uA a square, tt).
-SIGMA_V = {"XMPX": 0.0144, "XMPXB": 0.0144, "XMNX": 0.0175, "XMNXB": 0.0175, "XMAX": 0.0573, "XMAXB": 0.0573}
+SIGMA_V = {"XMPX": 0.0154, "XMPXB": 0.0154, "XMNX": 0.0175, "XMNXB": 0.0175, "XMAX": 0.0573, "XMAXB": 0.0573}
 
 # The device whose shift lengthens the write most in the sensitivity run, and the sign of
 # that shift (+1 raises the threshold's magnitude, -1 lowers it).

@@ -410,8 +410,8 @@ def read_stress(folder, netlist):
 # Bench
 
 # first guesses at each corner: the nominal cell's critical width and the SEL-to-word-line lag
-GUESS_PS = {"tt": (108, 226), "ss_cold": (148, 335), "ff_hot": (91, 178), "sf_cold": (105, 308),
-            "fs_hot": (151, 207)}
+GUESS_PS = {"tt": (116, 226), "ss_cold": (160, 335), "ff_hot": (97, 178), "sf_cold": (112, 308),
+            "fs_hot": (158, 207)}
 HELD_OUT_SEEDS = (7, 8)
 
 
