@@ -73,7 +73,7 @@ crossings: netlists layout
 # Two-sigma threshold shift of each device of a cell half, both writes bisected, at every corner.
 # About 2.5 CPU minutes a corner; the figures go to build/sensitivity/CORNER.log.
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
-sensitivity: netlists
+sensitivity: netlists layout
 	@mkdir -p build/sensitivity
 	for corner in $(CORNERS); do \
 	  signoff sim scripts/sweeps.toml sensitivity --corner $$corner -j 1 --out build/sensitivity/$$corner \

@@ -358,3 +358,90 @@ corners were closed. P1 to P4 concern the plan as it was fixed after them.
        final bracket by read-backs.
      - write_margin CPU time per sample, about 12.2 s in the CI run of commit
        b7998af (31.5 CPU minutes for 155 runs), just over the 12 s budget.
+   * - E1
+     - pulse_gen leaves its band inside the specification's range: code 10
+       is 828 ps at ss, 0 C, 1.98 V and 598 ps at ff, 85 C, 1.62 V.
+     - high
+     - A trip that does not follow VDD; two rows hold the pulse at the other
+       supply end of ss_cold and ff_hot.
+     - Rows ``pulse_accuracy_ss_high_supply`` and
+       ``pulse_accuracy_ff_low_supply``, not met yet (111% and 103.7% in
+       ``make crossings``) and pending.
+   * - E2
+     - The model is optimistic past 4 sigma: at fs_hot a 5-sigma access
+       device needed 767 ps on the transistors against the model's 422 ps.
+     - high
+     - The pole from a static write, and held-out points at 4.5 and 5 sigma
+       on the failure direction at every corner.
+     - Not built yet; pending as ``model_tail``. The model bench's held-out
+       points reach 4 sigma on the failure direction.
+   * - E3
+     - CI costs 238.6 CPU minutes in its simulators, and two runs hold 3.5
+       and 4.2 GB.
+     - high
+     - 150 CPU minutes with per-bench budgets and every run under 2.5 GB,
+       from lighter netlists and shorter sequences.
+     - ``.ci/run``'s wall and bench CPU times; pending as ``bench_cpu``,
+       ``search_cpu``, ``function_memory`` and ``energy_memory``.
+   * - E4
+     - ml8's row was pending for a tool reason, although signoff rightly
+       judges a row only on a bench whose listed cells are all drawn.
+     - medium
+     - Draw sl_driver, vref and ml_replica, and list every drawn leaf with
+       its layout in ``signoff/ml8.toml``.
+     - tcam_cell is listed with its layout; the other three are not drawn,
+       so ``ml8:spec:ml8_search_time`` stays pending.
+   * - E5
+     - The search lines rise 1.84 ns after CLK at ss_cold with the control
+       cells extracted, and the flags settle 0.12 ns after CLK falls.
+     - medium
+     - CLK to the search-line edge under 1.0 ns at ss_cold.
+     - Not built yet; pending as ``access_time``.
+   * - E6
+     - The leaf schematics are grids joined by labels, six of them typed out
+       by generators.
+     - medium
+     - Wired xschem drawings; scripts only for the replica's stacks and the
+       capacitor bank.
+     - Not done yet; pending as ``wired_schematics``.
+   * - E7
+     - pulse_gen takes 2.06 pJ in the energy bench's search cycle and 0.72 pJ
+       in the pulse bench's idle cycle, and the difference is not traced.
+     - low
+     - Trace the energy bench's pulse_gen group to its source.
+     - Not done yet; pending as ``energy_pulse_gen``.
+   * - Q1
+     - A trip set by IREF through a kit resistor follows the resistor, and a
+       fixed ramp start against a VDD-following detector swings 20%.
+     - high
+     - The trip is a device drop at a current mirrored from IREF.
+     - The two supply-end pulse rows of E1, pending, and the passives
+       crossings of ``make crossings``.
+   * - Q2
+     - Bisecting the shift in the write deck finds the widest code's contour,
+       not the model's pole.
+     - high
+     - The pole from a static write through the row's driver.
+     - With E2, pending as ``model_tail``.
+   * - Q3
+     - The screen co-simulation's floor is about 64 CPU minutes over eight
+       runs, above its budget.
+     - medium
+     - A fixed start code below 10, at least two codes above every case's
+       implied code, with a recorded run from code 10.
+     - Not done yet; the screen benches start at code 10, pending under
+       ``bench_cpu``.
+   * - Q4
+     - pulse_gen's rows were planned at its own output, and every pulse
+       figure measures from 120 + 60k ps rather than the typical width.
+     - medium
+     - pulse_gen's rows at the far cell's word-line pin; band use as the
+       worse of the two distances, with a tt table of typical widths.
+     - pulse_gen's configuration and rows, pending; the typical-width table
+       is pending as ``pulse_band_typical``.
+   * - W1
+     - Write benches simulated the schematic cell. The drawn cell wrote
+       slower, ratio 2.0 at fs_hot.
+     - high
+     - Drawn cell in every bench, shorter pull-up drains, 0.75 um pull-ups.
+     - write_margin at five corners and ss, 85 C, 1.62 V.

@@ -2,10 +2,12 @@
 """Draws the datasheet's plots in doc/ from signoff runs.
 
 Usage: plot_datasheet.py PLOT FOLDER [FOLDER ...] [--doc FOLDER], where each FOLDER is
-the --out folder of a `signoff sim signoff/yamtac.toml` run:
+the --out folder of a `signoff sim signoff/yamtac.toml` run, or build/signoff/yamtac after a
+`signoff run signoff/yamtac.toml`:
 
   pulse RUN [RUN ...]            doc/pulse_widths.png, pulse bench runs at any corners
-  critical RUN                   doc/critical_widths.png, a write_margin run with --samples 30 at tt and fs_hot
+  critical RUN                   doc/critical_widths.png, a write_margin run with 30 samples at tt, fs_hot and
+                                 ss_cold with --at temp=85
   failure MODEL_RUN [...]        doc/failure_rate.png, model bench runs (spec/model/CORNER/command.log)
   screen PULSE_RUN WEAK_RUN MODEL_RUN [...]
                                  doc/screen_resolution.png at tt, ss_cold and ff_hot, with the
@@ -13,13 +15,15 @@ the --out folder of a `signoff sim signoff/yamtac.toml` run:
   search RUN                     doc/search_waveform.png, a search bench run at tt
   energy RUN                     doc/energy_groups.png, an energy bench run at tt
 
-The plots in doc/ were drawn from these runs:
-  pulse     /work/runs/h-plots/pulse (five corners)
-  critical  /work/runs/h-plots/write_margin (tt and fs_hot, 30 samples)
-  failure   /work/runs/model/cfg_tt /work/runs/model/cfg_all
-  screen    /work/runs/h-plots/pulse /work/runs/h-plots/weak_code /work/runs/model/cfg_tt /work/runs/model/cfg_all
-  search    /work/runs/h-plots/search_after
-  energy    /work/runs/h-plots/energy
+The plots in doc/ were drawn from these runs (RUN = build/signoff/yamtac of `signoff run
+signoff/yamtac.toml` in a clean clone of commit afef66e):
+  pulse     RUN
+  critical  RUN
+  failure   RUN
+  screen    RUN RUN RUN
+  search    the --out folder of `signoff sim signoff/yamtac.toml search --corner tt --samples 0`
+            in the same clone
+  energy    RUN
 """
 
 import argparse
@@ -174,7 +178,11 @@ def write_margin_samples(folder):
 RATIO = 2.0
 
 
-def plot_critical(folder, doc, corners=("tt", "fs_hot"), count=30):
+# corners of a run with an `at`, named as the datasheet names them
+SHOWN_AS = {"ss_cold_temp_85": "ss, 85 C, 1.62 V"}
+
+
+def plot_critical(folder, doc, corners=("tt", "fs_hot", "ss_cold_temp_85"), count=30):
     samples = write_margin_samples(folder)
     for corner in corners:
         if len(samples.get(corner, ())) != count:
@@ -189,12 +197,12 @@ def plot_critical(folder, doc, corners=("tt", "fs_hot"), count=30):
         default = [pair[1] for pair in samples[corner]]
         worst = min(d / t for t, d in samples[corner])
         axis.plot(tcrit, default, "o", markersize=3, color=f"C{index}",
-                  label=f"{corner}: {min(tcrit):.0f} to {max(tcrit):.0f} ps, worst ratio {worst:.2f}")
+                  label=f"{SHOWN_AS.get(corner, corner)}: {min(tcrit):.0f} to {max(tcrit):.0f} ps, worst ratio {worst:.2f}")
     axis.set_xlim(0, top / RATIO)
     axis.set_ylim(0, top)
     axis.set_xlabel("far cell's critical write width (ps)")
     axis.set_ylabel("code 10's applied width (ps)")
-    axis.set_title(f"write_margin bench, {count} mismatch samples a corner, schematic", fontsize=10)
+    axis.set_title(f"write_margin bench, {count} mismatch samples a corner, drawn cell", fontsize=10)
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(alpha=0.3)
     return save(fig, doc, "critical_widths.png", [folder])

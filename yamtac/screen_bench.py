@@ -20,7 +20,7 @@ from yamtac.decks import BenchError, deck_body, run, subcircuit, value
 # which the cell no longer writes, and that resistance moves with the corner. The contact
 # is sized for each corner to put the critical width between codes 5 and 6.
 DEFECT_DEVICE = "XMAX"
-DEFECT_OHMS = {"tt": 5100, "ss_cold": 5800, "ff_hot": 4300}
+DEFECT_OHMS = {"tt": 5450, "ss_cold": 6500, "ff_hot": 4300}
 
 START_CODE = 10
 PERIOD_NS = 5.0

@@ -32,56 +32,60 @@ margin.
 ## Results
 
 The table follows the datasheet (`doc/datasheet.md`). Every circuit figure comes from
-the CI run of commit b7998af of this tree (`.ci/run` on a clean clone, which runs
-`signoff run` whole on both configurations), whose circuits the later commits did not
-change. The model, controller and flow rows come from `signoff sim` runs of this tree,
-named in their rows. The View column says what was simulated. "Schematic" is the
-schematic with estimated wire loads. "Extracted ml8" is the search path with row 15's
-columns 8 to 15 and its sense amplifier taken from the drawn ml8 (capacitance only), the
-rest schematic. "Model" is the failure model or the behavioural macro model. The limits
-are the specification's, and rows marked "own" are this project's. A row marked "not
-met" stands in `signoff/pending` with its figure.
+`signoff run signoff/yamtac.toml` and `signoff run signoff/ml8.toml` on a clean clone of
+commit afef66e of this tree, whose circuits the later commits did not change, except the
+screen_defect row, which comes from `signoff sim signoff/yamtac.toml screen_defect` with
+the defect resistances of the present tree. The View column says what was simulated.
+"Drawn cell" is the leaf schematics with tcam_cell taken from its extracted layout
+(capacitance only), and calibrated loads that carry the drawn cells' wiring. "Extracted
+ml8" is that, with row 15's columns 8 to 15 and its sense amplifier taken from the drawn
+ml8 as well. "Schematic" is a bench without a tcam_cell that matters to its figure.
+"Model" is the failure model or the behavioural macro model. The limits are the
+specification's, and rows marked "own" are this project's. A row marked "not met" stands
+in `signoff/pending` with its figure.
 
 | Row | Limit | Result | Corners | Bench | View | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function, function_checks (own) | 0 errors; 512 checks | 0 errors in 512 checks at each corner | all five | function | schematic | met |
+| function_tt, function, function_checks (own) | 0 errors; 512 checks | 0 errors in 512 checks at each corner | all five | function | drawn cell | met |
 | search_time | at most 3.0 ns | 1.12 / 1.78 / 0.85 / 1.32 / 1.06 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | search | extracted ml8 | met |
-| ml8_search_time | at most 3.0 ns | 1.12 / 1.78 / 0.85 / 1.32 / 1.06 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | ml8 (`signoff/ml8.toml`, the kit's logic cells extracted too) | extracted ml8 | measured; pending for a tool reason (the check refuses a bench with undrawn cells) |
-| ml8 DRC, LVS | no error; a match | no error in Magic's full rules and the kit's KLayout deck; 213 devices match | | `signoff/ml8.toml` | drawn ml8 | met |
-| match_hold | at least 0 mV | 806 mV, the worse of a match after a precharge and a match right after a miss at the 1.5 ns minimum low time | ff_hot | search | extracted ml8 | met |
+| ml8_search_time | at most 3.0 ns | 1.12 / 1.78 / 0.85 / 1.32 / 1.06 ns | tt / ss_cold / ff_hot / sf_cold / fs_hot | ml8 (`signoff/ml8.toml`, the kit's logic cells extracted too) | extracted ml8 | measured; not judged until sl_driver, ml_replica and vref are drawn |
+| ml8 DRC, LVS | no error; a match | no error in Magic's full rules and the kit's KLayout deck; ml8 and tcam_cell match | | `signoff/ml8.toml` | drawn ml8 | met |
+| match_hold | at least 0 mV | 807 mV, the worse of a match after a precharge and a match right after a miss at the 1.5 ns minimum low time | ff_hot | search | extracted ml8 | met |
 | search_flags, search_sequence (own) | 0 flags; 0 errors | 0 and 0 at each corner | all five | search | extracted ml8 | met |
-| search_mismatch_flags, search_mismatch_strobe (own) | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 1.86 / 1.52 | sf_cold / ss_cold | search, 30 samples | extracted ml8 | met |
-| write_margin | at least 2.0 | worst of 30 samples: 5.76 / 3.82 / 6.81 / 6.15 / 3.26 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | schematic | met |
-| write_margin_resolution, write_margin_readback (own) | at most 5 ps; 0 reads | bracket at most 2.0 ps; no read-back at code 10 contradicts the bracket | all five, 30 samples | write_margin | schematic | met |
-| read_disturb, read_disturb_width (own) | 0 flips; at least 816 ps | 0 flips in 30 samples; code 15 applied at 912 to 1000 ps | ff_hot | read_disturb | schematic | met |
-| pulse_monotonic | at least 1 ps | 40.3 / 37.8 / 39.9 / 43.0 / 37.3 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
-| pulse_accuracy | at most 100% | 56.4 / 61.3 / 53.4 / 55.8 / 52.4% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
-| pulse_history (own) | at most 100% | 15.1 / 31.0 / 24.2 / 10.8 / 27.9% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| search_mismatch_flags, search_mismatch_strobe (own) | 0 flags; at least 1.3 | 0 flags in 30 samples; strobe ratio at least 2.14 / 1.77 | sf_cold / ss_cold | search, 30 samples | extracted ml8 | met |
+| write_margin | at least 2.0 | worst of 30 samples: 5.32 / 3.43 / 6.32 / 5.66 / 3.12 | tt / ss_cold / ff_hot / sf_cold / fs_hot | write_margin | drawn cell | met |
+| write_margin_ss_hot | at least 2.0 | worst of 30 samples: 2.75 | ss, 85 C, 1.62 V | write_margin | drawn cell | met |
+| write_margin_resolution, write_margin_readback (own) | at most 5 ps; 0 reads | bracket at most 1.97 ps; no read-back at code 10 contradicts the bracket | all five, 30 samples | write_margin | drawn cell | met |
+| read_disturb, read_disturb_width (own) | 0 flips; at least 816 ps | 0 flips in 30 samples; code 15 applied at 912 to 1000 ps | ff_hot | read_disturb | drawn cell | met |
+| pulse_monotonic | at least 1 ps | 38.6 / 37.9 / 39.5 / 42.6 / 37.4 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| pulse_accuracy | at most 100% | 56.3 / 61.2 / 53.4 / 55.7 / 52.3% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| pulse_accuracy_ss_high_supply, pulse_accuracy_ff_low_supply | at most 100% | 111% and 103.7% | ss, 0 C, 1.98 V and ff, 85 C, 1.62 V | pulse | schematic | not met |
+| pulse_history (own) | at most 100% | 20.9 / 31.1 / 24.0 / 11.6 / 13.2% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
 | pulse_idle_energy (own) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
-| powerup_width, powerup_vref (own) | at most 100%; within 1% | 0.8 / 37.0 / 5.6 / 0.7 / 28.9%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | schematic | met |
-| search_energy | at most 12 pJ | 11.57 pJ | tt | energy (whole macro, one clock period) | schematic | met |
-| screen_cosim | at most 1 step | 0 steps at each corner: reported and implied codes none / 1 / none / none / 3, the 4-sigma cell needing 145 / 221 / 115 / 126 / 315 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | schematic | met |
-| screen_defect (own) | at most 1 step | 0 steps at each corner: reported and implied codes 5 / 4 / 5, the defect cell needing 433 / 387 / 445 ps | tt / ss_cold / ff_hot | screen_defect | schematic | met |
+| powerup_width, powerup_vref (own) | at most 100%; within 1% | 1.2 / 37.0 / 5.7 / 0.6 / 28.9%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | schematic | met |
+| search_energy | at most 12 pJ | 11.79 pJ | tt | energy (whole macro, one clock period) | drawn cell | met |
+| screen_cosim | at most 1 step | reported and implied codes 0 / 0, 1 / 1, none / none, none / none and 2 / 3, the 4-sigma cell needing 153.9 / 232.7 / 123.3 / 135.9 / 289.5 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | drawn cell | met |
+| screen_defect (own) | at most 1 step | 0 steps at each corner: reported and implied codes 5 / 5 / 5, the defect cell needing 456.7 / 431.4 / 445.8 ps | tt / ss_cold / ff_hot | screen_defect | drawn cell | met |
 | sense_offset_sigma (own) | at most 15 mV | 5.1 mV over 30 samples | tt | sense_offset | schematic | met |
-| weak_cell_code, weak_cell_steps (own, stretch) | at least code 0; at least 1 code | implied codes none / 1 / none / none / 3, standing 0 / 1 / 0 / 0 / 3 codes above the unshifted cell (code 0 is 148 / 124 / 147 / 138 / 145 ps in the write deck) | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | schematic | missed at tt, ff_hot and sf_cold |
-| pulse_code10_sigma (own, outside CI) | at most 2% | 2.54% over 300 samples | tt | code10_width (`make pulse-mismatch`) | schematic | not met |
-| model_agreement | at most 15% | 1.29 / 1.45 / 1.02 / 0.79 / 10.80% over six held-out points | tt / ss_cold / ff_hot / sf_cold / fs_hot | model (commit 5b3ab57) | model against schematic | met |
-| write_fail_rate (stretch) | below 1 ppm | 3e-17 / 5e-6 / 9e-42 / 1e-133 / 0.124 ppm per cell at code 10 | tt / ss_cold / ff_hot / sf_cold / fs_hot | model (commit 5b3ab57) | model | met |
-| screen_model, screen_model_summary (own) | 0 rows; 0 outputs | no row wrong of 16 (four rows failing, at codes 2, 8, 2 and 15), summary right | tt | screen_model (run sm8 of commit 5d0ad51) | model | met |
+| weak_cell_code, weak_cell_steps (own, stretch) | at least code 0; at least 1 code | implied codes 0 / 1 / none / 0 / 2, standing 1 / 1 / 0 / 1 / 2 codes above the unshifted cell (code 0 is 147.5 / 120.1 / 147.1 / 135.8 / 144.4 ps in the write deck) | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | drawn cell | missed at ff_hot |
+| pulse_code10_sigma (own, outside CI) | at most 2% | 2.54% over 300 samples | tt | code10_width (`make pulse-mismatch` on commit afef66e) | drawn cell | not met |
+| model_agreement | at most 15% | 1.66 / 1.31 / 1.66 / 0.74 / 6.11% over six held-out points | tt / ss_cold / ff_hot / sf_cold / fs_hot | model | model against drawn cell | met |
+| write_fail_rate (stretch) | below 1 ppm | 3e-29 / 5e-8 / 5e-41 / 7e-69 / 0.0036 ppm per cell at code 10 | tt / ss_cold / ff_hot / sf_cold / fs_hot | model | model | met, not checked past 4 sigma |
+| screen_model, screen_model_summary (own) | 0 rows; 0 outputs | no row wrong of 16 (five rows failing, at codes 0, 1, 3, 1 and 15), summary right | tt | screen_model | model | met |
 | controller_bench (own) | 0 checks | 0 failed of 635 checks | | controller | model | met |
 | controller_reset | 0 outputs | no output unknown after reset | | controller_reset | Icarus | met |
 | controller_setup_slack, controller_hold_slack | at least 0 ns | +0.03 ns setup and +0.10 ns hold at the slow corner; +1.11 and +0.12 ns at the fast one | sky130_fd_sc_hd ss 1.60 V -40 C, ff 1.95 V -40 C, 5% derate | controller_flow (`make flow`) | routed | met |
 | controller_route | 0 violations | 0 | | controller_flow | routed | met |
 
 The search bench also gives a strobe margin (SAE_ML time over the slowest single-miss
-crossing of VREF, both from the search-line edge) of 1.53 to 2.31, a VREF dip of at most
-38.0 mV, a keeper ratio of at least 8.5 and a far search-line edge of at most 87 ps
+crossing of VREF, both from the search-line edge) of 1.60 to 2.43, a VREF dip of at most
+38.0 mV, a keeper ratio of at least 9.2 and a far search-line edge of at most 92 ps
 over the five corners (extracted ml8). In ml8's own configuration, where the kit's
 logic cells of the control block are simulated from their extracted layouts, the flags
 at ss_cold settle 0.12 ns after CLK falls at the 3.5 ns minimum high time, inside the
 datasheet's output valid time of 0.5 ns after CLK falls (`doc/layout.md`). The energy bench prints each
-group's energy beside the total: at tt the search lines take 3.30 pJ, the matchlines
-3.02, the sense amplifiers 1.83, the replica 0.99, pulse_gen 2.06, control 0.31 and
+group's energy beside the total: at tt the search lines take 3.45 pJ, the matchlines
+3.09, the sense amplifiers 1.83, the replica 0.99, pulse_gen 2.06, control 0.31 and
 VREF 0.05 pJ (`doc/search_energy.md`). pulse_gen's 2.06 pJ there is more than the
 0.72 pJ that the pulse bench measures in a cycle that does not pulse; the difference
 has not been traced. The pulse bench drives CLK, WRITE, READ and CODE through the
@@ -144,22 +148,26 @@ write_margin, read_disturb, weak_code, the screen's bisection and `make sensitiv
 Each calibrated load has a calibration bench (`benches/cal_*.sp`) whose error is a row
 of `signoff/yamtac.toml`.
 
-ml8, one matchline of eight cells with its ml_sense, is drawn by the Magic Tcl scripts
-in `layout/` (`doc/layout.md`, `doc/ml8_layout.png`). Its own configuration,
-`signoff/ml8.toml`, runs DRC, LVS, extraction and the ml8 bench. In the search path,
-row 15 is ml8 with columns 0 to 7 as schematic cells (`tcam_row_ml8`), so the search
-rows of `signoff/yamtac.toml` run on the extracted matchline as well.
+tcam_cell and ml8, one matchline of eight cells with its ml_sense, are drawn by the
+Magic Tcl scripts in `layout/` (`doc/layout.md`, `doc/ml8_layout.png`). Every
+configuration lists tcam_cell with its layout, so every bench simulates the cell's
+extracted netlist. ml8's own configuration, `signoff/ml8.toml`, runs DRC, LVS,
+extraction and the ml8 bench. In the search path, row 15 is ml8 with columns 0 to 7 as
+drawn cells (`tcam_row_ml8`), so the search rows of `signoff/yamtac.toml` run on the
+extracted matchline as well.
 
-Wire loads come from a floorplan estimate: a cell pitch of 7.2 um along the word line
-and matchline and 5.4 um along the bitlines and search lines, and 0.2 fF per um of
-wire. Word lines and matchlines carry met1 resistance (`res_generic_m1`) per cell;
-bitlines, search lines and the periphery's control lines carry capacitance only.
+A drawn cell carries the wiring of the lines that cross it (extracted, capacitance
+only), so the levels give those lines no wire estimate. Word lines and matchlines carry
+met1 resistance (`res_generic_m1`) per cell. A calibrated load that stands for cells
+carries their drawn wiring (`scripts/cell_wiring.py`), and its calibration row holds it
+against drawn cells. The periphery's control lines carry a floorplan estimate of
+0.2 fF per um, capacitance only.
 
 The screen controller is `rtl/screen_ctrl.sv`. The screen benches run it in Icarus
 through ngspice's d_cosim against `yamtac_write15`, whose far cell carries a fault:
 in `screen`, the falling node's access device 4 sigma weak (0.229 V), and in
 `screen_defect`, a resistive contact between that device and its bitline, sized at each
-corner so that the cell's critical width lies between codes 5 and 6 (5.1, 5.8 and
+corner so that the cell's critical width lies between codes 5 and 6 (5.45, 6.5 and
 4.3 kohm at tt, ss_cold and ff_hot). Each bench bisects the faulty cell's critical
 width in the write deck, takes each code's width from the write pulses that the
 co-simulation applied to that cell, and prints the distance between the code they imply

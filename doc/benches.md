@@ -2,7 +2,7 @@
 
 The search bench (`benches/search.sp`) drives the search path of the array through three
 searches from the macro's own control cells. Row 15 is `tcam_row_ml8` (ml8 from its
-extracted netlist plus eight schematic cells), each of the other 15 rows is an ml_sense on
+extracted netlist plus eight drawn cells), each of the other 15 rows is an ml_sense on
 VREF with a calibrated matchline load, and every row misses in the far column when ROWMISS
 and key bit 0 are high. Beside the searches, a spare ml_sense and one searched
 cell are driven down in 1 ns plateaus from 0.95 to 0.3 VDD by their own sources, for the

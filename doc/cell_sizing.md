@@ -3,25 +3,22 @@
 The cell holds a ternary value in two SRAM halves, X and Y, each a pair of cross-coupled
 inverters with two access devices on the word line. The screen measures the critical
 word-line pulse width of every cell, so we want that width to be set by the cell's own
-devices and to move with their mismatch, not to be the word line's edge. In the first cut
-the access devices were wide and the pull-ups long and narrow, every cell wrote in about
-80 ps, and a 4-sigma cell needed 74 to 96 ps against about 130 ps at code 0, so the screen
-could never see mismatch. The cell is now re-centred so that the access device fights a
-pull-up of comparable strength.
+devices and to move with their mismatch, not to be the word line's edge. The access device
+therefore fights a pull-up of comparable strength. Every figure below comes from the drawn
+cell, simulated from its extracted netlist (`doc/layout.md`), whose storage nodes carry
+about 0.75 fF of wiring each.
 
 | Device | W/L (um) | Role | Reason |
 |---|---|---|---|
-| MPX, MPXB, MPY, MPYB (pfet_01v8) | 0.84/0.15 | pull-up | Fights the access device during a write, so the cell sets its own critical width. Wider pull-ups pushed the critical width at fs_hot toward half of code 10 (see the trials below). |
-| MNX, MNXB, MNY, MNYB (nfet_01v8) | 1.2/0.15 | pull-down | Unchanged. Cell ratio 1.2/0.42 = 2.86 (at least 1.6 is needed for the code-15 read at ff_hot). |
+| MPX, MPXB, MPY, MPYB (pfet_01v8) | 0.75/0.15 | pull-up | Fights the access device during a write, so the cell sets its own critical width. A wider pull-up brings the write's pole nearer, and at 0.84 um the drawn cell's 30-sample ratio at fs_hot fell to 2.0 (see the trials below). |
+| MNX, MNXB, MNY, MNYB (nfet_01v8) | 1.2/0.15 | pull-down | Cell ratio 1.2/0.42 = 2.86 (at least 1.6 is needed for the code-15 read at ff_hot). |
 | MAX, MAXB, MAY, MAYB (nfet_01v8) | 0.42/0.15 | access | Minimum size. Weak against the pull-up, and its large threshold spread is what the screen is meant to see. |
 | MDX, MSX, MDY, MSY (nfet_01v8) | 0.5/0.15 | compare | Narrowed from 0.84 um into the search-time slack to cut search energy (`doc/search_energy.md`). |
 
-The calibrated loads that stand for access devices were resized with them: `wl_gates_15`
-in the write deck, and `wl_gates_16` and `bitline_drains_15` in `spice/loads.spice`. Their
-calibration rows at tt (schematic) are cal_write_wl -0.0001%, cal_write_bl -0.007%,
-cal_wl_gates_16 +1.33%, cal_search_row +2.17% and cal_search_sl +0.03%, from
-`signoff sim signoff/yamtac.toml cal_wl` (and cal_bl, cal_loads, cal_ml_row, cal_ml_sl)
-`--corner tt`.
+The calibrated loads that stand for cells (`wl_gates_15` in the write deck, and
+`wl_gates_16`, `matchline_drains_16`, `search_gates_15` and `bitline_drains_15` in
+`spice/loads.spice`) carry the drawn cells' wiring beside their devices, and their
+calibration rows hold them against drawn cells within 5% at every corner.
 
 ## How the critical width is measured
 
@@ -64,145 +61,117 @@ come out slightly below the 5.856 mV um term, so we use the measured values.
 | nfet_01v8 | 0.42/0.15 | 13.4 | 57.3 |
 | nfet_01v8 | 0.42/0.25 | 10.4 | 31.9 |
 | pfet_01v8 | 0.42/0.3 | 16.5 | 16.5 |
+| pfet_01v8 | 0.75/0.15 | 17.5 | 15.4 |
 | pfet_01v8 | 0.84/0.15 | 16.5 | 14.4 |
 | pfet_01v8 | 1.0/0.15 | 15.1 | 13.1 |
 
 ## Write margin and read stress with mismatch
 
-Each row below is one run of `signoff sim signoff/yamtac.toml write_margin --corner C -j 2`
-(30 fixed-seed mismatch samples, which include pulse_gen, schematic). The ratio is code 10's
-applied width over the worst critical width of the sample.
+The figures below come from `signoff run signoff/yamtac.toml` on commit afef66e, whose
+write_margin bench runs 30 fixed-seed mismatch samples (which include pulse_gen) at the
+five corners and, through the row write_margin_ss_hot, at ss, 85 C, 1.62 V. The ratio is
+code 10's applied width over the worst critical width of the sample.
 
-| Corner | Critical width, 30 samples | Sigma | Code 10 applied | Worst ratio (at least 2.0) | CPU per sample |
-|---|---|---|---|---|---|
-| tt | 101.7 to 132.6 ps | 7.8 ps | 682 to 734 ps | 5.48 | 10.9 s |
-| ss_cold | 140.4 to 188.3 ps | 11.9 ps | 620 to 666 ps | 3.50 | 13.1 s |
-| ff_hot | 84.7 to 110.2 ps | 6.1 ps | 727 to 778 ps | 6.97 | 9.5 s |
-| sf_cold | 102.1 to 118.7 ps | 4.1 ps | 724 to 762 ps | 6.39 | 12.5 s |
-| fs_hot | 136.2 to 241.7 ps | 28.0 ps | 641 to 695 ps | 2.83 | 10.3 s |
+| Corner | Critical width, 30 samples | Sigma | Code 10 applied | Worst ratio (at least 2.0) |
+|---|---|---|---|---|
+| tt | 109.7 to 131.6 ps | 5.9 ps | 667 to 758 ps | 5.32 |
+| ss_cold | 150.7 to 185.9 ps | 9.4 ps | 602 to 710 ps | 3.43 |
+| ff_hot | 92.0 to 109.5 ps | 4.8 ps | 665 to 749 ps | 6.32 |
+| sf_cold | 107.4 to 122.3 ps | 3.9 ps | 669 to 757 ps | 5.66 |
+| fs_hot | 145.9 to 212.5 ps | 18.1 ps | 625 to 722 ps | 3.12 |
+| ss, 85 C, 1.62 V | 174.0 to 237.3 ps | 17.1 ps | 613 to 723 ps | 2.75 |
 
-Every sample's bracket was 2 ps or narrower (row write_margin_resolution, at most 5 ps) and
-no read-back contradicted its bracket (row write_margin_readback). The first cut's spread at
-tt was 1.7 ps sigma, against 7.8 ps now. Note that ss_cold takes 13.1 s a sample against the
-12 s budget.
+Slow devices at 85 C and the low supply are the binding case. Every sample's bracket was 1.97 ps or narrower (row
+write_margin_resolution, at most 5 ps) and no read-back contradicted its bracket (row
+write_margin_readback).
 
-`signoff sim signoff/yamtac.toml read_disturb --corner ff_hot -j 2` (30 samples,
-schematic) gives no flipped cell and no misread, with the low node rising by at most
-178 mV (232 to 250 mV with the first cut's sizes) under code-15 read pulses of 1033 to
-1100 ps (row read_disturb_width, at least 816 ps). It takes 3.2 s a sample.
+The read_disturb bench of the same run (30 samples at ff_hot) gives no flipped cell and
+no misread, with the low node rising by at most 165 mV under code-15 read pulses of 912 to
+1000 ps (row read_disturb_width, at least 816 ps).
 
 ## Cost of the write-margin bench
 
 Every transient of the bench starts at TRIG, and the word line rises only 1.2 to 1.6 ns
 later, once pulse_gen's replica ramp has tripped. A bisection trial therefore costs about
 0.45 s of CPU however short its pulse, a trial that has to be run again to settle about
-1 s, and each of the four read-backs about 1.3 s. The bisection used to start from a fixed
-guess of 150 ps for the delay from the SEL fall to the word line's fall and a 12 ps step,
-so the first trial of the write of one came out 40 to 185 ps wider than the critical width
-(except at fs_hot), and most trials walked back from there. It now starts at the corner's
-nominal bracket, as described above.
-
-Each row below is `signoff sim signoff/yamtac.toml write_margin --corner C --samples 0 -j 1`
-(schematic), first on commit 8b709ea and then on commit cfdf0e8. The critical widths of
-both writes stay within 1 ps, which is about the bisection's own resolution. Each cell gives
-the figure before and after. CPU time on this shared machine moves by 10 to 20% with the
-load, so the CPU column comes from running both inlined decks side by side in plain ngspice
-(the same decks, with the same figures).
-
-| Corner | Trials | Write 1 (ps) | Write 0 (ps) | Pulse ratio | CPU (s) |
-|---|---|---|---|---|---|
-| tt | 18 / 8 | 108.1 / 108.1 | 107.5 / 108.1 | 6.62 / 6.62 | 16.9 / 12.3 |
-| ss_cold | 20 / 8 | 148.7 / 147.9 | 148.8 / 147.9 | 4.46 / 4.49 | 20.7 / 13.6 |
-| ff_hot | 14 / 8 | 90.3 / 90.9 | 90.2 / 90.9 | 7.84 / 7.79 | 14.3 / 11.5 |
-| sf_cold | 18 / 10 | 104.5 / 104.9 | 105.6 / 104.9 | 6.81 / 6.85 | 16.3 / 12.5 |
-| fs_hot | 14 / 8 | 150.4 / 151.0 | 152.0 / 151.0 | 4.45 / 4.48 | 14.3 / 11.0 |
-
-The 30-sample run at ss_cold, the slowest corner
-(`signoff sim signoff/yamtac.toml write_margin --corner ss_cold --samples 30 -j 2`, commit
-cfdf0e8, schematic), took 8 to 16 trials a sample (10.8 on average) and 427 s of CPU, or
-14.2 s a sample with two runs at once, against the plan's 12 s. Its worst pulse ratio is
-3.82, as in the last CI run, every bracket was 1.63 ps or narrower and no read-back
-contradicted its bracket. What is left is mostly fixed: the four read-backs (about 5 s),
-the set-up and the two code measurements (about 2 s), and 1.4 settling reruns a sample on
-average at ss_cold.
+1 s, and each of the four read-backs about 1.3 s. The bisection starts at the corner's
+nominal bracket, so a sample takes 8 to 16 trials. CI prints the bench's CPU time.
 
 ## Sensitivity
 
 `make sensitivity` shifts each of the six devices of the X half by two sigma (weak raises
 the threshold's magnitude, strong lowers it), bisects both writes with the read-back check
-at every corner, and prints the table below (schematic, no other mismatch). A write of one
+at every corner, and prints the table below (drawn cell, no other mismatch). A write of one
 raises X and lowers Y, so the Y half, which is not shifted, sets a floor under the write-one
 column. The table comes from the target's five runs of
-`signoff sim scripts/sweeps.toml sensitivity --corner C -j 1`, each of 2.3 to 2.6 CPU minutes.
+`signoff sim scripts/sweeps.toml sensitivity --corner C -j 1` on commit afef66e.
 
 | Shift (2 sigma) | Write | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| none | one | 109.7 | 129.5 | 98.3 | 89.5 | 167.3 |
-| none | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
-| MPX weak | zero | 107.0 | 126.7 | 96.7 | 88.9 | 162.1 |
-| MPX strong | zero | 111.3 | 132.7 | 99.9 | 90.5 | 174.1 |
-| MPXB weak | zero | 110.3 | 131.7 | 98.8 | 90.5 | 169.0 |
-| MPXB strong | zero | 108.1 | 129.7 | 97.8 | 88.9 | 165.5 |
-| MNX weak | zero | 109.2 | 129.7 | 98.8 | 90.5 | 167.3 |
-| MNX strong | zero | 109.2 | 129.7 | 97.8 | 90.5 | 167.3 |
-| MNXB weak | zero | 107.0 | 127.7 | 95.7 | 88.9 | 162.1 |
-| MNXB strong | zero | 111.3 | 131.7 | 99.9 | 90.5 | 174.1 |
-| MAX weak | one | 109.7 | 131.5 | 98.3 | 89.5 | 174.1 |
-| MAX weak | zero | 125.0 | 150.8 | 111.0 | 97.6 | 225.5 |
-| MAX strong | zero | 105.9 | 125.7 | 95.7 | 87.3 | 162.1 |
-| MAXB weak | one | 121.5 | 145.1 | 107.6 | 95.4 | 216.1 |
-| MAXB weak | zero | 112.4 | 135.7 | 101.1 | 91.3 | 179.1 |
-| MAXB strong | zero | 106.0 | 125.7 | 95.7 | 87.3 | 162.1 |
+| none | one | 115.8 | 159.8 | 97.0 | 111.5 | 158.0 |
+| none | zero | 115.8 | 159.8 | 97.0 | 111.5 | 158.0 |
+| MPX weak | zero | 113.0 | 157.0 | 95.5 | 110.3 | 154.6 |
+| MPX strong | zero | 117.1 | 163.9 | 98.4 | 113.6 | 163.4 |
+| MPXB weak | zero | 115.8 | 161.2 | 97.0 | 112.5 | 160.2 |
+| MPXB strong | zero | 114.4 | 158.4 | 95.5 | 111.5 | 156.9 |
+| MNX weak | zero | 115.8 | 159.8 | 97.0 | 111.4 | 159.1 |
+| MNX strong | zero | 114.4 | 159.8 | 97.0 | 111.4 | 158.0 |
+| MNXB weak | zero | 113.0 | 158.4 | 95.5 | 111.5 | 154.6 |
+| MNXB strong | zero | 117.1 | 161.2 | 98.4 | 112.5 | 163.4 |
+| MAX weak | one | 117.1 | 163.9 | 97.0 | 112.5 | 163.4 |
+| MAX weak | zero | 130.1 | 184.8 | 107.8 | 122.4 | 197.8 |
+| MAX strong | zero | 113.0 | 157.1 | 94.0 | 110.3 | 154.6 |
+| MAXB weak | one | 127.3 | 181.2 | 105.3 | 121.5 | 192.5 |
+| MAXB weak | zero | 118.4 | 166.5 | 99.8 | 114.6 | 166.8 |
+| MAXB strong | zero | 113.1 | 157.1 | 94.0 | 110.4 | 154.6 |
 
 Widths are in ps. The write-one column of every shift left out of the table stays within
-1.7 ps of the unshifted cell, which is the bisection's resolution.
+2.2 ps of the unshifted cell, about the bisection's resolution.
 
 The access device of the falling node is the weak device of the screen: MAX when X is
 written to 0 (MAXB when X is written to 1, and MAY and MAYB in the Y half). Its 2-sigma
-weak shift lengthens the write by 7 to 58 ps, far more than any pull-up or pull-down. Its
+weak shift lengthens the write by 11 to 40 ps, far more than any pull-up or pull-down. Its
 4-sigma shift is 4 x 57.3 mV = 0.229 V, a threshold increase.
 
 ## The weak cell against the codes
 
-`signoff sim signoff/yamtac.toml weak_code --corner C -j 1` bisects the unshifted cell and
-the cell with MAX 0.229 V weak, measures every code's width at the far cell's word-line pin
-in the write deck, and prints the code that the weak cell's critical width implies (the
-highest code at or below 10 whose width is under it, -1 for none) and its distance above
-the unshifted cell's. Both are stretch rows (weak_cell_code, weak_cell_steps).
+The weak_code bench bisects the unshifted cell and the cell with MAX 0.229 V weak,
+measures every code's width at the far cell's word-line pin in the write deck, and prints
+the code that the weak cell's critical width implies (the highest code at or below 10
+whose width is under it, -1 for none) and its distance above the unshifted cell's. Both
+are stretch rows (weak_cell_code, weak_cell_steps). The table comes from the same
+`signoff run` of commit afef66e.
 
-| Corner | Unshifted cell | 4-sigma cell | Code 0 width | Implied code | Codes above the unshifted cell | CPU |
-|---|---|---|---|---|---|---|
-| tt | 109.7 ps | 149.0 ps | 117.4 ps | 0 | 1 | 33 s |
-| ss_cold | 129.7 ps | 185.5 ps | 135.5 ps | 1 | 2 | 34 s |
-| ff_hot | 98.3 ps | 129.7 ps | 115.0 ps | 0 | 1 | 33 s |
-| sf_cold | 90.5 ps | 108.7 ps | 134.8 ps | -1 | 0 | 35 s |
-| fs_hot | 167.3 ps | 477.8 ps | 115.5 ps | 6 | 5 | 32 s |
+| Corner | Unshifted cell | 4-sigma cell | Code 0 width | Implied code | Codes above the unshifted cell |
+|---|---|---|---|---|---|
+| tt | 115.8 ps | 154.0 ps | 147.5 ps | 0 | 1 |
+| ss_cold | 159.8 ps | 232.7 ps | 120.1 ps | 1 | 1 |
+| ff_hot | 97.0 ps | 123.3 ps | 147.1 ps | -1 | 0 |
+| sf_cold | 111.5 ps | 135.9 ps | 135.8 ps | 0 | 1 |
+| fs_hot | 158.0 ps | 289.5 ps | 144.4 ps | 2 | 2 |
 
-The goal is met at four corners and missed at sf_cold. There the cell writes fast (the
-unshifted cell needs 90 ps) and the weak shift adds only 18 ps, 26 ps short of code 0.
-The window is narrow at the other end as well: at tt and ss_cold the unshifted cell sits
-only 6 to 8 ps below code 0, and at fs_hot the same 4-sigma cell already needs 478 ps,
-72% of code 10. A slower cell would put the unshifted cell above code 0 at tt and ss_cold
-and push the 30-sample worst case at fs_hot toward the ratio limit.
+The goal is met at four corners and missed at ff_hot, where the cell writes fast (the
+unshifted cell needs 97 ps) and the weak shift adds only 26 ps, 24 ps short of code 0.
+At sf_cold the 4-sigma cell clears code 0 by only 0.1 ps.
 
 ## Trial sizes
 
-Before choosing, we ran trial sizes through a copy of the write-margin deck with plain
-ngspice, without mismatch, without the hs compatibility mode and still with the heavier
-word-line load of the 0.7 um access devices, so their widths run 5 to 25 ps above the
-final ones and serve only to compare sizes. The figure is the slower of
-the two writes.
+The pull-up width was chosen on the drawn cell. Each trial below is `signoff sim
+signoff/yamtac.toml weak_code --samples 0` at the five corners and at ss, 85 C, 1.62 V
+(`--corner ss_cold --at temp=85`), on the drawing of commit 857135e with its pull-up
+width changed in both the layout and the schematic, and the loads' wiring of the first
+drawing, within 2% of the present one. Each cell gives the unshifted cell and the 4-sigma
+cell (MAX 0.229 V weak) in ps.
 
-| Pull-up | Access | tt | sf_cold | fs_hot |
-|---|---|---|---|---|
-| 0.55/0.15 | 0.42/0.15 | | 109.4 ps | 131.9 ps |
-| 0.7/0.15 | 0.42/0.15 | 117.2 ps | 112.8 ps | 156.7 ps |
-| 0.7/0.15 | 0.42/0.2 | 125.3 ps | 119.4 ps | 173.5 ps |
-| 0.84/0.15 | 0.42/0.15 | 127.1 ps | 117.7 ps | 191.1 ps |
-| 1.0/0.15 | 0.42/0.15 | | 123.4 ps | 285.0 ps |
-| 1.0/0.15 | 0.42/0.25 | | 134.7 ps | 864.7 ps |
+| Pull-up | tt | ff_hot | sf_cold | fs_hot | ss, 85 C, 1.62 V |
+|---|---|---|---|---|---|
+| 0.84/0.15 | 121.1 / 166.4 | 101.3 / 132.5 | 115.2 / 138.9 | 180.0 / 538.9 | 203.3 / 408.7 |
+| 0.75/0.15 | 115.9 / 154.1 | 97.1 / 123.4 | 111.6 / 136.0 | 158.1 / 289.7 | 188.8 / 326.4 |
+| 0.7/0.15 | 111.8 / 147.6 | 94.1 / 118.8 | 110.5 / 133.2 | 149.0 / 245.2 | 182.6 / 296.8 |
 
-With 1.0/0.15 pull-ups a 0.197 V access shift took fs_hot to 462 ps, beyond half of code
-10, while sf_cold moved by 6 ps. In every trial fs_hot was the slowest corner and sf_cold
-close to the fastest, so the two skew corners bound the window. The 0.84/0.15 pull-up is the strongest that leaves the 30-sample ratio at fs_hot well above 2.0
-(2.83).
+A wider pull-up fights the access device harder, so the 4-sigma cell moves toward the
+write's pole at fs_hot and at ss, 85 C, 1.62 V. At 0.84 um the 4-sigma cell at fs_hot
+needs 80% of code 10, and with the first drawing the 30-sample ratio there was 2.0. At 0.7 um the 4-sigma cell at
+sf_cold writes within code 0, and the screen would see it at fewer corners. With 0.75 um
+the 30-sample ratio is 2.75 at the binding condition and the 4-sigma cell fails inside
+the code range at four corners.

@@ -14,15 +14,13 @@ margin, its critical word-line pulse width, so cells that would pass a static
 test but write slowly are found at test.
 
 Every figure below names the run that made it and the view it was simulated on:
-schematic (the leaf schematics with junction areas and estimated wire loads),
-extracted (the search path whose row 15 holds the drawn ml8, capacitance only) or
-model (the failure model fitted from the write deck). "CI of b7998af" is the CI run
-of that commit on a clean clone (`signoff run` on both configurations), whose
-circuit figures the later commits did not change. The plots were drawn by
-`scripts/plot_datasheet.py` (`make plots`) from `signoff sim` runs of commit 2d957cf
-(pulse at five corners, write_margin with 30 samples at tt and fs_hot, weak_code at
-tt, ss_cold and ff_hot, search and energy at tt) and of commit 5b3ab57 (the model
-bench at five corners), whose circuits are those of this datasheet.
+drawn cell (the leaf schematics with junction areas, with tcam_cell taken from its
+extracted layout, capacitance only), extracted (that, with row 15's drawn ml8 in the
+search path), schematic (a bench in which no tcam_cell bears on the figure) or model
+(the failure model fitted from the write deck). "Run of afef66e" is `signoff run` on
+`signoff/yamtac.toml` and `signoff/ml8.toml` in a clean clone of commit afef66e, whose
+circuits are those of this datasheet. The plots were drawn by
+`scripts/plot_datasheet.py` (`make plots`) from the runs named beside them.
 
 ## Pins
 
@@ -82,8 +80,8 @@ reason.
 | IREF source impedance | 10 | Mohm | with 2 pF beside the source in every bench |
 
 The function bench runs the whole macro at these times and checks every word line,
-read bit and match flag of its sequence (512 checks, no error at any corner, CI of
-b7998af, schematic). At ss_cold with the minimum high time the last flag settles
+read bit and match flag of its sequence (512 checks, no error at any corner, run of
+afef66e, drawn cell). At ss_cold with the minimum high time the last flag settles
 0.4 ns before CLK falls when the control block's kit cells are simulated from their
 schematics, and 0.12 ns after it when they come from their extracted layouts (ml8
 configuration), so outputs are given as valid 0.5 ns after CLK falls.
@@ -92,7 +90,7 @@ Within the 2 us after power-up the IREF node charges to about 0.79 V from the
 10 uA and VREF, a divider with MOS decoupling, settles to 0.6 VDD. The power-up
 bench ramps VDD from zero over 1 us with IREF applied, waits 2 us and writes at
 code 10. The first write lies within 37% of code 10's band at every corner and VREF
-within 0.005% of 0.6 VDD (CI of b7998af, schematic). A source impedance below
+within 0.005% of 0.6 VDD (run of afef66e, schematic). A source impedance below
 10 Mohm bleeds current from the 10 uA and shortens every code. With 1 Gohm instead
 of 10 Mohm every width shortens by about 0.6% and every code stays in its band
 (`make pulse-1g`, tt, schematic).
@@ -105,33 +103,30 @@ figures come from 30 fixed-seed samples.
 
 | Parameter | Limit | Worst | Where | Run | View |
 |---|---|---|---|---|---|
-| Search time, search-line edge to valid MATCH, one-bit miss at the far end of row 15 | at most 3.0 ns | 1.78 ns | ss_cold | search bench, CI of b7998af | extracted |
-| Matched row above the sense threshold through the window | at least 0 mV | 806 mV | ff_hot | search bench, CI of b7998af | extracted |
-| Strobe margin, SAE_ML over the slowest single-miss crossing, 30 samples | at least 1.3 | 1.52 | ss_cold | search bench, CI of b7998af | extracted |
-| VREF dip when 16 latches fire | at most 45 mV | 38.0 mV | | search bench, CI of b7998af | extracted |
-| Search energy, every row missing by one bit | at most 12 pJ | 11.57 pJ | tt | energy bench, CI of b7998af | schematic |
-| Default pulse over the worst critical write width, 30 samples | at least 2.0 | 3.26 | fs_hot | write_margin bench, CI of b7998af | schematic |
-| Cells flipped by a code-15 read, 30 samples | none | none | ff_hot | read_disturb bench, CI of b7998af | schematic |
-| Pulse width against its band (20% or 50 ps) | at most 100% | 61.3% | ss_cold | pulse bench, CI of b7998af | schematic |
-| Smallest step between adjacent codes | at least 1 ps | 37.3 ps | fs_hot | pulse bench, CI of b7998af | schematic |
-| Same code after idle, after power-up and in the screen's order | at most 100% of 2% or 5 ps | 31.0% | ss_cold | pulse bench, CI of b7998af | schematic |
-| Pulse generator's energy in a cycle without a pulse | at most 1 pJ (own) | 0.86 pJ | ff_hot | pulse bench, CI of b7998af | schematic |
-| Sense amplifier offset sigma, 30 samples | at most 15 mV (own) | 5.1 mV | tt | sense_offset bench, CI of b7998af | schematic |
-| Screen against a 4-sigma cell, reported code against the transistors | within 1 step | 0 steps | | screen bench, CI of b7998af | schematic |
-| Model against transistors on critical write width, 6 held-out points | within 15% | 10.8% | fs_hot | model bench, runs final4 and ss_time3 | model |
-| Write failure rate per cell at code 10 (stretch) | below 1 ppm | 0.124 ppm | fs_hot | model bench, runs final4 and ss_time3 | model |
-| Static read margin at code 15, trip point less bump | | 562 mV, 41 sigma | sf_cold | model bench, runs final4 and ss_time3 | model |
-| Screen against the model, 16 rows | no row wrong | no row wrong | tt | screen_model bench, run sm8 | model |
+| Search time, search-line edge to valid MATCH, one-bit miss at the far end of row 15 | at most 3.0 ns | 1.78 ns | ss_cold | search bench, run of afef66e | extracted |
+| Matched row above the sense threshold through the window | at least 0 mV | 807 mV | ff_hot | search bench, run of afef66e | extracted |
+| Strobe margin, SAE_ML over the slowest single-miss crossing, 30 samples | at least 1.3 | 1.77 | ss_cold | search bench, run of afef66e | extracted |
+| VREF dip when 16 latches fire | at most 45 mV | 38.0 mV | ff_hot | search bench, run of afef66e | extracted |
+| Search energy, every row missing by one bit | at most 12 pJ | 11.79 pJ | tt | energy bench, run of afef66e | drawn cell |
+| Default pulse over the worst critical write width, 30 samples | at least 2.0 | 2.75 | ss, 85 C, 1.62 V | write_margin bench, run of afef66e | drawn cell |
+| Cells flipped by a code-15 read, 30 samples | none | none | ff_hot | read_disturb bench, run of afef66e | drawn cell |
+| Pulse width against its band (20% or 50 ps) | at most 100% | 61.2% | ss_cold | pulse bench, run of afef66e | schematic |
+| Pulse width against its band at the other supply end | at most 100% | 111% (not met) | ss, 0 C, 1.98 V | pulse bench, run of afef66e | schematic |
+| Smallest step between adjacent codes | at least 1 ps | 37.4 ps | fs_hot | pulse bench, run of afef66e | schematic |
+| Same code after idle, after power-up and in the screen's order | at most 100% of 2% or 5 ps | 31.1% | ss_cold | pulse bench, run of afef66e | schematic |
+| Pulse generator's energy in a cycle without a pulse | at most 1 pJ (own) | 0.86 pJ | ff_hot | pulse bench, run of afef66e | schematic |
+| Sense amplifier offset sigma, 30 samples | at most 15 mV (own) | 5.1 mV | tt | sense_offset bench, run of afef66e | schematic |
+| Screen against a 4-sigma cell, reported code against the transistors | within 1 step | 1 step | fs_hot | screen bench, run of afef66e | drawn cell |
+| Model against transistors on critical write width, 6 held-out points | within 15% | 6.11% | fs_hot | model bench, run of afef66e | model |
+| Write failure rate per cell at code 10 (stretch) | below 1 ppm | 0.0036 ppm | fs_hot | model bench, run of afef66e | model |
+| Static read margin at code 15, trip point less bump | | 568 mV, 42 sigma | sf_cold | model bench, run of afef66e | model |
+| Screen against the model, 16 rows | no row wrong | no row wrong | tt | screen_model bench, run of afef66e | model |
 | Controller setup slack, slow and fast Liberty, 5% derate | at least 0 | +0.03 ns | slow | controller flow (`make flow`) | routed |
 | Controller hold slack, slow and fast Liberty, 5% derate | at least 0 | +0.10 ns | slow | controller flow (`make flow`) | routed |
 | Controller routing violations | none | none | | controller flow (`make flow`) | routed |
 
-"Own" marks a limit of this design rather than of the specification. The model runs
-are `signoff sim signoff/yamtac.toml model --corner tt,ff_hot,sf_cold,fs_hot --out
-final4` and `--corner ss_cold --out ss_time3` (commit 5b3ab57), and screen_model's is
-`signoff sim signoff/yamtac.toml screen_model --corner tt --out sm8` (commit 5d0ad51),
-with the controller of this datasheet. The figures that are not met yet, with the reason for each, are listed
-in `signoff/pending`.
+"Own" marks a limit of this design rather than of the specification. The figures that
+are not met yet, with the reason for each, are listed in `signoff/pending`.
 
 ## Test mode
 
@@ -140,26 +135,25 @@ is 10 (720 ps). With TEST high the code comes from CODE[3:0], for writes and rea
 alike, so a read with code 15 is a read stress. The pulse generator's starving
 current is mirrored from IREF, and its widths are untrimmed. They move with process,
 supply and temperature as below (pulse bench, widths at the far cell's word-line
-pin in the screen's order, CI of b7998af, schematic):
+pin in the screen's order, run of afef66e, schematic):
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Code 0 (ps) | 148.1 | 108.2 | 146.7 | 134.5 | 145.8 |
-| Code 10 (ps) | 717.6 | 663.8 | 709.3 | 721.3 | 678.5 |
-| Code 15 (ps) | 976.1 | 894.9 | 958.3 | 978.6 | 913.2 |
+| Code 0 (ps) | 148.2 | 108.4 | 146.7 | 134.5 | 145.8 |
+| Code 10 (ps) | 717.7 | 663.8 | 709.2 | 721.0 | 678.5 |
+| Code 15 (ps) | 976.1 | 895.1 | 958.3 | 978.6 | 913.2 |
 
 ![Pulse width per code](pulse_widths.png)
 
 The plot shows every code's width at the five corners against the band of 20% or
-50 ps around 120 + 60k ps (pulse bench, five corners, commit 2d957cf, schematic).
-The widths agree with the table within 0.5 ps.
+50 ps around 120 + 60k ps (pulse bench, five corners, run of afef66e, schematic).
 
 A cell writes when the word-line pulse is longer than its critical width. The cell
-without mismatch needs 89.5 ps at ff_hot, 106.6 ps at tt, 147.7 ps at ss_cold and
-150.3 ps at fs_hot (model bench, fit points, transistors). The cell's weakest device is the access device
-of the node that falls. The worst 4-sigma combination of threshold shifts, most of
-it on that access device, lengthens the write to 148 ps at tt and to 358 ps at
-fs_hot (model bench, held-out points, transistors).
+without mismatch needs 96.1 ps at ff_hot, 114.6 ps at tt, 157.9 ps at fs_hot and
+159.0 ps at ss_cold (model bench, fit points, run of afef66e, drawn cell). The cell's
+weakest device is the access device of the node that falls. The worst 4-sigma
+combination of threshold shifts, most of it on that access device, lengthens the write
+to 156 ps at tt and to 314 ps at fs_hot (model bench, held-out points, drawn cell).
 
 ## Screen controller
 
@@ -252,35 +246,35 @@ A row's result reads as follows:
 The widths of the codes depend on the conditions of the test (see the table in
 Test mode), so the limit code must be chosen for the supply and temperature at
 which the tester runs. At ss_cold, for example, code 0 is 108 ps, shorter than the
-148 ps that a cell without mismatch needs there, so every row fails at code 0 or
+159 ps that a cell without mismatch needs there, so every row fails at code 0 or
 above. At tt, code 0 is 148 ps and a cell without mismatch passes every code.
 
 ## Screen resolution
 
 How weak a cell must be before a screen reports its row depends on the corner at
-which the tester runs, because code 0 is only about 40 ps longer than an average
+which the tester runs, because code 0 is only about 30 ps longer than an average
 cell's critical width at tt and shorter than it at ss_cold. The plot gives the first
 failing code against a threshold shift of the cell's weakest device (the access
 device of the falling node, XMAX, in sigma) from the model at tt, ss_cold and ff_hot,
-with each code's width from the pulse bench and start code 15. The circles are
+with each code's width from the pulse bench and start code 15 (run of afef66e). The circles are
 transistor spot checks, the unshifted cell and the 4-sigma cell of the weak_code bench.
 
 | Corner | Shift at which the row first fails | Codes reached by 6 sigma | 4-sigma cell, transistors |
 |---|---|---|---|
-| tt | 4.35 sigma (code 0) | 0 | writes at code 0 (145.1 ps against 148.2) |
-| ss_cold | every cell fails code 0; code 1 from 2.9 sigma, 2 from 5.0, 3 from 5.65 | 3 | code 1 (221.0 ps) |
-| ff_hot | none up to 6 sigma | none | writes at code 0 (115.4 ps against 146.7) |
+| tt | 3.82 sigma (code 0) | 0 | code 0 (154.0 ps against 148.2) |
+| ss_cold | every cell fails code 0; code 1 from 2.16 sigma, 2 from 4.77, 3 from 5.62 | 3 | code 1 (232.7 ps) |
+| ff_hot | none up to 6 sigma | none | writes at code 0 (123.3 ps against 146.7) |
 
 ![Screen resolution](screen_resolution.png)
 
 A screen run at ss_cold-like conditions (low supply, cold) sees mismatch. At tt it
-finds only cells more than 4.35 sigma weak, and at ff_hot no cell within 6 sigma, so
-there it finds defects alone. The
-co-simulated defect case (a resistive contact on that access device, screen_defect
-bench, CI of b7998af) is reported within one code of its transistor width at tt,
-ss_cold and ff_hot (codes 5, 4 and 5). The stretch rows weak_cell_code and
-weak_cell_steps, which ask for the 4-sigma cell inside the code range at every
-corner, are missed at tt, ff_hot and sf_cold and listed in `signoff/pending`.
+finds only cells more than 3.82 sigma weak, and at ff_hot no cell within 6 sigma, so
+there it finds defects alone. The co-simulated defect case (a resistive contact on that
+access device, screen_defect bench) is reported at its transistor width's code at tt,
+ss_cold and ff_hot (code 5 at each, `signoff sim signoff/yamtac.toml screen_defect` on
+commit afef66e with the present defect resistances). The stretch rows weak_cell_code
+and weak_cell_steps, which ask for the 4-sigma cell inside the code range at every
+corner, are missed at ff_hot and listed in `signoff/pending`.
 
 ## Failure model
 
@@ -304,48 +298,48 @@ point, a rising-node point, a fast cell and two random cells.
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Unshifted cell (ps) | 106.6 | 147.7 | 89.5 | 104.4 | 150.3 |
-| 4-sigma point, transistors (ps) | 148.3 | 229.5 | 116.7 | 125.6 | 357.7 |
-| 4-sigma point, model (ps) | 146.3 | 226.2 | 115.6 | 125.5 | 319.1 |
-| Worst error over the six points (%) | 1.29 | 1.45 | 1.02 | 0.79 | 10.80 |
-| Write failures per cell at code 10 (ppm) | 3e-17 | 5e-6 | 9e-42 | 1e-133 | 0.124 |
-| Read margin at code 15 (mV, and in sigma) | 691, 48 | 655, 48 | 710, 49 | 562, 41 | 805, 56 |
+| Unshifted cell (ps) | 114.6 | 159.0 | 96.1 | 111.0 | 157.9 |
+| 4-sigma point, transistors (ps) | 155.9 | 239.3 | 124.6 | 135.9 | 314.3 |
+| 4-sigma point, model (ps) | 153.3 | 236.2 | 124.7 | 135.5 | 295.1 |
+| Worst error over the six points (%) | 1.66 | 1.31 | 1.66 | 0.74 | 6.11 |
+| Write failures per cell at code 10 (ppm) | 3e-29 | 5e-8 | 5e-41 | 7e-69 | 0.0036 |
+| Read margin at code 15 (mV, and in sigma) | 697, 49 | 658, 48 | 720, 51 | 568, 42 | 810, 57 |
 
-The model's failure rate at a pulse width comes from importance sampling, with a
-fixed seed, around the most probable failure point of each half and direction. At
-fs_hot the model underestimates the slowest cells. Its 4-sigma point comes out
-10.8% short, and at 5 sigma on the access device alone, where the transistors need
-767 ps, the model gives 422 ps (a run of the write deck outside CI). Its 0.124 ppm
-at code 10 there is therefore optimistic, and a cell about 4.9 sigma weak would
-already fail at fs_hot.
+The table comes from the model bench in the run of afef66e (drawn cell). The model's
+failure rate at a pulse width comes from importance sampling, with a fixed seed, around
+the most probable failure point of each half and direction. At fs_hot the model
+underestimates the slowest cells: its 4-sigma point comes out 6.1% short, and it has not
+been checked past 4 sigma, so its 0.0036 ppm at code 10 there is not backed in the tail.
 
 ![Critical widths against the applied widths](critical_widths.png)
 
 The 30 mismatch samples of the write_margin bench, each cell's critical width against
-its own code 10 width, at tt and fs_hot (commit 2d957cf, schematic). At tt the critical
-widths lie between 103.4 and 123.6 ps against 667 to 758 ps applied, a worst ratio of
-5.76. At fs_hot they lie between 140.8 and 211.3 ps against 624 to 722 ps, a worst
-ratio of 3.26, against the specification's 2.0.
+its own code 10 width, at tt, fs_hot and ss, 85 C, 1.62 V (run of afef66e, drawn cell).
+At tt the critical widths lie between 110 and 132 ps against 667 to 758 ps applied, a
+worst ratio of 5.32. At fs_hot they lie between 146 and 212 ps, a worst ratio of 3.12,
+and at ss, 85 C, 1.62 V between 174 and 237 ps against 613 to 723 ps, a worst ratio of
+2.75, against the specification's 2.0.
 
 ![Write failure rate](failure_rate.png)
 
 The model's write failure rate per cell against pulse width at the five corners, with
-code 10's applied width marked (model bench, commit 5b3ab57, 5,000 importance samples
+code 10's applied width marked (model bench, run of afef66e, 5,000 importance samples
 a width). At fs_hot and ss_cold the curves flatten at long widths, because cells past
 the pole do not write at any width.
 
 For the read stress, the model compares the bump of the low node under a code-15
 read with the trip point of the inverter that the low node drives. Both come from
 the write deck (a transient read and a self-biased copy of that inverter) and move
-linearly with the four devices involved. The margin is 562 mV or more at every
-corner, 41 sigma or more, so the model gives no read flip. The read_disturb bench
-finds no flip in 30 samples at ff_hot, with the low node rising at most 178 mV.
+linearly with the four devices involved. The margin is 568 mV or more at every
+corner, 42 sigma or more, so the model gives no read flip. The read_disturb bench
+finds no flip in 30 samples at ff_hot, with the low node rising at most 165 mV.
 
 ## Search and energy
 
 ![Search waveform](search_waveform.png)
 
-A search at tt (search bench, commit 2d957cf, row 15 with ml8 extracted): the
+A search at tt (search bench, `signoff sim --samples 0` on commit afef66e, row 15 with
+ml8 extracted): the
 matchline precharge PRE_B, search line 0 at its driver and at row 15, row 15's
 matchline against VREF, the replica's SAE_ML and MATCH[15], through a search in
 which every row misses by one bit and one in which every row matches. The search time
@@ -353,9 +347,9 @@ of 1.12 ns runs from the search-line edge to the valid flag.
 
 ![Search energy by group](energy_groups.png)
 
-The energy of one search with every row missing by one bit, 11.57 pJ at tt, by group
-(energy bench, commit 2d957cf, the whole macro, schematic): search lines 3.30 pJ,
-matchlines 3.02, pulse generator 2.06, sense amplifiers 1.83, replica 0.99, control
+The energy of one search with every row missing by one bit, 11.79 pJ at tt, by group
+(energy bench, run of afef66e, the whole macro, drawn cell): search lines 3.45 pJ,
+matchlines 3.09, pulse generator 2.06, sense amplifiers 1.83, replica 0.99, control
 0.31, VREF 0.05, and under 0.02 pJ for the columns, word-line drivers and array.
 
 ## Layout
@@ -364,6 +358,6 @@ ml8, one matchline of eight cells with its ml_sense, is drawn in Magic by
 `layout/ml8.tcl` and extracted (`doc/layout.md`). The cell is 7.2 by 5.4 um and
 ml_sense 22.86 by 5.4 um, so a row of 16 cells with its sense amplifier is about
 139 um long. ml8 covers 444 um2, passes the kit's DRC and matches its schematic
-(`signoff/ml8.toml`, CI of b7998af).
+(`signoff/ml8.toml`, run of afef66e).
 
 ![ml8 layout](ml8_layout.png)

@@ -16,14 +16,13 @@ procs (`draw_tcam_cell`) without the build.
 
 ## tcam_cell
 
-The cell is 7.2 um along the word line by 5.4 um along the bitlines (38.88 um2), the
-pitch that the wire estimates of the schematic assume. The X half is drawn on the left
-and the Y half is the same drawing mirrored about the vertical centre line, so the two
-halves match device for device. The device widths are the variables `pullup_width`,
-`pulldown_width`, `access_width` and `compare_width` at the top of the `tcam` namespace,
-and they must be changed together with the W of `xschem/tcam_cell.sch`. The drawing
-passes DRC and LVS with pull-ups of 0.6, 0.7 and 0.84 um and access devices of 0.42 and
-0.5 um.
+The cell is 7.2 um along the word line by 5.4 um along the bitlines (38.88 um2). The X
+half is drawn on the left and the Y half is the same drawing mirrored about the vertical
+centre line, so the two halves match device for device. The device widths are the
+variables `pullup_width`, `pulldown_width`, `access_width` and `compare_width` at the top
+of the `tcam` namespace, and they must be changed together with the W of
+`xschem/tcam_cell.sch`. The drawing passes DRC and LVS with pull-ups from 0.6 to 0.84 um
+and access devices of 0.42 and 0.5 um.
 
 Going up a half, the compare stack (match-line contact, gate X, gate SLB, VSS contact)
 sits under the ML rail, 0.27 um below the pull-downs, and its search-line gate is
@@ -38,7 +37,7 @@ y = 3.33 um up to the top edge.
 
 Each storage node has one contact at each edge of the gap and a local-interconnect strap
 straight across it. The pull-up drain is contacted right beside its gate, so it is
-0.285 um long (0.239 um2 at W = 0.84 um), within the schematic's W x 0.29 um. The n-side
+0.285 um long (0.214 um2 at W = 0.75 um), within the schematic's W x 0.29 um. The n-side
 contact and the strap stand 0.09 um further out, away from the other node's gate contact.
 Each source has a single contact at the far edge from the gap.
 
@@ -91,35 +90,28 @@ is the sum of its Cw entries there:
 | SL, SLB | 1.26 each |
 | BLXB, BLYB | 1.14 each |
 | BLX, BLY | 0.82 each |
-| X, Y | 0.755 each |
-| XB, YB | 0.706 each |
+| X, Y | 0.75 each |
+| XB, YB | 0.70 each |
 
-The schematic's wire estimate is 1.44 fF a cell for the word line and the matchline and
-1.08 fF for a bitline or search line. The drawn word line is 0.7 fF above its estimate,
-and the other lines lie between 0.26 fF below and 0.18 fF above theirs. The storage nodes
-split as follows:
+Every bench simulates the extracted cell, which carries this wiring itself, so the
+levels put no wire estimate on a line where it crosses a drawn cell. The calibrated
+loads that stand for cells carry the same figures (`scripts/cell_wiring.py`,
+`spice/loads.spice` and the write deck), and the calibration rows hold them against
+drawn cells. BLXB and BLYB carry more than BLX and BLY because they run beside the
+search lines. The storage nodes split as follows:
 
 | Node | Other node | VSS | VDD | WL | Own bitline | Search line | Rest |
 |---|---|---|---|---|---|---|---|
-| X | 0.247 | 0.157 | 0.136 | 0.129 | 0.038 | 0.034 | 0.015 |
-| XB | 0.247 | 0.153 | 0.094 | 0.131 | 0.027 | 0.029 | 0.025 |
+| X | 0.247 | 0.157 | 0.136 | 0.129 | 0.037 | 0.033 | 0.015 |
+| XB | 0.247 | 0.153 | 0.092 | 0.130 | 0.027 | 0.028 | 0.024 |
 
-The first drawing had 0.844 fF on X and 0.779 fF on XB, and its pull-up drains were
-0.52 um long (0.437 um2), with the storage contacts at the outer ends of long straps. The
-present drawing takes X down by 11% and the drains to the schematic's length. The critical
-width from `signoff sim signoff/yamtac.toml write_margin --corner fs_hot --samples 0` is
-174.0 ps against 179.4 ps for the first drawing, and at tt it is 115.8 against 118.4 ps.
-
-We could not get the storage nodes much below 0.75 fF in this floor plan. Each node
-crosses the gap under the WL rail twice, once in its strap and once in the gate line that
-it drives. The gate contacts are 0.27 by 0.33 um poly pads under the same rail, 0.21 um
-apart, and each costs about 0.13 fF: in a drawing cut into pieces, the gate X line
-extracted at 0.40 fF with its pad and 0.27 fF without it. The rows that cross the other
-inverter's gate add about 0.1 fF a node. Moving the straps and contacts within this plan
-traded one coupling for another. The n-side offset above took 0.023 fF off X to XB and
-put it back on WL, the bitline and the rails. A larger cut would need the gap clear of
-the word line, which means raising the n devices above the WL rail and moving the compare
-stack up with them, at the cost of longer matchline and search-line wiring.
+About 0.75 fF is what this floor plan allows. Each node crosses the gap under the WL rail
+twice, once in its strap and once in the gate line that it drives. The gate contacts are
+0.27 by 0.33 um poly pads under the same rail, 0.21 um apart, and each costs about
+0.13 fF, and the rows that cross the other inverter's gate add about 0.1 fF a node. A
+larger cut would need the gap clear of the word line, which means raising the n devices
+above the WL rail and moving the compare stack up with them, at the cost of longer
+matchline and search-line wiring.
 
 ## ml_sense and sense_amp
 

@@ -63,23 +63,20 @@ both halves as write_margin judges a write:
 5. and 6. two random cells, every device at 1.5 sigma times a normal draw (seeds 7 and 8).
 
 `model.tcrit_error_pct` is the worst relative error over the six, against the
-specification's 15%. The runs below are `signoff sim signoff/yamtac.toml model --corner
-tt,ff_hot,sf_cold,fs_hot -j 4` and `--corner ss_cold -j 1` on commit 5b3ab57 (schematic).
+specification's 15%. The figures below come from `signoff run signoff/yamtac.toml` on
+commit afef66e (drawn cell).
 
 | Corner | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| Unshifted cell, X falling (ps) | 106.6 | 147.7 | 89.5 | 104.4 | 150.3 |
-| Pole (sigma) | 11.7 | 8.7 | 17.5 | 33.0 | 6.9 |
-| 4-sigma point, transistors / model (ps) | 148.3 / 146.3 | 229.5 / 226.2 | 116.7 / 115.6 | 125.6 / 125.5 | 357.7 / 319.1 |
-| Worst error (%) | 1.29 | 1.45 | 1.02 | 0.79 | 10.80 |
-| Failures per cell at code 10 (ppm) | 3e-17 | 5e-6 | 9e-42 | 1e-133 | 0.124 |
-| CPU (s) | 94 | 107 | 94 | 94 | 94 |
+| Unshifted cell, X falling (ps) | 114.6 | 159.0 | 96.1 | 111.0 | 157.9 |
+| Pole (sigma) | 15.4 | 9.7 | 17.8 | 22.5 | 7.8 |
+| 4-sigma point, transistors / model (ps) | 155.9 / 153.3 | 239.3 / 236.2 | 124.6 / 124.7 | 135.9 / 135.5 | 314.3 / 295.1 |
+| Worst error (%) | 1.66 | 1.31 | 1.66 | 0.74 | 6.11 |
+| Failures per cell at code 10 (ppm) | 3e-29 | 5e-8 | 5e-41 | 7e-69 | 0.0036 |
 
-The CPU of the four corners run together is their mean. At fs_hot, where the access
-device's pole is closest, the model is short for the slowest cells. In a run of the
-first version of the deck (outside CI, 2 ps brackets), the access device alone at 5
-sigma needed 767 ps on the transistors against the model's 422 ps, so the rate at code
-10 there is optimistic.
+At fs_hot, where the access device's pole is closest, the model is 6.1% short at its
+4-sigma point. It has not been checked past 4 sigma (listed in `signoff/pending` as
+model_tail), so the rate at code 10 there is not backed in the tail.
 
 ## Failure rate
 
@@ -99,8 +96,8 @@ self-biased copy of the inverter that XB drives (MPX and MNX, input tied to outp
 gives the trip point. Both move linearly with the four devices involved, each shifted by
 plus and minus 2 sigma, so the margin (trip point less bump) is Gaussian and the flip rate
 per cell is twice its tail, one low node in each half. This static criterion ignores the
-droop of the high node and the bitline's fall during the pulse. The margin is 562 to 805
-mV, 41 to 56 sigma, at the five corners, so no flip is predicted. The read_disturb bench,
+droop of the high node and the bitline's fall during the pulse. The margin is 568 to 810
+mV, 42 to 57 sigma, at the five corners, so no flip is predicted. The read_disturb bench,
 which runs the transient read on 30 mismatch samples at ff_hot, sees none either.
 
 ## Screen against the model

@@ -49,9 +49,9 @@ costs 0.72 pJ at tt.
 
 ## Results
 
-All figures are from the schematic, made by `signoff sim signoff/yamtac.toml pulse
---corner CORNER` and `signoff sim signoff/yamtac.toml powerup --corner CORNER`, one
-bench at one corner. The pulse bench drives CLK, WRITE, READ and CODE through kit
+All figures are from the pulse and power-up benches in `signoff run
+signoff/yamtac.toml` on commit afef66e, one bench at one corner (pulse_gen schematic,
+the far cell drawn). The pulse bench drives CLK, WRITE, READ and CODE through kit
 buffers into the macro's own control cells at the datasheet's clock (5 ns, high 3.5 ns).
 It ramps VDD from zero, waits the datasheet's 2 us, writes once at code 10, runs one
 cycle that does not pulse (the energy is read over it), and then runs the screen's order:
@@ -61,21 +61,21 @@ the clock stopped. The widths are taken at the far cell's word-line pin, through
 15's wl_driver, 115 um of met1 (res_generic_m1) with the other cells' access gates, and
 PULSE carries its wire and the 15 other drivers' inputs.
 
-| Corner | Code 0 (ps) | Code 1 (ps) | Code 10 (ps) | Code 15 (ps) | Smallest step (ps) | Band use (%) | Band use after idle (%) | History (%) | Energy of a cycle without a pulse (pJ) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 148.1 | 200.1 | 717.6 | 976.1 | 38.82 | 56.3 | 56.3 | 17.2 (code 14) | 0.72 | 120 |
-| ss_cold | 108.2 | 187.1 | 663.8 | 894.9 | 38.06 | 61.3 | 61.2 | 31.2 (code 0) | 0.64 | 122 |
-| ff_hot | 146.7 | 194.8 | 709.3 | 958.3 | 39.45 | 53.4 | 55.0 | 23.2 (code 10) | 0.86 | 114 |
-| sf_cold | 134.5 | 202.2 | 721.3 | 978.6 | 42.49 | 55.7 | 55.7 | 10.6 (code 10) | 0.64 | 112 |
-| fs_hot | 145.8 | 193.3 | 678.5 | 913.2 | 37.29 | 52.4 | 52.2 | 11.5 (code 2) | 0.85 | 114 |
+| Corner | Code 0 (ps) | Code 1 (ps) | Code 10 (ps) | Code 15 (ps) | Smallest step (ps) | Band use (%) | Band use after idle (%) | History (%) | Energy of a cycle without a pulse (pJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 148.2 | 200.1 | 717.7 | 976.1 | 38.62 | 56.3 | 56.4 | 20.9 (code 13) | 0.72 |
+| ss_cold | 108.4 | 187.1 | 663.8 | 895.1 | 37.85 | 61.2 | 61.2 | 31.1 (code 0) | 0.64 |
+| ff_hot | 146.7 | 194.8 | 709.2 | 958.3 | 39.47 | 53.4 | 55.0 | 24.0 (code 10) | 0.86 |
+| sf_cold | 134.5 | 202.2 | 721.0 | 978.6 | 42.60 | 55.7 | 55.8 | 11.6 (code 10) | 0.64 |
+| fs_hot | 145.8 | 193.3 | 678.5 | 913.2 | 37.42 | 52.3 | 52.2 | 13.2 (code 10) | 0.85 |
 
 Every code of every corner is plotted in `doc/pulse_widths.png`, drawn by
-`scripts/plot_datasheet.py pulse` from a run of the pulse bench at the five corners on
-commit 2d957cf, whose widths agree with the table within 0.5 ps. The rows pulse_monotonic,
+`scripts/plot_datasheet.py pulse` from the same run. The rows pulse_monotonic,
 pulse_accuracy, pulse_history and pulse_idle_energy are met at all five corners. The
 worst band use is at ss_cold, where code 15 runs 125 ps short against a band of 204 ps.
-The bench costs 112 to 122 CPU seconds a corner, over the plan's 90, because it needs
-reltol 1e-4 (see the failure note on the pulse bench's time steps).
+The bench cost 112 to 122 CPU seconds a corner when it was last timed one run at a
+time, over the plan's 90, because it needs reltol 1e-4 (see the failure note on the pulse
+bench's time steps).
 
 The width of a code is the mean of its two writes in the sequence. History is the
 widest spread of one code over all its pulses (the two writes, the 32 reads for code
@@ -164,14 +164,14 @@ them 2.3% (30 seeds). In the write deck's 30 fixed-seed samples, code 10 at tt r
 with a sigma of 20 ps (2.1%), so the plan's 2% is still missed by a little
 (`signoff sim signoff/yamtac.toml write_margin -j 1 --corner tt --samples 30` and
 `signoff sim signoff/yamtac.toml read_disturb -j 1 --corner ff_hot --samples 30`,
-schematic). Both rows are met: the worst default pulse is 8.47 times the worst critical
-width at tt, and no cell flips at ff_hot.
+schematic). Both rows are met: in the run of commit afef66e (drawn cell) the worst
+default pulse is 5.32 times the worst critical width at tt, and no cell flips at ff_hot.
 
 The 300-sample run is `make pulse-mismatch`: the code10_width bench of
 `scripts/sweeps.toml` (`benches/code10_width.sp`, the write deck with one write at code 10
 and SEL high) at tt with 300 fixed-seed mismatch samples, about 2.6 s of CPU a sample.
-Code 10 at the far cell's word-line pin has a mean of 716.2 ps and a sigma of 18.2 ps,
-2.54% of the mean, with samples from 667 to 762 ps (schematic). That misses the plan's
+Code 10 at the far cell's word-line pin has a mean of 715.9 ps and a sigma of 18.2 ps,
+2.54% of the mean, with samples from 667 to 761 ps (commit afef66e, drawn cell). That misses the plan's
 2%, so row pulse_code10_sigma of the sweep fails and pulse_mismatch stays in
 `signoff/pending`.
 

@@ -21,7 +21,7 @@ read path is kept. A screen never searches, so the search path is left out.
 | control and decoder | the control cells and the full decoder (kit logic cells) | 526 |
 | row 15 | 16 tcam_cell (the far one faulty), its met1 word line and matchline | 256 |
 | pulse_gen and word line | pulse_gen, row 15's wl_driver | 98 |
-| loads | access drains of rows 0 to 14 on each bitline (bitline_drains_15 with 16.2 fF of wire), the PULSE inputs of the other 15 drivers (wl_driver_inputs_15) | 67 |
+| loads | access drains of rows 0 to 14 on each bitline (bitline_drains_15 with the drawn cells' wiring), the PULSE inputs of the other 15 drivers (wl_driver_inputs_15) | 67 |
 | holds | row 15's search lines held low and its matchline held high | 33 |
 | bench | kit buffers between the controller's outputs and the macro pins (44 buf_2), CLK's buf_4 | 274 |
 
@@ -41,8 +41,8 @@ opposite word once at code 10, then for each code from 10 down it writes, reads 
 The read data are compared on the falling edge after the one that ends a read, while the
 next write runs, because RX and RY arrive only 0.5 ns before the end of the read at the
 slow corner and the macro holds them until its next read. The wrapper raises `finished` one falling edge after `done`, and the
-run stops there. A run whose row passes every code therefore ends at 261 ns (tt), and the
-defect case at ss_cold, reported at code 4, at 171 ns. The controller model is given
+run stops there. A run whose row passes every code therefore ends at 261 ns, and the
+defect case, reported at code 5, at 151 ns. The controller model is given
 the routed controller's latest output delay at the corner less the delay of the bench's
 pin buffer (0.45 ns at tt, 0.97 ns at ss_cold and sf_cold, 0.29 ns at ff_hot and fs_hot),
 where the first version of this bench used an estimate of 0.6 ns.
@@ -67,10 +67,10 @@ the bench's own with the wrapper's start code set to 2):
 | write at code 0 | 147.2 to 147.6 | 151.1 to 151.9 |
 | read at code 10 | 715.1 to 716.1 | 717.4 to 719.1 |
 
-That run took 120 s of CPU against 221 s, and through signoff the weak cell still gave
-code 1 at ss_cold and 3 at fs_hot. The defect cell at tt, however, was reported at code
-4 instead of 5, and so it was at trtol 3. That cell needs 432 ps and code 5 applies 422
-ps, a margin of about 2% that the solver's tolerance can move.
+That run took 120 s of CPU against 221 s. Through signoff, on the schematic cell of
+that time, trtol 7 and trtol 3 both moved the defect case's reported code by one, where
+its critical width lay about 2% from a code's applied width, a margin that the solver's
+tolerance can move.
 
 ## Code widths
 
@@ -86,29 +86,52 @@ and is fully known. If it is not, the lower codes are needed; the bench then run
 pulse bench (`benches/pulse.sp`) and takes every code's width from it, as it did
 before, and prints `pulse_bench_runs = 1`.
 
+## Results
+
+With the drawn cell the two benches give the codes below: the screen bench from `signoff
+run signoff/yamtac.toml` on commit afef66e, and screen_defect from `signoff sim
+signoff/yamtac.toml screen_defect --corner tt,ss_cold,ff_hot` on that commit with the
+present defect resistances. "None" is a row that passes every code.
+
+| Bench | Corner | Critical width (ps) | Reported / implied code | Steps | Simulated (ns) |
+|---|---|---|---|---|---|
+| screen | tt | 153.9 | 0 / 0 | 0 | 251 |
+| screen | ss_cold | 232.7 | 1 / 1 | 0 | 231 |
+| screen | ff_hot | 123.3 | none / none | 0 | 261 |
+| screen | sf_cold | 135.9 | none / none | 0 | 261 |
+| screen | fs_hot | 289.5 | 2 / 3 | 1 | 210 |
+| screen_defect | tt | 456.7 | 5 / 5 | 0 | 151 |
+| screen_defect | ss_cold | 431.4 | 5 / 5 | 0 | 151 |
+| screen_defect | ff_hot | 445.8 | 5 / 5 | 0 | 151 |
+
+At fs_hot the 4-sigma cell's critical width and code 3's applied width agree within
+0.1 ps. The cell wrote at code 3 in the co-simulation, while the bisection's critical
+width lies just above code 3's width, so the report is one step off, within the row's
+limit.
+
 ## Cost
 
 Each figure below is the CPU time of one run of `signoff sim signoff/yamtac.toml BENCH
---corner CORNER -j 1` on this machine (schematic, commit cd70df4), with other
+--corner CORNER -j 1` on this machine (schematic cell, commit cd70df4), with other
 simulations sharing the machine. The co-simulation and bisection times are the wall
 times of their ngspice runs, each on one thread. Every run held at most 2.42 GB.
 
-| Bench | Corner | CPU (s) | Co-simulation (s) | Bisection (s) | Simulated (ns) | Reported / implied code | Steps |
-|---|---|---|---|---|---|---|---|
-| screen | tt | 718 | 700 | 17 | 241 | none / none | 0 |
-| screen | ss_cold | 579 | 558 | 20 | 211 | 1 / 1 | 0 |
-| screen | ff_hot | 728 | 712 | 13 | 241 | none / none | 0 |
-| screen | sf_cold | 731 | 712 | 17 | 241 | none / none | 0 |
-| screen | fs_hot | 525 | 506 | 17 | 171 | 3 / 3 | 0 |
-| screen_defect | tt | 399 | 373 | 25 | 131 | 5 / 5 | 0 |
-| screen_defect | ss_cold | 455 | 430 | 22 | 151 | 4 / 4 | 0 |
-| screen_defect | ff_hot | 421 | 402 | 17 | 131 | 5 / 5 | 0 |
+| Bench | Corner | CPU (s) | Co-simulation (s) | Bisection (s) |
+|---|---|---|---|---|
+| screen | tt | 718 | 700 | 17 |
+| screen | ss_cold | 579 | 558 | 20 |
+| screen | ff_hot | 728 | 712 | 13 |
+| screen | sf_cold | 731 | 712 | 17 |
+| screen | fs_hot | 525 | 506 | 17 |
+| screen_defect | tt | 399 | 373 | 25 |
+| screen_defect | ss_cold | 455 | 430 | 22 |
+| screen_defect | ff_hot | 421 | 402 | 17 |
 
 No run needed the pulse bench. Before these changes (commit f149dfd) the screen bench
 took 864 s at tt: 734 s in the co-simulation (251 ns), 16 s in the bisection and 113 s
 in the pulse bench. The co-simulation still costs 2.6 to 3.0 s of CPU for every
 simulated nanosecond (2.9 s before, at tt), so the saving is the pulse bench and the
-two cycles. The screen bench now takes 55 CPU minutes over its five corners and
+two cycles. With them the screen bench took 55 CPU minutes over its five corners and
 screen_defect 21 over its three, against 69 and 28 in the CI run of commit 1d5bfda.
 
 The plan's budget of 4 minutes a corner is not reached. Nearly all of what is left is

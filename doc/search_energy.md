@@ -36,34 +36,36 @@ Two parts of the copy differ from the macro, to keep the run small. The sense
 amplifier of each ml_sense sits on its own supply pin (`ml_sense_split`, the device
 lines of ml_sense with the sense_amp instance moved to VDD_SA). Rows 0 to 14 are
 searched rows (`tcam_row_search`): the four compare devices of every cell, copied from
-the tcam_cell netlist, with their data gates tied to the stored levels, the row's
-wires, `wl_gates_16` on the word line, and `bitline_drains_15` on every bitline in
-place of the access devices. Row 15 is whole cells. We leave the rest out because in
+the tcam_cell netlist, with their data gates tied to the stored levels, the drawn
+cells' matchline and search-line wiring (`scripts/cell_wiring.py`), `wl_gates_16` on
+the word line, and `bitline_drains_15` on every bitline in place of the access
+devices. Row 15 is whole cells. We leave the rest out because in
 a search the storage latches, word lines and bitlines of those rows do not move.
 `tests/test_energy_bench.py` checks that the committed copy still matches the leaf
 netlists.
 
 ## Results
 
-Both columns come from `signoff sim signoff/yamtac.toml energy --corner tt` on the
-schematic. The first cut's column was run with this bench on a scratch copy of the
-first cut's tree (its own leaf cells, with SEN fed straight from the control), because
-the first cut's bench integrated 5.2 ns and printed only the total (22.6 pJ).
+The first cut's column was run with this bench (`signoff sim signoff/yamtac.toml energy
+--corner tt`) on a scratch copy of the first cut's tree (its own schematic leaf cells,
+with SEN fed straight from the control), because the first cut's bench integrated 5.2 ns
+and printed only the total (22.6 pJ). The other column comes from the energy bench in
+`signoff run signoff/yamtac.toml` on commit afef66e, with the drawn cell.
 
 | Group | First cut (pJ) | Now (pJ) | Plan's budget (pJ) |
 |---|---|---|---|
-| search lines | 5.57 | 3.30 | 3 |
-| matchlines | 4.06 | 3.02 | 2.5 |
+| search lines | 5.57 | 3.45 | 3 |
+| matchlines | 4.06 | 3.09 | 2.5 |
 | sense amplifiers | 1.84 | 1.83 | 1 |
 | replica | 1.02 | 0.99 | 0.8 |
 | VREF | 0.05 | 0.05 | 0.1 |
-| pulse generator | 8.04 | 8.04 | 0.7 |
+| pulse generator | 8.04 | 2.06 | 0.7 |
 | control | 0.51 | 0.31 | |
 | word-line drivers | 0.001 | 0.001 | |
 | columns | 0.010 | 0.010 | |
 | array | 0.00 | 0.00 | |
-| total | 21.10 | 17.55 | 10 |
-| total less the pulse generator | 13.06 | 9.51 | 9.3 |
+| total | 21.10 | 11.79 | 10 |
+| total less the pulse generator | 13.06 | 9.73 | 9.3 |
 
 The bench steps at 20 ps. At 100 ps, as the first cut's bench did, the search lines'
 fast edges came out 15% high (3.78 pJ), while a 10 ps step gave within 0.3% of the
@@ -76,9 +78,9 @@ assumed, and the sense amplifiers, which take 1.8 pJ rather than 0.9. Of the 0.5
 control is the largest group, and most of its share was the SEN buffer, which now
 belongs to the search lines' tree. Control is left with 0.31 pJ.
 
-The search energy row is met once the pulse generator's mirror is cut to under 1 pJ
-a cycle, as the plan asks: 9.51 pJ plus under 1 pJ stays under 12 pJ. With today's
-pulse generator the total is 17.55 pJ and the row stays in `signoff/pending`.
+The search energy row is met with 11.79 pJ. The pulse generator takes 2.06 pJ in this
+cycle, against 0.72 pJ in the pulse bench's cycle without a pulse, and the difference is
+not traced yet (`signoff/pending`, energy_pulse_gen).
 
 ## What changed in the search path
 
@@ -91,8 +93,8 @@ pulse generator the total is 17.55 pJ and the row stays in `signoff/pending`.
   edge was 120 ps there (`doc/failures/sl_driver-edge-after-shrink.md`).
 - **Compare devices.** The four compare devices of tcam_cell are W 0.5 instead of
   0.84. That takes about 40% off every search-line gate and off the drains and mid
-  nodes on every matchline. The search time at ss_cold is now 1.60 ns, against
-  1.45 ns before.
+  nodes on every matchline. The search time at ss_cold rose from 1.45 to 1.60 ns
+  with them, on the schematic search path of that time.
 - **Discharge stop.** SEN falls once SAE_ML fires, so the search lines drop and a
   missing matchline stops discharging. In the search bench at tt (the signoff deck
   rerun in plain ngspice with more nodes saved) the search lines fall about 0.6 ns
