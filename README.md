@@ -196,18 +196,19 @@ with a wrong half planted at every bit, half and write direction, start-code and
 rows, a held start, a clear and the limit and summary outputs, and the reset test
 (`benches/screen_ctrl_reset_tb.sv`) counts outputs that are unknown after a reset edge.
 
-CI cost is over the plan. The CI run of commit a98b741 on eight cores, with five
-simulations at once, took 3,485 s (58 minutes) of wall time and 238.6 CPU minutes in its
-simulators against a budget of 150, and the controller's flow 5.1 CPU minutes before
-them: screen 68.2 CPU minutes over five corners and screen_defect 27.1 over three
-(budget 4 a corner), write_margin 37.1 (30 samples at each corner, budget 12 s a
-sample), search 36.9 (budget 10 s a sample), function 33.8 with its fault rerun (budget
-2 a corner), model 12.6 over five corners with its fault rerun, pulse 11.4, weak_code
-3.2, ml8 2.5, read_disturb 1.9, energy 1.4 and screen_model 0.8. The CI run of commit
-b7998af had taken 184 CPU minutes for the same circuit benches, 14 to 30% less for each,
-on a machine less loaded. The function and energy runs hold 3.5 and 4.2 GB against 2.5. These stand in
-`signoff/pending`. What each of the screen, write_margin and search benches simulates
-and costs is in `doc/screen_bench.md`, `doc/cell_sizing.md` and `doc/benches.md`.
+CI cost is over the plan. The CI run of commit b17316a on eight cores, with five
+simulations at once, took 6,231 s (104 minutes) of wall time and 432.1 CPU minutes in its
+simulators against a budget of 150, and the controller's flow 7.4 CPU minutes before
+them: screen 121.6 CPU minutes over five corners and screen_defect 42.3 over three,
+write_margin 70.0 (30 samples at each corner and at ss, 85 C, 1.62 V), function 61.1
+with its fault rerun, search 54.2, pulse 37.0 over seven runs, model 24.6 with its fault
+rerun, weak_code 5.9, ml8 4.9, read_disturb 2.9, energy 2.4 and screen_model 1.7. The
+machine ran each simulation about twice as slowly as in the CI run of commit a98b741
+(238.6 CPU minutes, 58 minutes of wall time): the function bench at tt took 641 s on
+commit afef66e and 736 s on commit ea157e8, run side by side. The function and energy
+runs hold 3.5 and 4.2 GB against 2.5. These stand in `signoff/pending`. What each of the
+screen, write_margin and search benches simulates and costs is in `doc/screen_bench.md`,
+`doc/cell_sizing.md` and `doc/benches.md`.
 
 Design failures met on the way, with their causes and fixes, are in `doc/failures/`,
 and the design review's findings with the runs that cover them in
