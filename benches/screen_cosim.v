@@ -1,11 +1,14 @@
 // Screen controller as ngspice's d_cosim sees it. The tester's settings are fixed here:
-// start at the default code, screen row 15 alone, never clear. No port is wider than 16 bits, since a
-// d_cosim port wider than 32 bits reaches Icarus stuck; d_cosim takes each port's bits
-// most significant first, in the order the ports are declared.
+// start at START_CODE, which the screen bench sets, screen row 15 alone, never clear. No
+// port is wider than 16 bits, since a d_cosim port wider than 32 bits reaches Icarus
+// stuck; d_cosim takes each port's bits most significant first, in the order the ports
+// are declared.
 
 `timescale 1ns / 1ps
 
-module screen_cosim (
+module screen_cosim #(
+    parameter [3:0] START_CODE = 4'd10
+) (
     input  wire        clk,
     input  wire        rst_n,
     input  wire        start,
@@ -39,7 +42,7 @@ module screen_cosim (
 
   screen_ctrl controller (
       .clk(clk), .rst_n(rst_n), .start(start), .clear(1'b0),
-      .start_code(4'd10), .first_row(4'd15), .last_row(4'd15), .limit_code(4'd6),
+      .start_code(START_CODE), .first_row(4'd15), .last_row(4'd15), .limit_code(4'd6),
       .rx(rx), .ry(ry), .result_row(4'd15),
       .search(search), .write(write), .read(read), .test(test),
       .code(code), .addr(addr), .data(data), .care(care),

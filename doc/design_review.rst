@@ -429,8 +429,9 @@ corners were closed. P1 to P4 concern the plan as it was fixed after them.
      - medium
      - A fixed start code below 10, at least two codes above every case's
        implied code, with a recorded run from code 10.
-     - Not done yet; the screen benches start at code 10, pending under
-       ``bench_cpu``.
+     - Start code 7 in both screen benches; the runs from code 10 and the tt
+       runs from code 7 are in the screen bench document. The cost stays
+       pending under ``bench_cpu``.
    * - Q4
      - pulse_gen's rows were planned at its own output, and every pulse
        figure measures from 120 + 60k ps rather than the typical width.

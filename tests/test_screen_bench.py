@@ -1,3 +1,4 @@
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -219,3 +220,13 @@ def test_routed_output_delay_reaches_the_controller_model():
     body = screen_bench.cosim_body(1.8, 2.114)
     model = next(line for line in body.split("\n") if line.startswith(".model controller "))
     assert model.endswith("delay=2.114n")
+
+
+def test_controller_starts_at_the_bench_start_code(tmp_path, monkeypatch):
+    probe = tmp_path / "probe.v"
+    probe.write_text('module probe; initial #1 $display("start_code=%0d", screen_cosim.controller.start_code); endmodule\n')
+    for code in (screen_bench.START_CODE, 3):
+        monkeypatch.setattr(screen_bench, "START_CODE", code)
+        screen_bench.compile_controller(tmp_path / "screen.vvp", [probe])
+        run = subprocess.run(["vvp", "-n", str(tmp_path / "screen.vvp")], capture_output=True, text=True, check=True)
+        assert f"start_code={code}\n" in run.stdout

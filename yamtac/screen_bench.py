@@ -22,7 +22,10 @@ from yamtac.decks import BenchError, deck_body, run, subcircuit, value
 DEFECT_DEVICE = "XMAX"
 DEFECT_OHMS = {"tt": 5450, "ss_cold": 6500, "ff_hot": 4300}
 
-START_CODE = 10
+# Below the default code to keep the co-simulation short. It must stay at least two codes
+# above every case's implied code (5 at most, the defect case), as the runs from code 10
+# recorded in the screen bench's document show, and it never follows this bench's bisection.
+START_CODE = 7
 PERIOD_NS = 5.0
 HIGH_NS = 3.5
 RESET_CYCLES = 1
@@ -148,8 +151,7 @@ def main(case):
     cell = weak_cell(netlist, case, ohms)
     (folder / "weak.spice").write_text(cell + "\n\n" + weak_row + "\n")
 
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "screen.vvp"), str(ROOT / "rtl" / "screen_ctrl.sv"),
-                    str(ROOT / "benches" / "screen_cosim.v")], check=True)
+    compile_controller(folder / "screen.vvp")
 
     # 1. co-simulation
     # the routed controller's latest CLK-fall-to-output delay at this corner, less the bench
@@ -185,6 +187,12 @@ def main(case):
     print(f"pulse_bench_runs = {pulse_bench_runs}")
     print(f"output_delay_ns = {routed:.3f}")
     print(f"cosim_delay_ns = {delay:.3f}")
+
+
+def compile_controller(output, extra=()):
+    subprocess.run(["iverilog", "-g2012", f"-Pscreen_cosim.START_CODE={START_CODE}", "-o", str(output),
+                    str(ROOT / "rtl" / "screen_ctrl.sv"), str(ROOT / "benches" / "screen_cosim.v"), *map(str, extra)],
+                   check=True)
 
 
 def pin_level(level, name, vdd):

@@ -177,9 +177,9 @@ whose pulse was no shorter than the critical width does the bench run the pulse 
 for the lower codes' widths. The controller's outputs get the routed controller's latest
 delay from CLK falling at that corner (`build/flow/screen_ctrl/output_delays.json`), less
 the delay of the bench's buf_2 that drives each macro pin and stands for the routed
-path's last stage. A
-co-simulation stops one cycle
-after the controller is done. What the bench simulates, its time step and its cost are
+path's last stage. The controller starts at code 7, two codes above the highest code
+that any of the cases failed at when screened from code 10, and the co-simulation stops
+one cycle after the controller is done. What the bench simulates, its time step and its cost are
 described in "Screen bench".
 
 The failure model is `yamtac/model.py`. Its bench fits the critical write width of a cell
@@ -196,17 +196,20 @@ with a wrong half planted at every bit, half and write direction, start-code and
 rows, a held start, a clear and the limit and summary outputs, and the reset test
 (`benches/screen_ctrl_reset_tb.sv`) counts outputs that are unknown after a reset edge.
 
-CI cost is over the plan. The CI run of commit b17316a on eight cores, with five
-simulations at once, took 6,231 s (104 minutes) of wall time and 432.1 CPU minutes in its
-simulators against a budget of 150, and the controller's flow 7.4 CPU minutes before
-them: screen 121.6 CPU minutes over five corners and screen_defect 42.3 over three,
-write_margin 70.0 (30 samples at each corner and at ss, 85 C, 1.62 V), function 61.1
-with its fault rerun, search 54.2, pulse 37.0 over seven runs, model 24.6 with its fault
-rerun, weak_code 5.9, ml8 4.9, read_disturb 2.9, energy 2.4 and screen_model 1.7. The
-machine ran each simulation about twice as slowly as in the CI run of commit a98b741
+CI cost is over the plan. The CI run of commit dfc7aa2, with five simulations at once,
+took 7,000 s of wall time and 499.7 CPU minutes in its simulators against a budget of
+150, and failed because the screen co-simulation at tt and at one more corner ran past
+the bench's 30 minutes. Its largest benches were screen 140.6 CPU minutes (with the two
+stopped runs), write_margin 88.9, function 66.3 with its fault rerun, search 60.7,
+screen_defect 48.1, pulse 47.1 over seven runs and model 25.1. The machines of the last
+two CI runs ran each simulation about twice as slowly as in the CI run of commit a98b741
 (238.6 CPU minutes, 58 minutes of wall time): the function bench at tt took 641 s on
-commit afef66e and 736 s on commit ea157e8, run side by side. The function and energy
-runs hold 3.5 and 4.2 GB against 2.5. These stand in `signoff/pending`. What each of the
+commit afef66e and 736 s on commit ea157e8, run side by side. Since then both screen
+benches start at code 7, which shortened the co-simulation at tt from 1,457 to 1,154 s
+and the defect case's from 842 to 512 s. CI runs six simulations at once where memory
+allows, and the controller's flow runs beside the small configurations. At tt the energy
+run held 4.12 GB and a function run 3.45 GB, against the 2.5 GB planned, and of the
+other benches the screen runs held 2.31 GB and the search runs 1.42 GB. These stand in `signoff/pending`. What each of the
 screen, write_margin and search benches simulates and costs is in `doc/screen_bench.md`,
 `doc/cell_sizing.md` and `doc/benches.md`.
 

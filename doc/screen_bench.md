@@ -35,17 +35,29 @@ run and needs its own calibration row, so it is not done.
 ## Sequence
 
 The clock runs at the datasheet's 5 ns period (3.5 ns high). Reset is held for one
-cycle, and start is low at the first falling edge and high at the second. The controller writes the
-opposite word once at code 10, then for each code from 10 down it writes, reads at code
-10, writes the opposite word and reads again, until a read fails or code 0 has passed.
-The read data are compared on the falling edge after the one that ends a read, while the
-next write runs, because RX and RY arrive only 0.5 ns before the end of the read at the
-slow corner and the macro holds them until its next read. The wrapper raises `finished` one falling edge after `done`, and the
-run stops there. A run whose row passes every code therefore ends at 261 ns, and the
-defect case, reported at code 5, at 151 ns. The controller model is given
-the routed controller's latest output delay at the corner less the delay of the bench's
-pin buffer (0.45 ns at tt, 0.97 ns at ss_cold and sf_cold, 0.29 ns at ff_hot and fs_hot),
-where the first version of this bench used an estimate of 0.6 ns.
+cycle, and start is low at the first falling edge and high at the second. The controller
+writes the opposite word once at the start code, then for each code from there down it
+writes, reads at code 10, writes the opposite word and reads again, until a read fails
+or code 0 has passed. The read data are compared on the falling edge after the one that
+ends a read, while the next write runs, because RX and RY arrive only 0.5 ns before the
+end of the read at the slow corner and the macro holds them until its next read. The
+wrapper raises `finished` one falling edge after `done`, and the run stops there.
+
+The benches start at code 7, not at the default code 10, because each code costs four
+cycles of the co-simulation. A start code must lie at least two codes above every
+case's implied code, so that the screen still finds the first failing code from above.
+From code 10 the highest implied code of the eight cases is 5, the defect case (results
+below), so code 7 holds that margin. The start code is fixed in `yamtac/screen_bench.py`,
+which hands it to the wrapper when it compiles the controller, and it is never taken
+from the bench's own bisection, since that would hand the answer to the controller.
+Every code left out saves 20 ns, so a row that passes every code ends at about 201 ns
+rather than 261 ns. At tt the 4-sigma cell's run ended at 191 ns (251 ns from code 10)
+and the defect case's at 91 ns (151 ns).
+
+The controller model is given the routed controller's latest output delay at the corner
+less the delay of the bench's pin buffer (0.45 ns at tt, 0.97 ns at ss_cold and sf_cold,
+0.29 ns at ff_hot and fs_hot), where the first version of this bench used an estimate
+of 0.6 ns.
 
 ## Time step
 
@@ -88,10 +100,11 @@ before, and prints `pulse_bench_runs = 1`.
 
 ## Results
 
-With the drawn cell the two benches give the codes below: the screen bench from `signoff
-run signoff/yamtac.toml` on commit afef66e, and screen_defect from `signoff sim
-signoff/yamtac.toml screen_defect --corner tt,ss_cold,ff_hot` on that commit with the
-present defect resistances. "None" is a row that passes every code.
+From code 10, with the drawn cell, the two benches gave the codes below: the screen
+bench from `signoff run signoff/yamtac.toml` on commit afef66e, and screen_defect from
+`signoff sim signoff/yamtac.toml screen_defect --corner tt,ss_cold,ff_hot` on that
+commit with the present defect resistances. "None" is a row that passes every code.
+These runs set the start code above.
 
 | Bench | Corner | Critical width (ps) | Reported / implied code | Steps | Simulated (ns) |
 |---|---|---|---|---|---|
@@ -104,6 +117,11 @@ present defect resistances. "None" is a row that passes every code.
 | screen_defect | ss_cold | 431.4 | 5 / 5 | 0 | 151 |
 | screen_defect | ff_hot | 445.8 | 5 / 5 | 0 | 151 |
 
+From code 7, on the commit that set it, `signoff sim signoff/yamtac.toml screen --corner tt`
+and the same for screen_defect gave the same codes and critical widths at tt: 0 / 0 at 153.9 ps and
+5 / 5 at 456.7 ps. Codes 7 down to 0 were applied at 524.3, 480.6, 422.1, 378.6,
+303.5, 259.7, 198.2 and 146.5 ps. The other corners from code 7 are run only in CI.
+
 At fs_hot the 4-sigma cell's critical width and code 3's applied width agree within
 0.1 ps. The cell wrote at code 3 in the co-simulation, while the bisection's critical
 width lies just above code 3's width, so the report is one step off, within the row's
@@ -111,30 +129,18 @@ limit.
 
 ## Cost
 
-Each figure below is the CPU time of one run of `signoff sim signoff/yamtac.toml BENCH
---corner CORNER -j 1` on this machine (schematic cell, commit cd70df4), with other
-simulations sharing the machine. The co-simulation and bisection times are the wall
-times of their ngspice runs, each on one thread. Every run held at most 2.42 GB.
+Nearly all of a run is the co-simulation of 3,046 instances at ngspice's XSPICE step
+settings, about 6 s of CPU for every simulated nanosecond on this machine with other
+simulations beside it. The wall times below are of the ngspice runs at tt, each on one
+thread, with the drawn cell.
 
-| Bench | Corner | CPU (s) | Co-simulation (s) | Bisection (s) |
-|---|---|---|---|---|
-| screen | tt | 718 | 700 | 17 |
-| screen | ss_cold | 579 | 558 | 20 |
-| screen | ff_hot | 728 | 712 | 13 |
-| screen | sf_cold | 731 | 712 | 17 |
-| screen | fs_hot | 525 | 506 | 17 |
-| screen_defect | tt | 399 | 373 | 25 |
-| screen_defect | ss_cold | 455 | 430 | 22 |
-| screen_defect | ff_hot | 421 | 402 | 17 |
+| Bench | Start code | Simulated (ns) | Co-simulation (s) | Bisection (s) | Run |
+|---|---|---|---|---|---|
+| screen | 10 | 251 | 1457 | 18 | signoff run, commit afef66e |
+| screen | 7 | 191 | 1154 | 22 | signoff sim, start code 7 |
+| screen_defect | 10 | 151 | 842 | 26 | signoff sim, commit afef66e with the present defect |
+| screen_defect | 7 | 91 | 512 | 33 | signoff sim, start code 7 |
 
-No run needed the pulse bench. Before these changes (commit f149dfd) the screen bench
-took 864 s at tt: 734 s in the co-simulation (251 ns), 16 s in the bisection and 113 s
-in the pulse bench. The co-simulation still costs 2.6 to 3.0 s of CPU for every
-simulated nanosecond (2.9 s before, at tt), so the saving is the pulse bench and the
-two cycles. With them the screen bench took 55 CPU minutes over its five corners and
-screen_defect 21 over its three, against 69 and 28 in the CI run of commit 1d5bfda.
-
-The plan's budget of 4 minutes a corner is not reached. Nearly all of what is left is
-the co-simulation of 3,046 instances over up to 48 cycles at ngspice's XSPICE step
-settings. The levers that remain are the instance count (the decoder and search-phase
+No run needed the pulse bench. The plan's budget of 6 CPU minutes a run is not
+reached. The levers that remain are the instance count (the decoder and search-phase
 loads above, about 6%) and the time step, whose cheaper settings changed a figure.
