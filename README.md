@@ -58,8 +58,8 @@ in `signoff/pending` with its figure.
 | write_margin_resolution, write_margin_readback (own) | at most 5 ps; 0 reads | bracket at most 1.97 ps; no read-back at code 10 contradicts the bracket | all five, 30 samples | write_margin | drawn cell | met |
 | read_disturb, read_disturb_width (own) | 0 flips; at least 816 ps | 0 flips in 30 samples; code 15 applied at 912 to 1000 ps | ff_hot | read_disturb | drawn cell | met |
 | pulse_monotonic | at least 1 ps | 38.6 / 37.9 / 39.5 / 42.6 / 37.4 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
-| pulse_accuracy | at most 100% | 56.3 / 61.2 / 53.4 / 55.7 / 52.3% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
-| pulse_accuracy_ss_high_supply, pulse_accuracy_ff_low_supply | at most 100% | 111% and 103.7% | ss, 0 C, 1.98 V and ff, 85 C, 1.62 V | pulse | schematic | not met |
+| pulse_accuracy | at most 100% | Pulse width against a band of 20% or 50 ps around 120 + 60k ps (not the typical width), 56.3 / 61.2 / 53.4 / 55.7 / 52.3% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
+| pulse_accuracy_ss_high_supply, pulse_accuracy_ff_low_supply | at most 100% | Pulse width against a band of 20% or 50 ps around 120 + 60k ps (not the typical width), 111% and 103.7% | ss, 0 C, 1.98 V and ff, 85 C, 1.62 V | pulse | schematic | not met |
 | pulse_history (own) | at most 100% | 20.9 / 31.1 / 24.0 / 11.6 / 13.2% | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
 | pulse_idle_energy (own) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
 | powerup_width, powerup_vref (own) | at most 100%; within 1% | 1.2 / 37.0 / 5.7 / 0.6 / 28.9%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | schematic | met |

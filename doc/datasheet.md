@@ -110,8 +110,8 @@ figures come from 30 fixed-seed samples.
 | Search energy, every row missing by one bit | at most 12 pJ | 11.79 pJ | tt | energy bench, run of afef66e | drawn cell |
 | Default pulse over the worst critical write width, 30 samples | at least 2.0 | 2.75 | ss, 85 C, 1.62 V | write_margin bench, run of afef66e | drawn cell |
 | Cells flipped by a code-15 read, 30 samples | none | none | ff_hot | read_disturb bench, run of afef66e | drawn cell |
-| Pulse width against its band (20% or 50 ps) | at most 100% | 61.2% | ss_cold | pulse bench, run of afef66e | schematic |
-| Pulse width against its band at the other supply end | at most 100% | 111% (not met) | ss, 0 C, 1.98 V | pulse bench, run of afef66e | schematic |
+| Pulse width against a band of 20% or 50 ps around 120 + 60k ps (not the typical width) | at most 100% | 61.2% | ss_cold | pulse bench, run of afef66e | schematic |
+| Pulse width against a band of 20% or 50 ps around 120 + 60k ps (not the typical width), at the other supply end | at most 100% | 111% (not met) | ss, 0 C, 1.98 V | pulse bench, run of afef66e | schematic |
 | Smallest step between adjacent codes | at least 1 ps | 37.4 ps | fs_hot | pulse bench, run of afef66e | schematic |
 | Same code after idle, after power-up and in the screen's order | at most 100% of 2% or 5 ps | 31.1% | ss_cold | pulse bench, run of afef66e | schematic |
 | Pulse generator's energy in a cycle without a pulse | at most 1 pJ (own) | 0.86 pJ | ff_hot | pulse bench, run of afef66e | schematic |
