@@ -431,7 +431,8 @@ corners were closed. P1 to P4 concern the plan as it was fixed after them.
        implied code, with a recorded run from code 10.
      - Start code 7 in both screen benches; the runs from code 10 and the tt
        runs from code 7 are in the screen bench document. The cost stays
-       pending under ``bench_cpu``.
+       pending under ``bench_cpu``, and a tie at code 0 at sf_cold under
+       ``screen_cosim``.
    * - Q4
      - pulse_gen's rows were planned at its own output, and every pulse
        figure measures from 120 + 60k ps rather than the typical width.

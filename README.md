@@ -34,8 +34,9 @@ margin.
 The table follows the datasheet (`doc/datasheet.md`). Every circuit figure comes from
 `signoff run signoff/yamtac.toml` and `signoff run signoff/ml8.toml` on a clean clone of
 commit afef66e of this tree, whose circuits the later commits did not change, except the
-screen_defect row, which comes from `signoff sim signoff/yamtac.toml screen_defect` with
-the defect resistances of the present tree. The View column says what was simulated.
+screen_cosim and screen_defect rows, which come from CI's run of commit ffb8d18, where
+both screen benches start at code 7 and the defect resistances are those of the present
+tree. The View column says what was simulated.
 "Drawn cell" is the leaf schematics with tcam_cell taken from its extracted layout
 (capacitance only), and calibrated loads that carry the drawn cells' wiring. "Extracted
 ml8" is that, with row 15's columns 8 to 15 and its sense amplifier taken from the drawn
@@ -64,8 +65,8 @@ in `signoff/pending` with its figure.
 | pulse_idle_energy (own) | at most 1 pJ | 0.72 / 0.64 / 0.86 / 0.64 / 0.85 pJ | tt / ss_cold / ff_hot / sf_cold / fs_hot | pulse | schematic | met |
 | powerup_width, powerup_vref (own) | at most 100%; within 1% | 1.2 / 37.0 / 5.7 / 0.6 / 28.9%; VREF within 0.005% | tt / ss_cold / ff_hot / sf_cold / fs_hot | powerup | schematic | met |
 | search_energy | at most 12 pJ | 11.79 pJ | tt | energy (whole macro, one clock period) | drawn cell | met |
-| screen_cosim | at most 1 step | reported and implied codes 0 / 0, 1 / 1, none / none, none / none and 2 / 3, the 4-sigma cell needing 153.9 / 232.7 / 123.3 / 135.9 / 289.5 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | drawn cell | met |
-| screen_defect (own) | at most 1 step | 0 steps at each corner: reported and implied codes 5 / 5 / 5, the defect cell needing 456.7 / 431.4 / 445.8 ps | tt / ss_cold / ff_hot | screen_defect | drawn cell | met |
+| screen_cosim | at most 1 step | 0 / 0 / 0 / 16 / 1 steps from start code 7: reported and implied codes 0 / 0, 1 / 1, none / none, none / 0 and 2 / 3, the 4-sigma cell needing 153.9 / 232.7 / 123.3 / 135.9 / 289.5 ps | tt / ss_cold / ff_hot / sf_cold / fs_hot | screen | drawn cell | not met at sf_cold |
+| screen_defect (own) | at most 1 step | 0 steps at each corner from start code 7: reported and implied codes 5 / 5 / 5, the defect cell needing 456.7 / 431.4 / 445.8 ps | tt / ss_cold / ff_hot | screen_defect | drawn cell | met |
 | sense_offset_sigma (own) | at most 15 mV | 5.1 mV over 30 samples | tt | sense_offset | schematic | met |
 | weak_cell_code, weak_cell_steps (own, stretch) | at least code 0; at least 1 code | implied codes 0 / 1 / none / 0 / 2, standing 1 / 1 / 0 / 1 / 2 codes above the unshifted cell (code 0 is 147.5 / 120.1 / 147.1 / 135.8 / 144.4 ps in the write deck) | tt / ss_cold / ff_hot / sf_cold / fs_hot | weak_code | drawn cell | missed at ff_hot |
 | pulse_code10_sigma (own, outside CI) | at most 2% | 2.54% over 300 samples | tt | code10_width (`make pulse-mismatch` on commit afef66e) | drawn cell | not met |
@@ -199,17 +200,20 @@ rows, a held start, a clear and the limit and summary outputs, and the reset tes
 CI cost is over the plan. The CI run of commit dfc7aa2, with five simulations at once,
 took 7,000 s of wall time and 499.7 CPU minutes in its simulators against a budget of
 150, and failed because the screen co-simulation at tt and at one more corner ran past
-the bench's 30 minutes. Its largest benches were screen 140.6 CPU minutes (with the two
-stopped runs), write_margin 88.9, function 66.3 with its fault rerun, search 60.7,
-screen_defect 48.1, pulse 47.1 over seven runs and model 25.1. The machines of the last
-two CI runs ran each simulation about twice as slowly as in the CI run of commit a98b741
-(238.6 CPU minutes, 58 minutes of wall time): the function bench at tt took 641 s on
-commit afef66e and 736 s on commit ea157e8, run side by side. Since then both screen
-benches start at code 7, which shortened the co-simulation at tt from 1,457 to 1,154 s
-and the defect case's from 842 to 512 s. CI runs six simulations at once where memory
-allows, and the controller's flow runs beside the small configurations. At tt the energy
-run held 4.12 GB and a function run 3.45 GB, against the 2.5 GB planned, and of the
-other benches the screen runs held 2.31 GB and the search runs 1.42 GB. These stand in `signoff/pending`. What each of the
+the bench's 30 minutes. Both screen benches now start at code 7, CI runs six simulations
+at once where memory allows, and the controller's flow runs beside the small
+configurations. CI's run of commit ffb8d18 on eight cores then took 4,693 s (78 minutes)
+and 384.1 CPU minutes: screen 92.8 over five corners and screen_defect 23.1 over three
+(the longest co-simulation 1,191 s), function 66.3 with its fault rerun, write_margin
+66.2 (30 samples at each corner and at ss, 85 C, 1.62 V), search 56.0, pulse 34.0 over
+seven runs, model 24.9 with its fault rerun, weak_code 6.0, ml8 4.6, energy 2.5,
+read_disturb 2.4 and screen_model 2.1, with the controller's flow taking 7.2 minutes
+beside them. The machines of the last CI runs ran each simulation about twice as slowly
+as in the CI run of commit a98b741 (238.6 CPU minutes, 58 minutes of wall time): the
+function bench at tt took 641 s on commit afef66e and 736 s on commit ea157e8, run side
+by side. At tt the energy run held 4.12 GB and a function run 3.45 GB, against the
+2.5 GB planned, and of the other benches the screen runs held 2.31 GB and the search
+runs 1.42 GB. These stand in `signoff/pending`. What each of the
 screen, write_margin and search benches simulates and costs is in `doc/screen_bench.md`,
 `doc/cell_sizing.md` and `doc/benches.md`.
 

@@ -116,7 +116,7 @@ figures come from 30 fixed-seed samples.
 | Same code after idle, after power-up and in the screen's order | at most 100% of 2% or 5 ps | 31.1% | ss_cold | pulse bench, run of afef66e | schematic |
 | Pulse generator's energy in a cycle without a pulse | at most 1 pJ (own) | 0.86 pJ | ff_hot | pulse bench, run of afef66e | schematic |
 | Sense amplifier offset sigma, 30 samples | at most 15 mV (own) | 5.1 mV | tt | sense_offset bench, run of afef66e | schematic |
-| Screen against a 4-sigma cell, reported code against the transistors | within 1 step | 1 step | fs_hot | screen bench, run of afef66e | drawn cell |
+| Screen against a 4-sigma cell, reported code against the transistors | within 1 step | 16 steps (not met, a row passing against an implied code 0) | sf_cold | screen bench, CI run of ffb8d18 | drawn cell |
 | Model against transistors on critical write width, 6 held-out points | within 15% | 6.11% | fs_hot | model bench, run of afef66e | model |
 | Write failure rate per cell at code 10 (stretch) | below 1 ppm | 0.0036 ppm | fs_hot | model bench, run of afef66e | model |
 | Static read margin at code 15, trip point less bump | | 568 mV, 42 sigma | sf_cold | model bench, run of afef66e | model |
@@ -271,8 +271,7 @@ A screen run at ss_cold-like conditions (low supply, cold) sees mismatch. At tt 
 finds only cells more than 3.82 sigma weak, and at ff_hot no cell within 6 sigma, so
 there it finds defects alone. The co-simulated defect case (a resistive contact on that
 access device, screen_defect bench) is reported at its transistor width's code at tt,
-ss_cold and ff_hot (code 5 at each, `signoff sim signoff/yamtac.toml screen_defect` on
-commit afef66e with the present defect resistances). The stretch rows weak_cell_code
+ss_cold and ff_hot (code 5 at each, CI run of commit ffb8d18, start code 7). The stretch rows weak_cell_code
 and weak_cell_steps, which ask for the 4-sigma cell inside the code range at every
 corner, are missed at ff_hot and listed in `signoff/pending`.
 

@@ -117,10 +117,28 @@ These runs set the start code above.
 | screen_defect | ss_cold | 431.4 | 5 / 5 | 0 | 151 |
 | screen_defect | ff_hot | 445.8 | 5 / 5 | 0 | 151 |
 
-From code 7, on the commit that set it, `signoff sim signoff/yamtac.toml screen --corner tt`
-and the same for screen_defect gave the same codes and critical widths at tt: 0 / 0 at 153.9 ps and
-5 / 5 at 456.7 ps. Codes 7 down to 0 were applied at 524.3, 480.6, 422.1, 378.6,
-303.5, 259.7, 198.2 and 146.5 ps. The other corners from code 7 are run only in CI.
+From code 7, CI's run of commit ffb8d18 gave the codes below. The critical widths are
+those from code 10, and so are the reported codes. Each applied width moved by -1.4 to
++0.9 ps with the shorter history.
+
+| Bench | Corner | Code 0 applied (ps) | Reported / implied code | Steps | Simulated (ns) |
+|---|---|---|---|---|---|
+| screen | tt | 146.5 | 0 / 0 | 0 | 191 |
+| screen | ss_cold | not applied | 1 / 1 | 0 | 171 |
+| screen | ff_hot | 145.1 | none / none | 0 | 200 |
+| screen | sf_cold | 135.5 | none / 0 | 16 | 201 |
+| screen | fs_hot | not applied | 2 / 3 | 1 | 150 |
+| screen_defect | tt, ss_cold, ff_hot | not applied | 5 / 5 | 0 | 90 to 91 |
+
+At sf_cold the row misses. The 4-sigma cell's bisection gives 135.9 ps, the top of a
+1.4 ps bracket (134.5 to 135.9 ps), and code 0 was applied at 135.5 ps, inside that
+bracket. The cell wrote at code 0 in the co-simulation, so the controller reported a
+row that passes every code, and a row reported as passing against an implied failing
+code scores 16 steps. From code 10 code 0 was applied at 136.9 ps, just above the
+bracket, and the row was met. Either way the answer rests on a tie that the bench
+cannot resolve, because code 0 (135 to 148 ps over the corners) lies near the 4-sigma
+cell's critical width at sf_cold. The row stands in `signoff/pending` until code 0
+moves nearer its nominal 120 ps.
 
 At fs_hot the 4-sigma cell's critical width and code 3's applied width agree within
 0.1 ps. The cell wrote at code 3 in the co-simulation, while the bisection's critical

@@ -16,4 +16,7 @@ implied code from code 10 (5 at most, the defect case). At tt the co-simulation
 took 1,154 s (191 ns) and the defect case 512 s (91 ns), with the same codes as from
 code 10. CI now also runs six simulations at once where memory allows, and runs the
 controller's flow beside the small configurations. The bench's time-out stays at
-30 minutes.
+30 minutes. In CI's run of commit ffb8d18 the longest co-simulation took 1,191 s and
+the whole run 4,693 s. The shorter history moved code 0's pulse at sf_cold across the
+4-sigma cell's critical width, which is described in "screen: a tie at code 0 at
+sf_cold after the start code moved to 7".
